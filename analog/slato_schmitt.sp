@@ -1,0 +1,22 @@
+* SLATO Schmitt inverter
+.subckt slato_schmitt vdd vss enb in out ptop nbot vfbn vfbp
+* The feedback drains sit on vfbn and vfbp instead of the rails, so both trip
+* points follow vss-referred bias voltages rather than VDD. Each pfet well is
+* tied to its own source, because body effect from a well on vdd moved V_L
+* with the supply
+
+* pfet stack, fed from ilimp
+XPtop mid_p in ptop ptop sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ wide, so the pull-up reaches ilimp at V_H even at 1.6 V
+XPbot out in mid_p mid_p sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ sets V_L with the vfbp rail, 2 um^2
+
+* nfet stack, sunk into ilimn
+XNtop out in mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ sets V_H with the vfbn rail
+XNbot mid_n in nbot vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ 1 um^2 for the dV mismatch budget
+
+* feedback pair
+XNfb vfbn out mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ strong, so mid_n follows vfbn
+XPfb vfbp out mid_p mid_p sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ strong, so mid_p follows vfbp
+
+* power-down hold of the sink node
+XNoff nbot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
+.ends slato_schmitt

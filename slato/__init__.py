@@ -1,0 +1,1 @@
+# SLATO bench tools

@@ -1,0 +1,349 @@
+# SLATO bench figures
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOW, MIDDLE, HIGH = 0.3, 0.5, 0.7
+TEMPERATURES = (0, 15, 27, 45, 70)
+NUMBER_TEXT = re.compile(r"[^0-9.eE+\-\s]")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Records
+
+def column_name(word):
+    word = word.lower()
+    if word.startswith("v(") and word.endswith(")"):
+        word = word[2:-1]
+    return word
+
+
+def read_record(path, columns):
+    path = Path(path)
+    name = path.name
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{name} is missing") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{name} is garbled (not ASCII text)") from None
+
+    # Reject an unterminated last line, because a record cut mid-number can still parse.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{name} is truncated (its last line has no line end)")
+    lines = text.rstrip().split("\n")
+
+    # Check the header
+    names = [column_name(word) for word in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{name} does not begin with a time column")
+    for column in names:
+        if names.count(column) > 1:
+            raise MeasureError(f"{name} names column {column} twice")
+    missing = [column for column in columns if column not in names]
+    if missing:
+        raise MeasureError(f"{name} lacks column {', '.join(missing)}")
+
+    # Check every row's width
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{name} holds fewer than two rows")
+    width = len(names)
+    for number, row in enumerate(rows, start=2):
+        count = len(row.split())
+        if count != width:
+            state = "truncated" if number == len(lines) else "garbled"
+            raise MeasureError(f"{name} is {state}: line {number} holds {count} values for {width} columns")
+
+    # Parse the values
+    body = "\n".join(rows)
+    bad = NUMBER_TEXT.search(body)
+    if bad:
+        number = body.count("\n", 0, bad.start()) + 2
+        raise MeasureError(f"{name} is garbled: line {number} holds a value that is not a number")
+    try:
+        table = np.array(body.split(), dtype=float).reshape(len(rows), width)
+    except ValueError as error:
+        raise MeasureError(f"{name} is garbled: {error}") from None
+    finite = np.isfinite(table).all(axis=1)
+    if not finite.all():
+        number = int(np.argmin(finite)) + 2
+        raise MeasureError(f"{name} is garbled: line {number} holds a value that is not finite")
+    steps = np.diff(table[:, 0])
+    if (steps <= 0).any():
+        number = int(np.argmax(steps <= 0)) + 3
+        raise MeasureError(f"{name} is garbled: time does not increase at line {number}")
+
+    return {column: table[:, index] for index, column in enumerate(names)}
+
+
+# Waveforms
+
+def bands(v, vdd):
+    return np.where(v < LOW * vdd, -1, np.where(v > HIGH * vdd, 1, 0))
+
+
+def edges(t, v, vdd):
+    # Count an edge only when the signal swings from one band to the other, and
+    # time it at its first mid-level crossing. A partial excursion gives no edge.
+    band = bands(v, vdd)
+    visits = np.flatnonzero(band)
+    start, stop = visits[:-1], visits[1:]
+    swing = band[start] != band[stop]
+    middle = v - MIDDLE * vdd
+    times, levels = [], []
+    for first, last in zip(start[swing], stop[swing]):
+        level = band[last]
+        segment = middle[first:last + 1] * level
+        step = int(np.argmax((segment[:-1] < 0) & (segment[1:] >= 0)))
+        index = first + step
+        fraction = segment[step] / (segment[step] - segment[step + 1])
+        times.append(t[index] + fraction * (t[index + 1] - t[index]))
+        levels.append(level)
+    return np.array(times, dtype=float), np.array(levels, dtype=int)
+
+
+def rising(t, v, vdd):
+    times, levels = edges(t, v, vdd)
+    return times[levels > 0]
+
+
+def excursions(t, v, vdd):
+    band = bands(v, vdd)
+    visits = np.flatnonzero(band)
+    start, stop = visits[:-1], visits[1:]
+    partial = (band[start] == band[stop]) & (stop > start + 1)
+    return t[start[partial] + 1]
+
+
+def average(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return area / (stop - start)
+
+
+def first_after(times, moment, message):
+    later = times[times > moment]
+    if not len(later):
+        raise MeasureError(message)
+    return later[0]
+
+
+def microseconds(seconds):
+    return f"{seconds * 1e6:.1f} us"
+
+
+# Steady oscillation
+
+def steady_window(record, name):
+    t = record["time"]
+    rise = rising(t, record["clk"], record["vdd"])
+    if len(rise) < 6:
+        raise MeasureError(f"{name}: clk shows {len(rise)} rising edges, at least 6 are needed")
+
+    window = rise[-5:]
+    periods = np.diff(window)
+    mean = periods.mean()
+    if t[-1] - rise[-1] > 1.5 * mean:
+        raise MeasureError(f"{name}: clk stalled, its last rising edge is {microseconds(t[-1] - rise[-1])} before the end")
+    if np.abs(periods - mean).max() > 0.05 * mean:
+        spread = ", ".join(microseconds(period) for period in periods)
+        raise MeasureError(f"{name}: clk has not settled, its last periods are {spread}")
+    return window
+
+
+def frequency(record, name):
+    window = steady_window(record, name)
+    return 4 / (window[-1] - window[0])
+
+
+# Benches
+
+def osc(folder):
+    record = read_record(folder / "osc.dat", ("vdd", "clk", "idd"))
+    t, vdd = record["time"], record["vdd"]
+    window = steady_window(record, "osc.dat")
+    start, stop = window[0], window[-1]
+
+    # Sum the high time of the measured periods
+    times, levels = edges(t, record["clk"], vdd)
+    fall = times[(levels < 0) & (times > start) & (times < stop)]
+    high = np.sum(fall - window[:-1])
+
+    return {
+        "f_khz": 4 / (stop - start) / 1e3,
+        "power_nw": average(t, vdd * record["idd"], start, stop) * 1e9,
+        "duty_pct": high / (stop - start) * 100,
+    }
+
+
+def drift(folder):
+    khz = {}
+    for temperature in TEMPERATURES:
+        name = f"drift_{temperature}.dat"
+        record = read_record(folder / name, ("vdd", "clk"))
+        khz[temperature] = frequency(record, name) / 1e3
+
+    values = list(khz.values())
+    figures = {"drift_pct": (max(values) - min(values)) / khz[27] * 100}
+    figures.update({f"f_{temperature}c_khz": khz[temperature] for temperature in TEMPERATURES})
+    return figures
+
+
+def pd(folder):
+    record = read_record(folder / "pd.dat", ("vdd", "en", "clk", "idd"))
+    t, vdd = record["time"], record["vdd"]
+
+    # Find the disable
+    times, levels = edges(t, record["en"], vdd)
+    t_off = first_after(times[levels < 0], -np.inf, "en never falls")
+
+    # Check that the macro ran and that the window is recorded
+    count = np.count_nonzero(rising(t, record["clk"], vdd) < t_off)
+    if count < 3:
+        raise MeasureError(f"clk shows {count} rising edges before en falls, at least 3 are needed")
+    stop = t_off + 1.5e-3
+    if t[-1] < stop:
+        raise MeasureError(f"pd.dat ends {(t[-1] - t_off) * 1e3:.3f} ms after en falls, 1.5 ms are needed")
+
+    return {"i_pd_na": average(t, record["idd"], t_off + 1e-3, stop) * 1e9}
+
+
+def wake(folder):
+    record = read_record(folder / "wake.dat", ("vdd", "en", "clk", "clk_out", "clk_ok"))
+    t, vdd = record["time"], record["vdd"]
+    en, en_level = edges(t, record["en"], vdd)
+    clk, clk_level = edges(t, record["clk"], vdd)
+    out, out_level = edges(t, record["clk_out"], vdd)
+    ok, ok_level = edges(t, record["clk_ok"], vdd)
+
+    # Find enable, clk_ok, disable and gate closing
+    t_on = first_after(en[en_level > 0], -np.inf, "en never rises")
+    t_ok = first_after(ok[ok_level > 0], t_on, "clk_ok never rises after en")
+    t_dis = first_after(en[en_level < 0], t_ok, "en never falls after clk_ok")
+    t_close = first_after(clk[clk_level < 0], t_dis, "wake.dat ends before clk falls after the disable")
+
+    # Accept the closing fall of clk_out up to the next rise of clk, because
+    # clk_out lags the falling edge of clk that closes the gate.
+    after = out > t_close
+    late = np.count_nonzero(after)
+    cut = t_close
+    if late and out_level[after][0] < 0:
+        closing = out[after][0]
+        reopen = clk[(clk_level > 0) & (clk > t_close)]
+        if not len(reopen) or closing < reopen[0]:
+            late -= 1
+            cut = closing
+
+    # Collect the pulses from enable to closing
+    inside = (out >= t_on) & (out <= cut)
+    times, levels = out[inside], out_level[inside]
+    lengths, kinds = np.diff(times), levels[:-1]
+
+    # Require clean pulses between clk_ok and the disable
+    whole = (times[:-1] >= t_ok) & (times[1:] <= t_dis)
+    for kind, word in ((1, "high"), (-1, "low")):
+        count = np.count_nonzero(whole & (kinds == kind))
+        if count < 4:
+            raise MeasureError(f"clk_out shows {count} whole {word} pulses between clk_ok and the disable, at least 4 are needed")
+    clk_periods = np.diff(clk[(clk_level > 0) & (clk >= t_ok) & (clk <= t_dis)])
+    if not len(clk_periods):
+        raise MeasureError("clk shows no whole period between clk_ok and the disable")
+    reference = np.median(clk_periods)
+    out_periods = np.diff(out[(out_level > 0) & (out >= t_ok) & (out <= t_dis)])
+    worst = out_periods[np.argmax(np.abs(out_periods - reference))]
+    if abs(worst - reference) > 0.05 * reference:
+        raise MeasureError(f"clk_out has a period of {microseconds(worst)} against {microseconds(reference)} of clk")
+
+    # Count runts
+    short = 0
+    for kind in (1, -1):
+        pulses = lengths[kinds == kind]
+        if len(pulses):
+            short += np.count_nonzero(pulses < 0.9 * np.median(pulses))
+    partial = np.count_nonzero(excursions(t, record["clk_out"], vdd) >= t_on)
+
+    return {
+        "wake_ms": (t_ok - t_on) * 1e3,
+        "early_edges": int(np.count_nonzero((out > t_on) & (out < t_ok))),
+        "runts": int(short + partial + late),
+    }
+
+
+def ramp(folder):
+    record = read_record(folder / "ramp.dat", ("vdd", "clk"))
+    t, vdd = record["time"], record["vdd"]
+
+    # Find the start of the supply ramp
+    final = vdd[-1]
+    if final <= 0:
+        raise MeasureError("vdd never rises")
+    index = int(np.argmax(vdd > 0.01 * final))
+    t0 = t[0]
+    if index:
+        before = index - 1
+        fraction = (0.01 * final - vdd[before]) / (vdd[index] - vdd[before])
+        t0 = t[before] + fraction * (t[index] - t[before])
+    if t[-1] - t0 < 3e-3:
+        raise MeasureError(f"ramp.dat spans {(t[-1] - t0) * 1e3:.3f} ms from the ramp's start, at least 3 ms are needed")
+
+    # Check the final period
+    rise = rising(t, record["clk"], vdd)
+    if len(rise) < 2:
+        raise MeasureError(f"clk shows {len(rise)} rising edges")
+    periods = np.diff(rise)
+    last = periods[-1]
+    if t[-1] - rise[-1] > 1.5 * last:
+        raise MeasureError(f"clk stalled, its last rising edge is {microseconds(t[-1] - rise[-1])} before the end")
+
+    # Find the settle point
+    outside = np.flatnonzero(np.abs(periods - last) > 0.05 * last)
+    settle = outside[-1] + 1 if len(outside) else 0
+    count = len(periods) - settle
+    if count < 5:
+        raise MeasureError(f"clk holds {count} periods after the settle point, at least 5 are needed")
+
+    return {"settle_ms": (rise[settle] - t0) * 1e3}
+
+
+BENCHES = {"osc": osc, "drift": drift, "pd": pd, "wake": wake, "ramp": ramp}
+
+
+def main(arguments):
+    usage = f"usage: python3 -m slato.measure {'|'.join(BENCHES)} [FOLDER]"
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
+        print(f"error: {usage}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+
+    try:
+        folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise MeasureError(f"{folder} is not a folder")
+        figures = BENCHES[bench](folder)
+    except MeasureError as error:
+        print(f"error: {bench}: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

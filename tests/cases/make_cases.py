@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# Synthetic bench records
+#
+# This script writes every case under tests/cases/measure/, and those records
+# are generated. Change this script and rerun it rather than editing a record.
+
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = Path(__file__).resolve().parent / "measure"
+VDD = 1.8
+EDGE = 1e-6
+GRID = 10e-6
+US = 1e-6
+MS = 1e-3
+
+output = CASES
+
+
+# Waveforms
+
+def steps(changes, start=0.0):
+    # Each change is (midpoint, new level), reached over one EDGE
+    points = [(0.0, start)]
+    level = start
+    for moment, new in changes:
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new)]
+        level = new
+    return points
+
+
+def clock(rises, high):
+    return [change for rise in rises for change in ((rise, 1.0), (rise + high, 0.0))]
+
+
+def rises_from(first, periods):
+    return list(first + np.concatenate(([0.0], np.cumsum(periods))))
+
+
+def grid(end, *waves):
+    times = [np.arange(0.0, end, GRID), [end]]
+    times += [[point[0] for point in wave if 0 <= point[0] <= end] for wave in waves]
+    # Round to 0.1 ns so that corners met twice give one row
+    return np.unique(np.round(np.concatenate(times), 10))
+
+
+def sample(points, t):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+# Record files
+
+def write(case, file, t, columns):
+    folder = output / case
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["time", *columns]
+    table = np.column_stack([t, *columns.values()])
+    lines = [" " + "".join(name.ljust(16) for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) + " " for row in table]
+    path = folder / file
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {case}/{file} ({path.stat().st_size} bytes)")
+    return path
+
+
+def logic(t, vdd, changes, start=0.0):
+    return sample(steps(changes, start), t) * vdd
+
+
+# Oscillator records
+
+def osc_record(case, periods, high, idd, end_after=50 * US, invert=False, names=("v(vdd)", "v(clk)", "idd")):
+    rises = rises_from(50 * US, periods)
+    changes = clock(rises, high)
+    end = rises[-1] + end_after
+    t = grid(end, steps(changes), idd)
+    vdd = np.full_like(t, VDD)
+    level = sample(steps(changes), t)
+    if invert:
+        level = 1 - level
+    columns = dict(zip(names, (vdd, level * vdd, sample(idd, t))))
+    return write(case, "osc.dat", t, columns)
+
+
+def clocked_current(periods, high, surge_until):
+    # Draw 500 nA during start-up, then 40 nA while clk is high and 60 nA while it is low
+    rises = rises_from(50 * US, periods)
+    points = [(0.0, 500e-9), (surge_until - EDGE / 2, 500e-9), (surge_until + EDGE / 2, 60e-9)]
+    for rise in rises:
+        if rise > surge_until:
+            points += [(rise - EDGE / 2, 60e-9), (rise + EDGE / 2, 40e-9),
+                       (rise + high - EDGE / 2, 40e-9), (rise + high + EDGE / 2, 60e-9)]
+    return points
+
+
+def constant(value):
+    return [(0.0, value), (1.0, value)]
+
+
+def osc_cases():
+    settling = [130 * US, 120 * US, 110 * US] + [100 * US] * 8
+    current = clocked_current(settling, 30 * US, 400 * US)
+    good = osc_record("osc_period_100us_duty_30", settling, 30 * US, current)
+    osc_record("osc_inverted_duty_70", settling, 30 * US, current, invert=True)
+
+    # Tails that lengthen and shorten inside the 5% band
+    slowing = [100 * US] * 6 + [101 * US, 102 * US, 103 * US, 104 * US]
+    quickening = [106 * US, 105 * US, 104 * US, 103 * US, 102 * US, 101 * US, 100 * US]
+    osc_record("osc_tail_slowing", slowing, 30 * US, constant(50e-9))
+    osc_record("osc_tail_quickening", quickening, 30 * US, constant(50e-9))
+
+    # Records that must fail
+    osc_record("osc_five_edges", [100 * US] * 4, 30 * US, constant(50e-9))
+    osc_record("osc_unsettled", [100 * US * 1.1 ** k for k in range(8)], 30 * US, constant(50e-9))
+    osc_record("osc_stalled", [100 * US] * 8, 30 * US, constant(50e-9), end_after=600 * US)
+    osc_record("osc_missing_idd", settling, 30 * US, current, names=("vdd", "clk"))
+    t = grid(1.2 * MS)
+    write("osc_no_edges", "osc.dat", t, {"vdd": np.full_like(t, VDD), "clk": np.zeros_like(t),
+                                         "idd": np.full_like(t, 50e-9)})
+
+    # Damaged copies of the good record
+    text = good.read_text()
+    lines = text.split("\n")
+    middle = len(lines) // 2
+    damaged = {
+        "osc_truncated_mid_row": text[:len("\n".join(lines[:middle])) + 30],
+        "osc_truncated_mid_number": "\n".join(lines[:middle] + [lines[middle].rstrip()[:-6]]),
+        "osc_truncated_short_row": "\n".join(lines[:middle] + [" ".join(lines[middle].split()[:2])]) + "\n",
+        "osc_garbled_text": text.replace(lines[middle], lines[middle].replace("e-0", "x-0", 1)),
+        "osc_garbled_nan": text.replace(lines[middle], " ".join(lines[middle].split()[:2] + ["nan", "nan"])),
+        "osc_time_backwards": "\n".join(lines[:middle] + [lines[middle + 1], lines[middle]] + lines[middle + 2:]),
+    }
+    for case, content in damaged.items():
+        (output / case).mkdir()
+        path = output / case / "osc.dat"
+        path.write_text(content)
+        print(f"wrote {case}/osc.dat ({path.stat().st_size} bytes)")
+
+
+# Drift records
+
+def drift_record(case, khz):
+    for temperature, frequency in khz.items():
+        period = 1 / (frequency * 1e3)
+        rises = rises_from(50 * US, [period] * 10)
+        changes = clock(rises, period / 2)
+        end = rises[-1] + period / 2
+        t = grid(end, steps(changes))
+        write(case, f"drift_{temperature}.dat", t,
+              {"vdd": np.full_like(t, VDD), "clk": logic(t, VDD, changes)})
+
+
+def drift_cases():
+    drift_record("drift_fastest_cold", {0: 10.5, 15: 9.8, 27: 10.0, 45: 10.2, 70: 9.9})
+    drift_record("drift_fastest_hot", {0: 9.9, 15: 10.2, 27: 10.0, 45: 9.8, 70: 10.5})
+    drift_record("drift_missing_45c", {0: 10.5, 15: 9.8, 27: 10.0, 70: 9.9})
+
+    # Stop the 70 C clock half-way
+    drift_record("drift_stalled_70c", {0: 10.5, 15: 9.8, 27: 10.0, 45: 10.2})
+    rises = rises_from(50 * US, [100 * US] * 5)
+    changes = clock(rises, 50 * US)
+    t = grid(1.1 * MS, steps(changes))
+    write("drift_stalled_70c", "drift_70.dat", t, {"vdd": np.full_like(t, VDD), "clk": logic(t, VDD, changes)})
+
+
+# Power-down records
+
+def pd_record(case, end=3.0 * MS, runs=True, disable=True):
+    t_off = 1.0 * MS
+    en_changes = [(50 * US, 1.0)] + ([(t_off, 0.0)] if disable else [])
+    clk_changes = clock(rises_from(200 * US, [100 * US] * 7), 50 * US) if runs else []
+    idd = [(0.0, 60e-9), (t_off, 60e-9), (t_off + 0.2 * MS, 30e-9), (t_off + 1.0 * MS, 6e-9),
+           (t_off + 1.5 * MS, 4e-9), (t_off + 2.0 * MS, 3e-9)]
+    t = grid(end, steps(en_changes), steps(clk_changes), idd)
+    write(case, "pd.dat", t, {"v(vdd)": np.full_like(t, VDD), "v(en)": logic(t, VDD, en_changes),
+                              "v(clk)": logic(t, VDD, clk_changes), "idd": sample(idd, t)})
+
+
+def pd_cases():
+    pd_record("pd_leak_5na")
+    pd_record("pd_short_record", end=2.3 * MS)
+    pd_record("pd_never_ran", runs=False)
+    pd_record("pd_no_disable", disable=False)
+
+
+# Wake records
+
+def wake_record(case, out_changes=None, disable_period=12, end=1.9 * MS, ok=True, extra=(), start_high=False):
+    # clk rises every 100 us from 0.3 ms with 40 us high. clk_ok rises 1 us after
+    # the rise that ends the fourth period, and the gate opens on the next fall.
+    period, high, lag = 100 * US, 40 * US, 0.2 * US
+    rises = rises_from(0.3 * MS, [period] * 20)
+    t_dis = rises[disable_period] + 10 * US
+    t_close = rises[disable_period] + high
+    if out_changes is None:
+        out_changes = clock([rise + lag for rise in rises[5:disable_period + 1]], high)
+    out_changes = sorted(list(out_changes) + list(extra))
+    en_changes = [(0.1 * MS, 1.0)] + ([(t_dis, 0.0)] if t_dis < end else [])
+    ok_changes = [(rises[4] + 1 * US, 1.0), (t_close + 1 * US, 0.0)] if ok else []
+    rst_changes = [(50 * US, 1.0)]
+    clk_changes = clock([rise for rise in rises if rise < end], high)
+    waves = [steps(changes) for changes in (out_changes, en_changes, ok_changes, rst_changes, clk_changes)]
+    t = grid(end, *waves)
+    columns = {
+        "vdd": np.full_like(t, VDD),
+        "en": logic(t, VDD, en_changes),
+        "rst_n": logic(t, VDD, rst_changes),
+        "clk": logic(t, VDD, clk_changes),
+        "clk_out": logic(t, VDD, out_changes, 1.0 if start_high else 0.0),
+        "clk_ok": logic(t, VDD, ok_changes),
+    }
+    return write(case, "wake.dat", t, columns)
+
+
+def wake_cases():
+    lag, high = 0.2 * US, 40 * US
+    rises = rises_from(0.3 * MS, [100 * US] * 20)
+    gated = [rise + lag for rise in rises[5:13]]
+
+    wake_record("wake_disable_in_high_whole")
+
+    # Short pulses at either end and in the middle, and a first pulse that starts late
+    last_cut = clock(gated, high)
+    last_cut[-1] = (rises[12] + 10 * US + lag, 0.0)
+    wake_record("wake_disable_cuts_last_pulse", last_cut)
+    first_short = clock(gated, high)
+    first_short[1] = (rises[5] + 15 * US + lag, 0.0)
+    wake_record("wake_first_pulse_short", first_short)
+    first_late = clock(gated, high)
+    first_late[0] = (rises[5] + 25 * US + lag, 1.0)
+    wake_record("wake_first_pulse_late", first_late)
+    middle_cut = clock(gated, high)
+    middle_cut[7] = (rises[8] + 10 * US + lag, 0.0)
+    wake_record("wake_runt_mid", middle_cut)
+
+    # Partial excursions: a rise to 0.6 vdd in a low phase, a dip to 0.4 vdd in a high phase
+    wake_record("wake_excursion_up", extra=[(1.17 * MS, 0.6), (1.175 * MS, 0.0)])
+    wake_record("wake_excursion_down", extra=[(1.32 * MS, 0.4), (1.325 * MS, 1.0)])
+
+    # One clk pulse passed before clk_ok
+    wake_record("wake_early_edge", extra=[(rises[2] + lag, 1.0), (rises[2] + high + lag, 0.0)])
+
+    # clk_out idling high, so its edges are swapped
+    inverted = [(moment, 1.0 - level) for moment, level in clock(gated, high)]
+    wake_record("wake_clk_out_inverted", inverted, start_high=True)
+
+    # Gate that never closes
+    wake_record("wake_gate_stays_open", clock([rise + lag for rise in rises[5:16]], high))
+
+    # Records that must fail
+    wake_record("wake_dead_clk_out", [])
+    halved = [(rise + lag, float(index % 2 == 0)) for index, rise in enumerate(rises[5:18])]
+    wake_record("wake_clk_out_half_rate", halved, disable_period=14, end=2.1 * MS)
+    wake_record("wake_no_clk_ok", ok=False)
+    wake_record("wake_en_never_falls", disable_period=19)
+    wake_record("wake_ends_before_close", end=1.53 * MS)
+
+
+# Supply ramp records
+
+def ramp_record(case, periods, first=0.6 * MS, end=3.2 * MS):
+    vdd_points = [(0.0, 0.0), (0.1 * MS, 0.0), (1.1 * MS, VDD)]
+    rises = [rise for rise in rises_from(first, periods) if rise < end]
+    changes = clock(rises, 50 * US)
+    t = grid(end, vdd_points, steps(changes))
+    vdd = sample(vdd_points, t)
+    write(case, "ramp.dat", t, {"vdd": vdd, "clk": logic(t, vdd, changes)})
+
+
+def ramp_cases():
+    steady = [100 * US] * 30
+    from_above = [200 * US, 150 * US, 104 * US, 98 * US, 107 * US, 103 * US, 101 * US] + steady
+    from_below = [40 * US, 70 * US, 96 * US, 102 * US, 93 * US, 97 * US, 99 * US] + steady
+    ramp_record("ramp_settles_from_above", from_above)
+    ramp_record("ramp_settles_from_below", from_below, first=0.8 * MS)
+    ramp_record("ramp_short_record", from_above, end=2.9 * MS)
+    ramp_record("ramp_stalled", from_above[:14])
+    ramp_record("ramp_four_periods_after_settle", [100 * US] * 19 + [110 * US] + [100 * US] * 4, first=0.7 * MS)
+
+
+def main(folder):
+    global output
+    output = Path(folder)
+
+    # Clear the committed cases. Any other folder must be new, so nothing else is deleted.
+    if output == CASES:
+        shutil.rmtree(CASES, ignore_errors=True)
+    output.mkdir(parents=True)
+    note = output / "README.md"
+    note.write_text("# Measurement cases\n\nEvery record in this folder is generated by `tests/cases/make_cases.py`.\n"
+                    "Change the script and rerun it rather than editing a record.\n")
+    print("wrote README.md")
+
+    osc_cases()
+    drift_cases()
+    pd_cases()
+    wake_cases()
+    ramp_cases()
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else CASES)

@@ -1,0 +1,227 @@
+# Bench figure tests
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+sys.path.insert(0, str(ROOT))
+
+from slato import measure  # noqa: E402
+
+WAKE = 0.701 - 0.1
+
+# Figures each case must print
+FIGURES = [
+    # Periods 130, 120 and 110 us settle to 100 us with 30 us high. The supply
+    # draws 40 nA while clk is high and 60 nA while it is low.
+    ("osc", "osc_period_100us_duty_30", {"f_khz": 10.0, "power_nw": 1.8 * (0.3 * 40 + 0.7 * 60), "duty_pct": 30.0}),
+    ("osc", "osc_inverted_duty_70", {"f_khz": 10.0, "power_nw": 1.8 * (0.3 * 40 + 0.7 * 60), "duty_pct": 70.0}),
+
+    # Last four periods 101 to 104 us and 103 to 100 us, 30 us high, 50 nA
+    ("osc", "osc_tail_slowing", {"f_khz": 4 / 0.410, "power_nw": 90.0, "duty_pct": 4 * 30 / 410 * 100}),
+    ("osc", "osc_tail_quickening", {"f_khz": 4 / 0.406, "power_nw": 90.0, "duty_pct": 4 * 30 / 406 * 100}),
+
+    ("drift", "drift_fastest_cold", {"drift_pct": 7.0, "f_0c_khz": 10.5, "f_15c_khz": 9.8, "f_27c_khz": 10.0,
+                                     "f_45c_khz": 10.2, "f_70c_khz": 9.9}),
+    ("drift", "drift_fastest_hot", {"drift_pct": 7.0, "f_0c_khz": 9.9, "f_15c_khz": 10.2, "f_27c_khz": 10.0,
+                                    "f_45c_khz": 9.8, "f_70c_khz": 10.5}),
+
+    # idd falls linearly from 6 nA to 4 nA over the window
+    ("pd", "pd_leak_5na", {"i_pd_na": 5.0}),
+
+    # en rises at 0.1 ms and clk_ok at 0.701 ms
+    ("wake", "wake_disable_in_high_whole", {"wake_ms": WAKE, "early_edges": 0, "runts": 0}),
+    ("wake", "wake_disable_cuts_last_pulse", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_first_pulse_short", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_runt_mid", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_excursion_up", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_excursion_down", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_early_edge", {"wake_ms": WAKE, "early_edges": 2, "runts": 0}),
+    ("wake", "wake_clk_out_inverted", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    ("wake", "wake_gate_stays_open", {"wake_ms": WAKE, "early_edges": 0, "runts": 6}),
+
+    # vdd passes 1% at 0.11 ms; the settle points are 0.6 + 0.659 ms and 0.8 + 0.401 ms
+    ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11}),
+    ("ramp", "ramp_settles_from_below", {"settle_ms": 1.201 - 0.11}),
+]
+
+# Cases that must print no figure, with a part of the error
+FAILURES = [
+    ("osc", "osc_no_edges", "0 rising edges"),
+    ("osc", "osc_five_edges", "5 rising edges"),
+    ("osc", "osc_stalled", "clk stalled"),
+    ("osc", "osc_unsettled", "not settled"),
+    ("osc", "osc_missing_idd", "lacks column idd"),
+    ("osc", "osc_truncated_mid_row", "truncated"),
+    ("osc", "osc_truncated_mid_number", "truncated"),
+    ("osc", "osc_truncated_short_row", "truncated"),
+    ("osc", "osc_garbled_text", "garbled"),
+    ("osc", "osc_garbled_nan", "garbled"),
+    ("osc", "osc_time_backwards", "time does not increase"),
+    ("drift", "drift_missing_45c", "drift_45.dat is missing"),
+    ("drift", "drift_stalled_70c", "drift_70.dat: clk stalled"),
+    ("pd", "pd_short_record", "1.5 ms are needed"),
+    ("pd", "pd_never_ran", "0 rising edges before en falls"),
+    ("pd", "pd_no_disable", "en never falls"),
+    ("wake", "wake_dead_clk_out", "0 whole high pulses"),
+    ("wake", "wake_clk_out_half_rate", "period of 200.0 us"),
+    ("wake", "wake_first_pulse_late", "period of 75.0 us"),
+    ("wake", "wake_no_clk_ok", "clk_ok never rises"),
+    ("wake", "wake_en_never_falls", "en never falls after clk_ok"),
+    ("wake", "wake_ends_before_close", "ends before clk falls"),
+    ("ramp", "ramp_short_record", "at least 3 ms"),
+    ("ramp", "ramp_stalled", "clk stalled"),
+    ("ramp", "ramp_four_periods_after_settle", "4 periods after the settle point"),
+]
+
+RECORDS = {"osc": "osc.dat", "drift": "drift_0.dat", "pd": "pd.dat", "wake": "wake.dat", "ramp": "ramp.dat"}
+
+
+def run(*arguments, env=None):
+    command = [sys.executable, "-m", "slato.measure", *map(str, arguments)]
+    print("running", " ".join(command[1:]))
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def parse(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match[1]] = match[2]
+    return figures
+
+
+def check_error(result, fragment):
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+    assert fragment in lines[0]
+
+
+# Figures through the command
+
+@pytest.mark.parametrize("bench, case, expected", FIGURES, ids=[row[1] for row in FIGURES])
+def test_command_figures(bench, case, expected):
+    result = run(bench, CASES / case)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    figures = parse(result.stdout)
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        if isinstance(value, int):
+            assert figures[name] == str(value), name
+        else:
+            assert float(figures[name]) == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("bench, case, fragment", FAILURES, ids=[row[1] for row in FAILURES])
+def test_command_failures(bench, case, fragment):
+    check_error(run(bench, CASES / case), fragment)
+
+
+# Figures through the functions
+
+@pytest.mark.parametrize("bench, case, expected", FIGURES, ids=[row[1] for row in FIGURES])
+def test_function_figures(bench, case, expected):
+    figures = measure.BENCHES[bench](CASES / case)
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        if isinstance(value, int):
+            assert type(figures[name]) is int and figures[name] == value, name
+        else:
+            assert figures[name] == pytest.approx(value, rel=1e-6), name
+
+
+@pytest.mark.parametrize("bench, case, fragment", FAILURES, ids=[row[1] for row in FAILURES])
+def test_function_failures(bench, case, fragment):
+    with pytest.raises(measure.MeasureError, match=re.escape(fragment)):
+        measure.BENCHES[bench](CASES / case)
+
+
+# Folders and arguments
+
+@pytest.mark.parametrize("bench", RECORDS)
+def test_missing_record(bench, tmp_path):
+    check_error(run(bench, tmp_path), f"{RECORDS[bench]} is missing")
+
+
+def test_folder_from_environment():
+    env = dict(os.environ, SIGNOFF_DIR=str(CASES / "pd_leak_5na"))
+    result = run("pd", env=env)
+    assert result.returncode == 0, result.stderr
+    assert float(parse(result.stdout)["i_pd_na"]) == pytest.approx(5.0, rel=1e-5)
+
+
+def test_no_folder():
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    check_error(run("osc", env=env), "SIGNOFF_DIR is not set")
+
+
+def test_unknown_bench(tmp_path):
+    check_error(run("jitter", tmp_path), "usage")
+
+
+# Building blocks
+
+def test_column_names():
+    header = (CASES / "osc_period_100us_duty_30" / "osc.dat").read_text().split("\n")[0].split()
+    assert header == ["time", "v(vdd)", "v(clk)", "idd"]
+    record = measure.read_record(CASES / "osc_period_100us_duty_30" / "osc.dat", ("vdd", "clk", "idd"))
+    assert list(record) == ["time", "vdd", "clk", "idd"]
+
+
+def test_edges_need_a_full_swing():
+    t = np.arange(9.0)
+    vdd = np.full(9, 1.8)
+    v = np.array([0.0, 1.08, 0.0, 0.0, 1.8, 1.8, 0.72, 1.8, 0.0])
+    times, levels = measure.edges(t, v, vdd)
+    assert list(times) == pytest.approx([3.5, 7.5])
+    assert list(levels) == [1, -1]
+    assert list(measure.excursions(t, v, vdd)) == [1.0, 6.0]
+
+
+def test_edge_is_the_first_mid_crossing():
+    t = np.arange(4.0)
+    vdd = np.full(4, 1.8)
+    v = np.array([0.0, 1.08, 0.72, 1.8])
+    times, levels = measure.edges(t, v, vdd)
+    assert list(times) == pytest.approx([0.9 / 1.08])
+    assert list(levels) == [1]
+
+
+def test_edges_follow_the_supply():
+    t = np.arange(4.0)
+    vdd = np.array([1.8, 1.8, 1.0, 1.0])
+    v = np.array([0.0, 0.9, 0.9, 0.0])
+    times, levels = measure.edges(t, v, vdd)
+    assert list(times) == pytest.approx([1.0, 2 + 0.4 / 0.9])
+    assert list(levels) == [1, -1]
+
+
+def test_average_interpolates_its_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    y = np.array([0.0, 2.0, 2.0])
+    assert measure.average(t, y, 0.5, 1.5) == pytest.approx(1.75)
+
+
+# Generated cases
+
+def test_cases_match_their_generator(tmp_path):
+    output = tmp_path / "measure"
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "make_cases.py"), str(output)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.relative_to(output) for path in output.rglob("*") if path.is_file())
+    committed = sorted(path.relative_to(CASES) for path in CASES.rglob("*") if path.is_file())
+    assert written == committed
+    for path in written:
+        assert (output / path).read_bytes() == (CASES / path).read_bytes(), path
