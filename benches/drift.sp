@@ -1,0 +1,36 @@
+SLATO drift bench
+.param vdd=1.8
+.include $ROOT/analog/slato_analog.sp
+
+* Supply the macro and the kit cells separately
+Vdd vdd 0 {vdd}
+Vdig vdig 0 {vdd}
+
+* Enable the macro through a kit buffer
+Ven en_input 0 PWL(0 0 10u 0 10.001u {vdd})
+xenable en_input 0 0 vdig vdig en sky130_fd_sc_hd__buf_1
+
+* Run the macro
+xmacro vdd 0 en clk slato_analog
+
+* Load clk with four kit inputs
+xload1 clk 0 0 vdig vdig load1 sky130_fd_sc_hd__inv_1
+xload2 clk 0 0 vdig vdig load2 sky130_fd_sc_hd__inv_1
+xload3 clk 0 0 vdig vdig load3 sky130_fd_sc_hd__inv_1
+xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
+
+.control
+save vdd clk
+set wr_singlescale
+set wr_vecnames
+
+* Run one start-up at each temperature
+foreach celsius 0 15 27 45 70
+  option temp=$celsius
+  tran 0.1u 1.5m
+  wrdata drift_{$celsius}.dat vdd clk
+  destroy all
+end
+.endc
+
+.end
