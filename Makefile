@@ -20,3 +20,20 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/slato_qual_cosim.vvp
+
+.PHONY: typical test schmitt
+
+# Simulate the whole macro at the typical corner
+typical: cosim
+	signoff sim signoff/slato.toml osc --corner tt --samples 0
+	signoff sim signoff/slato.toml wake --corner tt
+
+# Run the unit tests, then the whole sign-off
+test: cosim
+	python3 -m pytest -q tests
+	status=0; signoff run signoff/slato.toml || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Sweep the Schmitt alone over the supply at the typical corner
+schmitt:
+	signoff sim signoff/slato.toml schmitt --corner tt

@@ -45,15 +45,19 @@ XPbn vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 as=0.435 ad=0.435 ps=3.58
 XNbn1 vnc vnc vnc_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long and narrow for the extra 0.15 V
 XNbn2 vnc_mid vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lower half of the same diode
 
-* feedback rail vfbn, sources up to the bottom limit current
-XPfn1 vfbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
-XPfn2 vfbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, rail current twice the limit
-XNfn vfbn vfbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ wide diode sets vfbn near 0.4 V, hence V_H
-
-* feedback rail vfbp, sinks up to the top limit current
+* feedback rail vfbp, sinks up to the top limit current and feeds vfbn
 XPfp1 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
+XPfp2 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
+XPfp3 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, three cover the vfbn leg and its load
 XNfp2 vfbp vfbp fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ two long stacked diodes set vfbp near 1.2 V, hence V_L
 XNfp1 fp fp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lower diode
+
+* feedback rail vfbn, one pfet V_SG under vfbp
+* Taking vfbn from vfbp cancels the rail's temperature coefficient in V_H
+* against the one of V_L; a plain nfet diode gave -2.4 mV/K on V_H and a
+* 31% drift of the frequency at constant current
+XPfn vfbn vfbn vfbp vfbp sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ drops about 0.8 V, well on its source
+XNfn vfbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit sink that biases the drop
 
 * power-down clamps, pfet gates to vdd and nfet gates to vss
 XPoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage

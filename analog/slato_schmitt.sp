@@ -6,8 +6,8 @@
 * with the supply
 
 * pfet stack, fed from ilimp
-XPtop mid_p in ptop ptop sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ wide, so the pull-up reaches ilimp at V_H even at 1.6 V
-XPbot out in mid_p mid_p sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ sets V_L with the vfbp rail, 2 um^2
+XPtop mid_p in ptop ptop sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ wide, so the pull-up reaches ilimp at V_H even at 1.6 V
+XPbot out in mid_p mid_p sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ sets V_L with the vfbp rail, 4 um^2
 
 * nfet stack, sunk into ilimn
 XNtop out in mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ sets V_H with the vfbn rail

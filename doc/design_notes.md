@@ -28,3 +28,25 @@ At ff, 2.0 V, 70 C the power-down current was 31 nA, nearly all of it in the
 off pfet of the buffer's 0.15 um output stage. The output stage now uses
 0.5 um devices, which still give clean edges into four hd inputs, and the
 block leaks 66 pA at that corner with a stand-in reference.
+
+## Frequency drifted 28% with a flat reference current
+
+With a temperature-independent 5 nA in place of the reference, the drift
+bench gave 9.65 kHz at 0 C and 12.69 kHz at 70 C (28.3%). A quasi-static sweep
+of the Schmitt showed V_H falling by 2.4 mV/K while V_L stayed flat, because
+vfbn was a plain nfet diode and V_H is vfbn plus one nfet V_GS. vfbn is now
+taken one pfet V_SG below vfbp, so the rail's own coefficient cancels against
+the one of V_L. ΔV then moves by -8% from 0 to 70 C in the quasi-static sweep,
+and the loop delay, which shortens with temperature, takes up the rest: the
+same bench gave 0.32% drift at constant current.
+
+## DC sweep of the Schmitt jumped between branches
+
+A DC sweep of the Schmitt at 1.8 V showed no hysteresis at all: the output
+fell at 0.48 V going up and rose at the same point going down, and a coarser
+step gave outputs between the rails. The transient oscillator trips at
+0.39 V and 0.96 V, which matches a hand analysis of the two stacks. With
+nanoampere branch currents the DC solver left the branch it was following.
+The Schmitt bench (`make schmitt`) therefore sweeps the input in a transient
+at 1 V/ms, slow against the Schmitt's microsecond regeneration, and takes V_H
+and V_L where the output crosses half the supply.
