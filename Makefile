@@ -2,6 +2,10 @@
 
 IVERILOG ?= iverilog
 BUILD    := build
+VENV     := $(BUILD)/venv
+
+# Run the measurement code and the tests with the project's own Python packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 QUAL_SOURCES := digital/slato_qual.sv digital/slato_qual_cosim.sv
 
@@ -23,13 +27,19 @@ clean:
 
 .PHONY: typical test schmitt
 
+# Make the Python environment
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Simulate the whole macro at the typical corner
-typical: cosim
+typical: cosim $(VENV)/.installed
 	signoff sim signoff/slato.toml osc --corner tt --samples 0
 	signoff sim signoff/slato.toml wake --corner tt
 
 # Run the unit tests, then the whole sign-off
-test: cosim
+test: cosim $(VENV)/.installed
 	python3 -m pytest -q tests
 	status=0; signoff run signoff/slato.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives the failing case, its severity, the fix that is
 in the design (or the reason for none) and the test or run that covers it,
-with its status in the sign-off run that the README names.
+with its status in the sign-off run that the README names (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +22,22 @@ with its status in the sign-off run that the README names.
      - The feedback drains go to vfbn and vfbp, made from vss-referred diodes
        in slato_bank. The pfet wells of the Schmitt are tied to their sources
        so that body effect does not bring VDD back in.
-     - ``make schmitt`` (bench ``schmitt``, V_H, V_L and ΔV at 1.6, 1.8 and
-       2.0 V at every corner); f_corners at ff_1v6_0c and ss_2v0_70c.
+     - ``make schmitt`` (quasi-static sweep at tt): ΔV is 0.396, 0.440 and
+       0.447 V at 1.6, 1.8 and 2.0 V, so the ±3% supply term is missed at
+       1.6 V (see ``doc/design_notes.md``); f_corners at ff_1v6_0c and
+       ss_2v0_70c: met.
    * - R2
      - One threshold always survives in the reference's exponent; lined up
        with the MIM corner, ss_1v6_0c and ff_1v6_0c land at 5.6 and 17.9 kHz.
      - serious
-     - The surviving device is a large-area pfet whose ss shift raises I_ref,
-       against the high MIM corner (``doc/reference_sizing.md``).
-     - Bench ``iref`` at every corner; f_corners.
+     - Not as planned. The reference built here has a loop whose exponent
+       holds V_T3 (inside V_GS3) and V_T9 against V_T10 and V_T11, all
+       nfets, so no threshold survives and the large-area pfet survivor of
+       the plan has no place (``doc/reference_sizing.md``, Surviving
+       threshold). I_ref then follows Q3's specific current, 15 to 20% low
+       at ss and high at ff, in the same direction as the MIM corner.
+     - Bench ``iref`` at every corner (``signoff sim``); f_corners at every
+       corner: met, 6.78 kHz at ss_2v0_70c and 15.78 kHz at ff_1v6_0c.
    * - R3
      - Disable cuts the last pulse when en resets the qualifier
        asynchronously.
@@ -38,16 +45,17 @@ with its status in the sign-off run that the README names.
      - en never resets the gate or clk_ok. The gate flop samples en on the
        falling edge of clk_raw; asynchronous clears come only from rst_n or
        osc_en low.
-     - Bench ``wake`` (runts), with the disable triggered inside a high phase
-       of clk at every corner. The cocotb cases for en glitches are not built
-       yet.
+     - Bench ``wake`` (runts 0 at every corner), with the disable triggered
+       inside a high phase of clk. The cocotb cases for en glitches are not
+       built yet.
    * - R4
      - Wake margin at the slowest frequency: wake reaches 1.21 to 1.25 ms at
        6 kHz with clk_ok on the falling edge.
      - serious
      - clk_ok rises on the rising edge that ends the fourth period and the
        gate opens on the next falling edge.
-     - Bench ``wake`` at every corner (row wake); bench ``ramp``.
+     - Bench ``wake`` at every corner (row wake: met, at most 0.50 ms);
+       bench ``ramp`` (row ramp_start: met, at most 1.06 ms).
    * - R5
      - Benches pass when nothing happens: a dead clk_out prints no runts and
        no early edges.
@@ -62,14 +70,15 @@ with its status in the sign-off run that the README names.
      - serious
      - At least 31 um² per exponent device, 36 um² per bank pfet unit and
        1 um² per Schmitt device, as repeated unit instances.
-     - Row f_sigma (30 samples).
+     - Row f_sigma (30 samples): met, 0.956 kHz against 1 kHz, a thin
+       margin.
    * - R7
      - Slow edges into unstarved stages and the Schmitt's constant current
        were missing from the power budget.
      - serious for the stretch row
      - The loop inverter and the buffer's first two stages are starved from
        the bank.
-     - Rows power and power_stretch.
+     - Rows power and power_stretch: met, 100.8 nW.
    * - R8
      - A supply ramp with en high leaves the qualifier's flops random.
      - minor
@@ -79,7 +88,7 @@ with its status in the sign-off run that the README names.
      - The bench's kit cells leak into the power-down figure.
      - minor
      - Kit cells run from their own supply source in every bench.
-     - Bench ``pd``.
+     - Bench ``pd`` (row i_pd: met, at most 0.13 nA).
    * - R10
      - d_cosim was expected not to reset the qualifier at time zero.
      - not a fault

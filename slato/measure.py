@@ -272,10 +272,14 @@ def wake(folder):
             short += np.count_nonzero(pulses < 0.9 * np.median(pulses))
     partial = np.count_nonzero(excursions(t, record["clk_out"], vdd) >= t_on)
 
+    # Count a clk_out left high by the gate's closing as a pulse that never
+    # ended; a rise after the closing is already counted as late
+    stuck = int(out_level[-1] > 0 and out[-1] <= t_close)
+
     return {
         "wake_ms": (t_ok - t_on) * 1e3,
         "early_edges": int(np.count_nonzero((out > t_on) & (out < t_ok))),
-        "runts": int(short + partial + late),
+        "runts": int(short + partial + late + stuck),
     }
 
 

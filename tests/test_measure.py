@@ -46,6 +46,7 @@ FIGURES = [
     ("wake", "wake_early_edge", {"wake_ms": WAKE, "early_edges": 2, "runts": 0}),
     ("wake", "wake_clk_out_inverted", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
     ("wake", "wake_gate_stays_open", {"wake_ms": WAKE, "early_edges": 0, "runts": 6}),
+    ("wake", "wake_clk_out_stuck_high", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
 
     # vdd passes 1% at 0.11 ms; the settle points are 0.6 + 0.659 ms and 0.8 + 0.401 ms
     ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11}),

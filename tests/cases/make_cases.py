@@ -248,6 +248,9 @@ def wake_cases():
     inverted = [(moment, 1.0 - level) for moment, level in clock(gated, high)]
     wake_record("wake_clk_out_inverted", inverted, start_high=True)
 
+    # clk_out left high after the gate closed
+    wake_record("wake_clk_out_stuck_high", clock(gated, high)[:-1])
+
     # Gate that never closes
     wake_record("wake_gate_stays_open", clock([rise + lag for rise in rises[5:16]], high))
 

@@ -50,3 +50,79 @@ nanoampere branch currents the DC solver left the branch it was following.
 The Schmitt bench (`make schmitt`) therefore sweeps the input in a transient
 at 1 V/ms, slow against the Schmitt's microsecond regeneration, and takes V_H
 and V_L where the output crosses half the supply.
+
+## Schmitt window at the supply ends (make schmitt)
+
+`make schmitt` runs `signoff sim signoff/slato.toml schmitt --corner tt`, a
+quasi-static sweep of slato_schmitt with its real bias chain (slato_iref and
+slato_bank) and its real load (slato_ramp, loop opened at the ramp node). At
+tt, 27 C it gave:
+
+| Supply | V_H (V) | V_L (V) | ΔV (V) | ΔV against 1.8 V |
+|---|---|---|---|---|
+| 1.6 V | 0.903 | 0.507 | 0.396 | -10.0% |
+| 1.8 V | 0.947 | 0.507 | 0.440 | |
+| 2.0 V | 0.954 | 0.507 | 0.447 | +1.7% |
+
+V_L no longer moves with the supply, but V_H still falls by 44 mV at 1.6 V,
+against the plan's supply term of ±3%. While the input rises towards V_H
+the Schmitt draws the bottom limit current from vfbn, and at 1.6 V the vfbp
+rail that feeds vfbn loses about 60 mV, because its three pfet units then
+leave too little current for its diode stack. This is not fixed in the first
+cut. The frequency rows hold at every corner (f_corners ranges from 6.8 to
+15.8 kHz), so the fix (a stiffer vfbp rail, at the cost of a few nA) is left
+for the corner tuning.
+
+## Reference latched and rang during its design
+
+These failures were met while the reference was sized in scratch block runs
+(tt unless stated).
+
+- A pfet translinear loop did not fit under 1.6 V, because pfet_01v8 needs
+  0.76 to 0.85 V of V_SG at a few nA. The loop was moved to nfets.
+- With Q11's drain on Q9's load diode the loop latched in a high state, since
+  a low p node starved Q11. Q11's drain now goes to vdd.
+- The kit's ss nfet model returned NaN at w = 0.42 um near zero V_DS. Every
+  nfet of the reference is now at least 0.5 um wide. The bank met the same
+  model bin failing its parameter check at 0.42 x 20 um, and its long diode
+  is now two 8 um devices in series.
+- Taking iout straight from the Wilson output latched at ss, 1.6 V, 0 C: the
+  load diode pushed Q11 into triode and the loop lost its restoring path. A
+  cascoded copy at twice the Wilson current now drives iout.
+- An early version with Q2 feeding b and a 24-unit Q3 undershot after the
+  kick and crept for hundreds of microseconds. Q2 now sinks Q3's current
+  directly, and Q3 has 12 units.
+- The loop gain peaked at 0.996 near 7 kHz, because the Q3 path and the
+  Wilson path into g cancel at low frequency but part there, so start-up
+  ended in ringing or collapse. MCB and MCG (gate capacitors on b and g) bring
+  the peak down to 0.42.
+- An unlimited start-up kick flooded b, and a kick that turned off on a
+  charged capacitor turned off too slowly. The kick now runs through the
+  MSUL limiter and stops when the sensed Wilson current (MSUC) outweighs a
+  share of the kick (MSUP).
+- Trapezoidal integration put about ±0.5 nA of ringing on the load current
+  and made the start-up time wrong. The iref bench integrates with Gear.
+- MSUP at 0.5/10 um drew 2 nA instead of about 0.3 nA because of its model
+  bin. It is now four 1/20 um pfets in series.
+
+## Qualifier and benches
+
+- A second Icarus d_cosim instance in one ngspice run stopped with "This VVP
+  simulation has already run and can not be reused", because libvvp keeps
+  global state. The wake bench's disable trigger is therefore built from
+  XSPICE digital parts (six d_dff clocked by clk after clk_ok, then a
+  d_buffer with a 10 us delay).
+- adc_bridge reports x between its thresholds, and d_cosim hands that to the
+  Verilog as x, so a 0-x-1 swing counted as two rising edges and clk_ok came
+  on the third clock edge. The cosim wrapper holds each input's last known
+  level.
+- The levels that d_cosim writes at time zero were lost, because no Verilog
+  process had started, so in the ramp bench the flops were never reset and
+  clk_ok went x. The wrapper's input latch is an always_latch, which also
+  runs once at time zero.
+- Clearing the gate flop from osc_en made Yosys report a loop through the
+  flop's own reset pin. The gate is cleared by rst_n alone, which does not
+  change the behaviour because the gate is already low whenever osc_en is.
+- With en falling at 0.6 ms the pd bench saw only two clk edges before the
+  disable at 6 kHz, and measure.py needs three. en now falls at 0.8 ms and
+  the record runs to 2.4 ms.
