@@ -8,24 +8,28 @@ VENV     := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 QUAL_SOURCES := digital/slato_qual.sv digital/slato_qual_cosim.sv
+WAKE_SOURCES := $(QUAL_SOURCES) benches/wake_sequence.sv
 
 .PHONY: all cosim clean
 
 all: cosim
 
-# Compile the qualifier for d_cosim
-cosim: $(BUILD)/slato_qual_cosim.vvp
+# Compile the qualifier, alone and with the wake bench's sequence, for d_cosim
+cosim: $(BUILD)/slato_qual_cosim.vvp $(BUILD)/slato_wake_sequence.vvp
 
 $(BUILD)/slato_qual_cosim.vvp: $(QUAL_SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -s slato_qual_cosim -o $@ $(QUAL_SOURCES)
+
+$(BUILD)/slato_wake_sequence.vvp: $(WAKE_SOURCES) | $(BUILD)
+	$(IVERILOG) -g2012 -s slato_wake_sequence -o $@ $(WAKE_SOURCES)
 
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/slato_qual_cosim.vvp
+	rm -f $(BUILD)/slato_qual_cosim.vvp $(BUILD)/slato_wake_sequence.vvp
 
-.PHONY: typical test schmitt
+.PHONY: typical test schmitt crossings
 
 # Make the Python environment
 $(VENV)/.installed: requirements.txt
@@ -38,11 +42,22 @@ typical: cosim $(VENV)/.installed
 	signoff sim signoff/slato.toml osc --corner tt --samples 0
 	signoff sim signoff/slato.toml wake --corner tt
 
-# Run the unit tests, then the whole sign-off
+# Run the unit tests, then the whole sign-off of each configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: cosim $(VENV)/.installed
 	python3 -m pytest -q tests
-	status=0; signoff run signoff/slato.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Run each block's shortest bench at every crossing of the specification's ranges
+CROSSINGS := $(shell sed -n 's/^name = "\(.*_mim.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+
+crossings: cosim
+	signoff sim signoff/crossings.toml iref schmitt osc --corner $(CROSSINGS) --samples 0 \
+	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 
 # Sweep the Schmitt alone over the supply at the typical corner
 schmitt:

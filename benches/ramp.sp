@@ -1,23 +1,26 @@
 SLATO ramp bench
 .param vdd=1.8
 .include $ROOT/analog/slato_analog.sp
-.include $ROOT/benches/slato.sp
 
-* Ramp both supplies together
+* Ramp both supplies together from 0 V
 Vdd vdd 0 PWL(0 0 1m {vdd})
 Vdig vdig 0 PWL(0 0 1m {vdd})
 
-* Hold en high from the start and release the reset after the ramp
-* en is driven at full level from a bridge, because a source that followed
-* Vdd would stay below the qualifier's in_high until 0.7 ms.
-.model bench_one d_pullup
-.model bench_drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-aone en_bit bench_one
-adrive [en_bit] [en] bench_drive
-Vreset rst_n 0 PWL(0 0 1.05m 0 1.050001m {vdd})
+* Enable the macro from the ramp itself through a kit buffer on the same ramp
+xenable vdd 0 0 vdd vdd en_macro sky130_fd_sc_hd__buf_1
+xanalog vdd 0 en_macro clk slato_analog
 
-* Run the macro with its qualifier
-xslato vdd 0 vdig en rst_n clk clk_out clk_ok slato
+* Release the reset as VDD passes 1.2 V, then let it follow VDD
+Vreset rst_n 0 PWL(0 0 {1.2m/vdd} 0 {1.2m/vdd + 1n} 1.2 1m {vdd})
+
+* Run the qualifier in Icarus for clk_ok, with its en tied to the ramp
+* osc_en is left unused here, since the enable above comes from VDD.
+.model slato_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.model slato_qual_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/slato_qual_cosim.vvp"]
+.model slato_drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+asense [vdd rst_n clk] [en_bit rst_n_bit clk_bit] slato_sense
+aqualifier [en_bit rst_n_bit clk_bit] [osc_en_bit clk_out_bit clk_ok_bit] slato_qual_vvp
+adrive [clk_ok_bit] [clk_ok] slato_drive
 
 * Load clk with four kit inputs
 xload1 clk 0 0 vdig vdig load1 sky130_fd_sc_hd__inv_1
@@ -26,13 +29,13 @@ xload3 clk 0 0 vdig vdig load3 sky130_fd_sc_hd__inv_1
 xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
 
 .control
-save vdd clk
+save vdd rst_n clk clk_ok
 tran 0.1u 3.2m
 
 * Write the record
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat vdd clk
+wrdata ramp.dat vdd rst_n clk clk_ok
 .endc
 
 .end

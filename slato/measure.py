@@ -166,6 +166,17 @@ def frequency(record, name):
     return 4 / (window[-1] - window[0])
 
 
+def settle_index(periods, reference, name):
+    # The settle point is the first rise after which every period lies within
+    # 5% of the reference, and at least five periods must follow it.
+    outside = np.flatnonzero(np.abs(periods - reference) > 0.05 * reference)
+    settle = outside[-1] + 1 if len(outside) else 0
+    count = len(periods) - settle
+    if count < 5:
+        raise MeasureError(f"{name} holds {count} periods after the settle point, at least 5 are needed")
+    return settle
+
+
 # Benches
 
 def osc(folder):
@@ -218,16 +229,21 @@ def pd(folder):
     return {"i_pd_na": average(t, record["idd"], t_off + 1e-3, stop) * 1e9}
 
 
-def wake(folder):
-    record = read_record(folder / "wake.dat", ("vdd", "en", "clk", "clk_out", "clk_ok"))
-    t, vdd = record["time"], record["vdd"]
-    en, en_level = edges(t, record["en"], vdd)
-    clk, clk_level = edges(t, record["clk"], vdd)
-    out, out_level = edges(t, record["clk_out"], vdd)
-    ok, ok_level = edges(t, record["clk_ok"], vdd)
+WAKE_ENABLES = 4
 
-    # Find enable, clk_ok, disable and gate closing
-    t_on = first_after(en[en_level > 0], -np.inf, "en never rises")
+
+def wake_cycle(t, record, vdd, t_on, stop):
+    window = {}
+    for name in ("en", "clk", "clk_out", "clk_ok"):
+        times, levels = edges(t, record[name], vdd)
+        keep = (times >= t_on) & (times < stop)
+        window[name] = times[keep], levels[keep]
+    en, en_level = window["en"]
+    clk, clk_level = window["clk"]
+    out, out_level = window["clk_out"]
+    ok, ok_level = window["clk_ok"]
+
+    # Find clk_ok, disable and gate closing
     t_ok = first_after(ok[ok_level > 0], t_on, "clk_ok never rises after en")
     t_dis = first_after(en[en_level < 0], t_ok, "en never falls after clk_ok")
     t_close = first_after(clk[clk_level < 0], t_dis, "wake.dat ends before clk falls after the disable")
@@ -245,7 +261,7 @@ def wake(folder):
             cut = closing
 
     # Collect the pulses from enable to closing
-    inside = (out >= t_on) & (out <= cut)
+    inside = out <= cut
     times, levels = out[inside], out_level[inside]
     lengths, kinds = np.diff(times), levels[:-1]
 
@@ -270,11 +286,12 @@ def wake(folder):
         pulses = lengths[kinds == kind]
         if len(pulses):
             short += np.count_nonzero(pulses < 0.9 * np.median(pulses))
-    partial = np.count_nonzero(excursions(t, record["clk_out"], vdd) >= t_on)
+    moments = excursions(t, record["clk_out"], vdd)
+    partial = np.count_nonzero((moments >= t_on) & (moments < stop))
 
     # Count a clk_out left high by the gate's closing as a pulse that never
     # ended; a rise after the closing is already counted as late
-    stuck = int(out_level[-1] > 0 and out[-1] <= t_close)
+    stuck = int(len(out) > 0 and out_level[-1] > 0 and out[-1] <= t_close)
 
     return {
         "wake_ms": (t_ok - t_on) * 1e3,
@@ -283,8 +300,34 @@ def wake(folder):
     }
 
 
+def wake(folder):
+    record = read_record(folder / "wake.dat", ("vdd", "en", "clk", "clk_out", "clk_ok"))
+    t, vdd = record["time"], record["vdd"]
+
+    # Split the record at each enable: the first from power-down, then the
+    # re-enables that follow each disable
+    en, en_level = edges(t, record["en"], vdd)
+    starts = en[en_level > 0]
+    if len(starts) != WAKE_ENABLES:
+        raise MeasureError(f"en rises {len(starts)} times, {WAKE_ENABLES} enables are needed")
+    stops = np.append(starts[1:], np.inf)
+
+    cycles = []
+    for number, (t_on, stop) in enumerate(zip(starts, stops), start=1):
+        try:
+            cycles.append(wake_cycle(t, record, vdd, t_on, stop))
+        except MeasureError as error:
+            raise MeasureError(f"enable {number}: {error}") from None
+
+    figures = {"wake_ms": max(cycle["wake_ms"] for cycle in cycles)}
+    figures["early_edges"] = sum(cycle["early_edges"] for cycle in cycles)
+    figures["runts"] = sum(cycle["runts"] for cycle in cycles)
+    figures.update({f"wake_{number}_ms": cycle["wake_ms"] for number, cycle in enumerate(cycles, start=1)})
+    return figures
+
+
 def ramp(folder):
-    record = read_record(folder / "ramp.dat", ("vdd", "clk"))
+    record = read_record(folder / "ramp.dat", ("vdd", "rst_n", "clk", "clk_ok"))
     t, vdd = record["time"], record["vdd"]
 
     # Find the start of the supply ramp
@@ -310,16 +353,90 @@ def ramp(folder):
         raise MeasureError(f"clk stalled, its last rising edge is {microseconds(t[-1] - rise[-1])} before the end")
 
     # Find the settle point
-    outside = np.flatnonzero(np.abs(periods - last) > 0.05 * last)
-    settle = outside[-1] + 1 if len(outside) else 0
-    count = len(periods) - settle
-    if count < 5:
-        raise MeasureError(f"clk holds {count} periods after the settle point, at least 5 are needed")
+    settle = settle_index(periods, last, "clk")
+    figures = {"settle_ms": (rise[settle] - t0) * 1e3}
 
-    return {"settle_ms": (rise[settle] - t0) * 1e3}
+    # Count the clk pulses between the reset's release and clk_ok that are
+    # shorter than 80% of the last whole pulse of their level, because the
+    # qualifier takes each such pulse as part of a period
+    release = first_after(rising(t, record["rst_n"], vdd), -np.inf, "rst_n is never released")
+    t_ok = first_after(rising(t, record["clk_ok"], vdd), release, "clk_ok never rises after rst_n is released")
+    times, levels = edges(t, record["clk"], vdd)
+    lengths, kinds = np.diff(times), levels[:-1]
+    whole = {kind: lengths[kinds == kind][-1] for kind in (1, -1)}
+    counted = (times[:-1] > release) & (times[1:] <= t_ok)
+    short = sum(np.count_nonzero(counted & (kinds == kind) & (lengths < 0.8 * whole[kind])) for kind in (1, -1))
+    figures["ok_periods"] = int(np.count_nonzero((times > release) & (times <= t_ok) & (levels > 0))) - 1
+    figures["runts"] = int(short)
+    return figures
 
 
-BENCHES = {"osc": osc, "drift": drift, "pd": pd, "wake": wake, "ramp": ramp}
+SUPPLIES = (("1v6", 1.6), ("1v8", 1.8), ("2v0", 2.0))
+
+
+def supply(folder):
+    khz = {}
+    for label, volts in SUPPLIES:
+        name = f"supply_{label}.dat"
+        record = read_record(folder / name, ("vdd", "clk"))
+        level = np.median(record["vdd"])
+        if abs(level - volts) > 0.01:
+            raise MeasureError(f"{name} runs at {level:.3f} V, not {volts} V")
+        khz[label] = frequency(record, name) / 1e3
+
+    values = list(khz.values())
+    figures = {"span_pct": (max(values) - min(values)) / khz["1v8"] * 100}
+    figures.update({f"f_{label}_khz": khz[label] for label, _ in SUPPLIES})
+    return figures
+
+
+def recovery(t, rise, start, stop, reference, name):
+    # Time from the end of a disturbance until every later period before the
+    # next one lies within 5% of the period settled before it
+    inside = rise[(rise > start) & (rise < stop)]
+    if len(inside) < 2:
+        raise MeasureError(f"{name}: clk shows {len(inside)} rising edges after it")
+    periods = np.diff(inside)
+    if stop - inside[-1] > 1.5 * reference:
+        raise MeasureError(f"{name}: clk stalled, its last rising edge is {microseconds(stop - inside[-1])} before the next event")
+    settle = settle_index(periods, reference, name)
+    return inside[settle] - start
+
+
+def brownout(folder):
+    record = read_record(folder / "brownout.dat", ("vdd", "clk", "pull"))
+    t, vdd, clk = record["time"], record["vdd"], record["clk"]
+    nominal = np.median(vdd)
+    rise = rising(t, clk, np.full_like(t, nominal))
+
+    # Find the dip and the pull on the reference's bias line
+    low = np.flatnonzero(vdd < 0.5 * nominal)
+    if not len(low):
+        raise MeasureError("vdd never dips below half its level")
+    last = low[-1]
+    if last + 1 == len(t):
+        raise MeasureError("vdd never comes back from its dip")
+    fraction = (0.5 * nominal - vdd[last]) / (vdd[last + 1] - vdd[last])
+    dip_start, dip_end = t[low[0]], t[last] + fraction * (t[last + 1] - t[last])
+    pulls, levels = edges(t, record["pull"], np.full_like(t, nominal))
+    pull_start = first_after(pulls[levels > 0], dip_end, "the bias line is never pulled after the dip")
+    pull_end = first_after(pulls[levels < 0], pull_start, "the pull on the bias line never ends")
+
+    # Take each reference period from the settled clock before the event
+    figures = {}
+    for label, start, end, stop in (("dip", dip_start, dip_end, pull_start), ("pull", pull_start, pull_end, t[-1])):
+        before = rise[rise < start]
+        if len(before) < 6:
+            raise MeasureError(f"{label}: clk shows {len(before)} rising edges before it, at least 6 are needed")
+        periods = np.diff(before[-5:])
+        reference = periods.mean()
+        if np.abs(periods - reference).max() > 0.05 * reference:
+            raise MeasureError(f"{label}: clk has not settled before it")
+        figures[f"{label}_recover_ms"] = recovery(t, rise, end, stop, reference, label) * 1e3
+    return figures
+
+
+BENCHES = {"osc": osc, "drift": drift, "pd": pd, "wake": wake, "ramp": ramp, "supply": supply, "brownout": brownout}
 
 
 def main(arguments):

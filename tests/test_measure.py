@@ -17,6 +17,14 @@ from slato import measure  # noqa: E402
 
 WAKE = 0.701 - 0.1
 
+
+def wake_figures(early_edges, runts):
+    # Each of the four enables wakes 0.601 ms after its en rises
+    figures = {"wake_ms": WAKE, "early_edges": early_edges, "runts": runts}
+    figures.update({f"wake_{number}_ms": WAKE for number in range(1, 5)})
+    return figures
+
+
 # Figures each case must print
 FIGURES = [
     # Periods 130, 120 and 110 us settle to 100 us with 30 us high. The supply
@@ -36,21 +44,36 @@ FIGURES = [
     # idd falls linearly from 6 nA to 4 nA over the window
     ("pd", "pd_leak_5na", {"i_pd_na": 5.0}),
 
-    # en rises at 0.1 ms and clk_ok at 0.701 ms
-    ("wake", "wake_disable_in_high_whole", {"wake_ms": WAKE, "early_edges": 0, "runts": 0}),
-    ("wake", "wake_disable_cuts_last_pulse", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_first_pulse_short", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_runt_mid", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_excursion_up", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_excursion_down", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_early_edge", {"wake_ms": WAKE, "early_edges": 2, "runts": 0}),
-    ("wake", "wake_clk_out_inverted", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
-    ("wake", "wake_gate_stays_open", {"wake_ms": WAKE, "early_edges": 0, "runts": 6}),
-    ("wake", "wake_clk_out_stuck_high", {"wake_ms": WAKE, "early_edges": 0, "runts": 1}),
+    # Each enable's en rises 0.601 ms before its clk_ok. Every enable of the
+    # inverted case idles clk_out high, so each counts one runt.
+    ("wake", "wake_disable_in_high_whole", wake_figures(0, 0)),
+    ("wake", "wake_disable_cuts_last_pulse", wake_figures(0, 1)),
+    ("wake", "wake_first_pulse_short", wake_figures(0, 1)),
+    ("wake", "wake_runt_mid", wake_figures(0, 1)),
+    ("wake", "wake_runt_after_short_gap", wake_figures(0, 1)),
+    ("wake", "wake_excursion_up", wake_figures(0, 1)),
+    ("wake", "wake_excursion_down", wake_figures(0, 1)),
+    ("wake", "wake_early_edge", wake_figures(2, 0)),
+    ("wake", "wake_clk_out_inverted", wake_figures(0, 4)),
+    ("wake", "wake_gate_stays_open", wake_figures(0, 6)),
+    ("wake", "wake_clk_out_stuck_high", wake_figures(0, 1)),
 
-    # vdd passes 1% at 0.11 ms; the settle points are 0.6 + 0.659 ms and 0.8 + 0.401 ms
-    ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11}),
-    ("ramp", "ramp_settles_from_below", {"settle_ms": 1.201 - 0.11}),
+    # vdd passes 1% at 0.11 ms; the settle points are 0.6 + 0.659 ms and 0.8 + 0.401 ms.
+    # The first periods of 40 and 70 us give two short pulses of each level
+    # before clk_ok, and a 5 us pulse after the release gives a short high
+    # and a short low pulse.
+    ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11, "ok_periods": 4, "runts": 0}),
+    ("ramp", "ramp_settles_from_below", {"settle_ms": 1.201 - 0.11, "ok_periods": 4, "runts": 4}),
+    ("ramp", "ramp_pulse_before_bias", {"settle_ms": 0.8 - 0.11, "ok_periods": 4, "runts": 2}),
+
+    # 10.2, 10.0 and 9.8 kHz, and 9.9, 10.0 and 10.3 kHz
+    ("supply", "supply_fastest_low", {"span_pct": 4.0, "f_1v6_khz": 10.2, "f_1v8_khz": 10.0, "f_2v0_khz": 9.8}),
+    ("supply", "supply_fastest_high", {"span_pct": 4.0, "f_1v6_khz": 9.9, "f_1v8_khz": 10.0, "f_2v0_khz": 10.3}),
+
+    # vdd comes back through 0.9 V at 1.051 ms + 0.5/1.4 us, and the settle
+    # point is the third rise after 1.2 ms; the pull ends at 3.32 ms and the
+    # settle point is 3.5 ms + 130 us
+    ("brownout", "brownout_recovers", {"dip_recover_ms": 1.2 + 0.27 - (1.051 + 0.5 / 1.4e3), "pull_recover_ms": 3.63 - 3.32}),
 ]
 
 # Cases that must print no figure, with a part of the error
@@ -80,9 +103,18 @@ FAILURES = [
     ("ramp", "ramp_short_record", "at least 3 ms"),
     ("ramp", "ramp_stalled", "clk stalled"),
     ("ramp", "ramp_four_periods_after_settle", "4 periods after the settle point"),
+    ("ramp", "ramp_no_clk_ok", "clk_ok never rises"),
+    ("wake", "wake_no_clk_ok_after_1us_gap", "enable 3: clk_ok never rises"),
+    ("wake", "wake_three_enables", "en rises 3 times"),
+    ("supply", "supply_missing_2v0", "supply_2v0.dat is missing"),
+    ("supply", "supply_wrong_level", "runs at 1.800 V, not 1.6 V"),
+    ("brownout", "brownout_dead_after_pull", "pull: clk shows 1 rising edges"),
+    ("brownout", "brownout_slower_after_dip", "dip holds 0 periods after the settle point"),
+    ("brownout", "brownout_no_pull", "never pulled"),
 ]
 
-RECORDS = {"osc": "osc.dat", "drift": "drift_0.dat", "pd": "pd.dat", "wake": "wake.dat", "ramp": "ramp.dat"}
+RECORDS = {"osc": "osc.dat", "drift": "drift_0.dat", "pd": "pd.dat", "wake": "wake.dat", "ramp": "ramp.dat",
+           "supply": "supply_1v6.dat", "brownout": "brownout.dat"}
 
 
 def run(*arguments, env=None):

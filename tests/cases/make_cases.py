@@ -189,29 +189,67 @@ def pd_cases():
 
 # Wake records
 
-def wake_record(case, out_changes=None, disable_period=12, end=1.9 * MS, ok=True, extra=(), start_high=False):
+WAKE_GAPS = (10e-9, 1 * US, 100 * US)
+
+
+def wake_cycle(out_changes=None, disable_period=12, ok=True, extra=()):
     # clk rises every 100 us from 0.3 ms with 40 us high. clk_ok rises 1 us after
     # the rise that ends the fourth period, and the gate opens on the next fall.
+    # Times count from the cycle's own start, 0.1 ms before its enable.
     period, high, lag = 100 * US, 40 * US, 0.2 * US
     rises = rises_from(0.3 * MS, [period] * 20)
     t_dis = rises[disable_period] + 10 * US
     t_close = rises[disable_period] + high
     if out_changes is None:
         out_changes = clock([rise + lag for rise in rises[5:disable_period + 1]], high)
-    out_changes = sorted(list(out_changes) + list(extra))
-    en_changes = [(0.1 * MS, 1.0)] + ([(t_dis, 0.0)] if t_dis < end else [])
-    ok_changes = [(rises[4] + 1 * US, 1.0), (t_close + 1 * US, 0.0)] if ok else []
+    return {
+        "out": sorted(list(out_changes) + list(extra)),
+        "en": [(0.1 * MS, 1.0), (t_dis, 0.0)],
+        "ok": [(rises[4] + 1 * US, 1.0), (t_close + 1 * US, 0.0)] if ok else [],
+        "clk": clock(rises, high),
+    }, t_close
+
+
+def wake_record(case, out_changes=None, disable_period=12, end=1.9 * MS, ok=True, extra=(), start_high=False,
+                enables=4, faulty=None, every=False):
+    # Three clean enables, each ended by a disable in a high phase, are
+    # followed by the case's own; each re-enable comes one gap after the
+    # gate closes. faulty moves the case's own enable to that place, and
+    # every makes each enable the case's own.
+    faulty = enables if faulty is None else faulty
+    changes = {"out": [], "en": [], "ok": [], "clk": []}
+    offset = 0.0
+    for number in range(1, enables + 1):
+        if number == faulty or every:
+            cycle, t_close = wake_cycle(out_changes, disable_period, ok, extra)
+        else:
+            cycle, t_close = wake_cycle()
+        last = number == enables
+
+        # End an earlier enable just after clk_out's closing fall, and enable
+        # again one gap later
+        stop = end if last else t_close + 1 * US
+        for name, wave in cycle.items():
+            # Keep a late clk_out edge of an enable that is the case's own
+            whole = last or name == "ok" or (name == "out" and every)
+            kept = [(moment, level) for moment, level in wave if moment <= stop or whole]
+            if last:
+                kept = [(moment, level) for moment, level in kept if moment < end]
+            changes[name] += [(moment + offset, level) for moment, level in kept]
+        if not last:
+            offset += stop + WAKE_GAPS[min(number, len(WAKE_GAPS)) - 1] - 0.1 * MS
+    end += offset
+
     rst_changes = [(50 * US, 1.0)]
-    clk_changes = clock([rise for rise in rises if rise < end], high)
-    waves = [steps(changes) for changes in (out_changes, en_changes, ok_changes, rst_changes, clk_changes)]
+    waves = [steps(changes[name]) for name in ("out", "en", "ok", "clk")] + [steps(rst_changes)]
     t = grid(end, *waves)
     columns = {
         "vdd": np.full_like(t, VDD),
-        "en": logic(t, VDD, en_changes),
+        "en": logic(t, VDD, changes["en"]),
         "rst_n": logic(t, VDD, rst_changes),
-        "clk": logic(t, VDD, clk_changes),
-        "clk_out": logic(t, VDD, out_changes, 1.0 if start_high else 0.0),
-        "clk_ok": logic(t, VDD, ok_changes),
+        "clk": logic(t, VDD, changes["clk"]),
+        "clk_out": logic(t, VDD, changes["out"], 1.0 if start_high else 0.0),
+        "clk_ok": logic(t, VDD, changes["ok"]),
     }
     return write(case, "wake.dat", t, columns)
 
@@ -236,6 +274,7 @@ def wake_cases():
     middle_cut = clock(gated, high)
     middle_cut[7] = (rises[8] + 10 * US + lag, 0.0)
     wake_record("wake_runt_mid", middle_cut)
+    wake_record("wake_runt_after_short_gap", middle_cut, faulty=2)
 
     # Partial excursions: a rise to 0.6 vdd in a low phase, a dip to 0.4 vdd in a high phase
     wake_record("wake_excursion_up", extra=[(1.17 * MS, 0.6), (1.175 * MS, 0.0)])
@@ -246,7 +285,7 @@ def wake_cases():
 
     # clk_out idling high, so its edges are swapped
     inverted = [(moment, 1.0 - level) for moment, level in clock(gated, high)]
-    wake_record("wake_clk_out_inverted", inverted, start_high=True)
+    wake_record("wake_clk_out_inverted", inverted, start_high=True, every=True)
 
     # clk_out left high after the gate closed
     wake_record("wake_clk_out_stuck_high", clock(gated, high)[:-1])
@@ -259,19 +298,31 @@ def wake_cases():
     halved = [(rise + lag, float(index % 2 == 0)) for index, rise in enumerate(rises[5:18])]
     wake_record("wake_clk_out_half_rate", halved, disable_period=14, end=2.1 * MS)
     wake_record("wake_no_clk_ok", ok=False)
+    wake_record("wake_no_clk_ok_after_1us_gap", ok=False, faulty=3)
+    wake_record("wake_three_enables", enables=3)
     wake_record("wake_en_never_falls", disable_period=19)
     wake_record("wake_ends_before_close", end=1.53 * MS)
 
 
 # Supply ramp records
 
-def ramp_record(case, periods, first=0.6 * MS, end=3.2 * MS):
+def ramp_record(case, periods, first=0.6 * MS, end=3.2 * MS, extra=(), ok=True):
+    # vdd ramps from 0.1 ms to 1.1 ms and rst_n is released as it passes
+    # 1.2 V. clk is high for 40% of each period, and clk_ok rises 1 us after
+    # the fifth rising edge of clk after the release.
     vdd_points = [(0.0, 0.0), (0.1 * MS, 0.0), (1.1 * MS, VDD)]
+    release = 0.1 * MS + 1.2 / VDD * MS
+    rst_points = [(0.0, 0.0), (release, 0.0), (release + EDGE, 1.2), (1.1 * MS, VDD)]
     rises = [rise for rise in rises_from(first, periods) if rise < end]
-    changes = clock(rises, 50 * US)
-    t = grid(end, vdd_points, steps(changes))
+    highs = [0.4 * period for period in list(periods) + [periods[-1]]]
+    changes = sorted([change for rise, high in zip(rises, highs) for change in ((rise, 1.0), (rise + high, 0.0))]
+                     + list(extra))
+    counted = [moment for moment, level in changes if level > 0 and moment > release]
+    ok_changes = [(counted[4] + 1 * US, 1.0)] if ok else []
+    t = grid(end, vdd_points, rst_points, steps(changes), steps(ok_changes))
     vdd = sample(vdd_points, t)
-    write(case, "ramp.dat", t, {"vdd": vdd, "clk": logic(t, vdd, changes)})
+    write(case, "ramp.dat", t, {"vdd": vdd, "rst_n": sample(rst_points, t), "clk": logic(t, vdd, changes),
+                                "clk_ok": logic(t, vdd, ok_changes)})
 
 
 def ramp_cases():
@@ -283,6 +334,55 @@ def ramp_cases():
     ramp_record("ramp_short_record", from_above, end=2.9 * MS)
     ramp_record("ramp_stalled", from_above[:14])
     ramp_record("ramp_four_periods_after_settle", [100 * US] * 19 + [110 * US] + [100 * US] * 4, first=0.7 * MS)
+
+    # A 5 us pulse on clk after the reset's release, taken as a period
+    ramp_record("ramp_pulse_before_bias", steady, first=0.8 * MS, extra=[(0.775 * MS, 1.0), (0.78 * MS, 0.0)])
+    ramp_record("ramp_no_clk_ok", steady, ok=False)
+
+
+# Supply span records
+
+def supply_record(case, khz, levels=(1.6, 1.8, 2.0), skip=()):
+    for (label, _), frequency, level in zip((("1v6", 1.6), ("1v8", 1.8), ("2v0", 2.0)), khz, levels):
+        if label in skip:
+            continue
+        period = 1e-3 / frequency
+        rises = rises_from(0.2 * MS, [period] * int(1.3 * MS / period))
+        changes = clock(rises, period / 2)
+        t = grid(1.5 * MS, steps(changes))
+        write(case, f"supply_{label}.dat", t, {"vdd": np.full_like(t, level), "clk": logic(t, level, changes)})
+
+
+def supply_cases():
+    supply_record("supply_fastest_low", (10.2, 10.0, 9.8))
+    supply_record("supply_fastest_high", (9.9, 10.0, 10.3))
+    supply_record("supply_missing_2v0", (10.2, 10.0, 9.8), skip=("2v0",))
+    supply_record("supply_wrong_level", (10.2, 10.0, 9.8), levels=(1.8, 1.8, 2.0))
+
+
+# Brown-out records
+
+def brownout_record(case, after_dip, after_pull, pull=True):
+    # clk runs at 100 us from 0.1 ms. vdd dips to 0.4 V from 1.0 to 1.05 ms
+    # and the bias line is pulled from 3.3 to 3.32 ms; clk restarts at 1.2 ms
+    # and 3.5 ms with the periods given.
+    dip = [(0.0, VDD), (1.0 * MS, VDD), (1.001 * MS, 0.4), (1.051 * MS, 0.4), (1.052 * MS, VDD)]
+    rises = [rise for rise in rises_from(0.1 * MS, [100 * US] * 8) if rise < 1.0 * MS]
+    rises += [rise for rise in rises_from(1.2 * MS, after_dip) if rise < 3.3 * MS]
+    rises += [rise for rise in rises_from(3.5 * MS, after_pull) if rise < 5.6 * MS]
+    changes = clock(rises, 30 * US)
+    pull_changes = [(3.3 * MS, 1.0), (3.32 * MS, 0.0)] if pull else []
+    t = grid(5.6 * MS, dip, steps(changes), steps(pull_changes))
+    write(case, "brownout.dat", t, {"vdd": sample(dip, t), "clk": logic(t, VDD, changes),
+                                    "pull": logic(t, VDD, pull_changes)})
+
+
+def brownout_cases():
+    settling = [150 * US, 120 * US, 104 * US] + [100 * US] * 30
+    brownout_record("brownout_recovers", settling, [130 * US, 97 * US] + [100 * US] * 30)
+    brownout_record("brownout_dead_after_pull", settling, [])
+    brownout_record("brownout_slower_after_dip", [120 * US] * 30, [100 * US] * 30)
+    brownout_record("brownout_no_pull", settling, [100 * US] * 30, pull=False)
 
 
 def main(folder):
@@ -303,6 +403,8 @@ def main(folder):
     pd_cases()
     wake_cases()
     ramp_cases()
+    supply_cases()
+    brownout_cases()
 
 
 if __name__ == "__main__":
