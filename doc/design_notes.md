@@ -126,3 +126,31 @@ These failures were met while the reference was sized in scratch block runs
 - With en falling at 0.6 ms the pd bench saw only two clk edges before the
   disable at 6 kHz, and measure.py needs three. en now falls at 0.8 ms and
   the record runs to 2.4 ms.
+
+## Wake bench with re-enables
+
+- The first version of the re-enable sequence timed its disable and its
+  gaps with Verilog delays inside the d_cosim instance. ngspice stopped
+  reporting figures with "Error: time reversal (0.001998718->0.001998703112)
+  in Icarus Shim VPI", because Icarus had already run to a time step that
+  ngspice then rejected, and libvvp cannot step back. Feeding the delayed
+  bits from XSPICE d_buffer models straight into d_cosim gave the same error
+  20 ns back. The Verilog now holds no delays. The bench's d_buffer models
+  time the disable and the three gaps, and their outputs return through
+  dac_bridge and adc_bridge models as analog nodes, as clk does. The run then
+  shows only the shim's one-nanosecond "XSPICE time is behind vtime" notes.
+- osc_en leaves x at time zero, and the sequence took that fall for a
+  disable, so it re-enabled 10 ns after t = 0 and skipped the 1 us gap. The
+  sequence now reacts to osc_en only after its own start.
+
+## First cut against the new benches
+
+These runs used the first cut's circuits with the new benches
+(`signoff sim`, tt, schematic):
+
+| Bench | Result |
+|---|---|
+| supply | 11.96, 10.31 and 9.49 kHz at 1.6, 1.8 and 2.0 V: span 24.0% |
+| brownout | after the 50 us dip to 0.4 V, clk gave one edge in 1.35 ms and no settled period: the reference stayed nearly dead |
+| ramp | a 4 us high pulse on clk at 0.726 ms, with VDD at 1.31 V and after the reset's release; the qualifier counted it, so clk_ok rose after three whole periods (runts 4) |
+| wake | four enables, the re-enables 10 ns, 1 us and 100 us after osc_en fell: wake 0.33 to 0.42 ms, no early edge and no runt |
