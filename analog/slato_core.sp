@@ -11,13 +11,4 @@ Xiref vdd vss en enb vbp slato_iref
 Xbank vdd vss en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn slato_bank
 Xramp vdd vss enb ichg idis vbp vbn sch osc ramp slato_ramp
 Xschmitt vdd vss enb ramp sch ilimp ilimn vfbn vfbp slato_schmitt
-
-* estimated wire loads, removed once drawn
-Cw_vbp vbp vss 20f $ ideal, estimated wire load of the bias line
-Cw_vbn vbn vss 20f $ ideal, estimated wire load of the bias line
-Cw_ramp ramp vss 5f $ ideal, estimated wire load
-Cw_sch sch vss 2f $ ideal, estimated wire load
-Cw_osc osc vss 3f $ ideal, estimated wire load
-Cw_ichg ichg vss 3f $ ideal, estimated wire load
-Cw_idis idis vss 3f $ ideal, estimated wire load
 .ends slato_core

@@ -96,11 +96,4 @@ XMCLG g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 
 * where the loop gain peaks close to one; these gate capacitors damp that peak.
 XMCB vss b vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 as=4.06 ad=4.06 ps=28.58 pd=28.58 nf=1 $ about 1.7 pF on b
 XMCG vss g vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ about 0.3 pF on g
-
-* add wire loads
-Cw_a a vss 10f $ estimated wire load, removed once drawn
-Cw_b b vss 10f $ estimated wire load, removed once drawn
-Cw_g g vss 5f $ estimated wire load, removed once drawn
-Cw_p p vss 5f $ estimated wire load, removed once drawn
-
 .ends slato_iref

@@ -1,0 +1,701 @@
+# SLATO core layout
+
+# Locate the project and the netlist
+set root [file normalize [file join [file dirname [info script]] ..]]
+set netlist_path [file join $root analog slato_core.sp]
+set out_dir [file join $root build layout]
+set top_cell slato_core
+set top_ports {vdd vss en enb vbp vbn osc}
+file mkdir $out_dir
+
+# Placement plan
+#
+# Blocks are drawn in this order, left to right in shelves no wider than
+# shelf_width. A block is one row of devices inside its own guard ring.
+#   centroid NAME {SET ...}: the sets' units are interleaved A B ... B A, with
+#                            one dummy of the first unit's size at each end
+#   row NAME {PATTERN ...}:  the matching devices in netlist order
+#   shelf:                   start a new shelf
+# Patterns are globs on flattened instance names (xiref/xmq2_*). A device that
+# no pattern names falls into a generic row of its own model and body net,
+# placed after the planned blocks.
+set shelf_width 100.0
+set plan {
+    {centroid wilson {xiref/xmq10_? xiref/xmq11_? xiref/xmq2_?}}
+    {shelf}
+    {centroid copies {xiref/xmq10oa_? xiref/xmq10ob_? xiref/xmsuc_?}}
+    {shelf}
+    {centroid cascodes {xiref/xmq11oa_? xiref/xmq11ob_?}}
+    {row q9 {xiref/xmq9_? xiref/xmq9c}}
+    {shelf}
+    {row q3a {xiref/xmq3_1 xiref/xmq3_2 xiref/xmq3_3 xiref/xmq3_4}}
+    {shelf}
+    {row q3b {xiref/xmq3_5 xiref/xmq3_6 xiref/xmq3_7 xiref/xmq3_8}}
+    {shelf}
+    {row q3c {xiref/xmq3_9 xiref/xmq3_10 xiref/xmq3_11 xiref/xmq3_12}}
+    {shelf}
+    {centroid mirror {xiref/xmp1 xiref/xmp2}}
+    {row kick {xiref/xmsup_?}}
+    {shelf}
+    {centroid bankp {xbank/xpin xbank/xpc? xbank/xpl xbank/xpn xbank/xpfp?}}
+    {shelf}
+    {centroid bankn {xbank/xnn xbank/xnd? xbank/xnl xbank/xnfn}}
+    {shelf}
+}
+set dummies_each_end 1
+
+# Drawing rules in um
+set grid 0.005
+set device_gap 0.6
+set ring_margin_x 1.0
+set ring_margin_y 0.5
+set block_gap 1.6
+set channel_margin 0.8
+set track_pitch 0.7
+set track_width 0.34
+set drop_width 0.14
+set spine_pitch 1.0
+set spine_width 0.3
+
+proc snap_um {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Read the netlist
+
+proc spice_lines {path} {
+    set handle [open $path r]
+    set text [string tolower [read $handle]]
+    close $handle
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set cut [string first "\$" $line]
+        if {$cut >= 0} {set line [string trim [string range $line 0 [expr {$cut - 1}]]]}
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc read_spice {path subckts_var} {
+    upvar $subckts_var subckts
+    set current ""
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".include" || $first eq ".inc"} {
+            set name [string trim [lindex $words 1] "\"'"]
+            read_spice [file join [file dirname $path] $name] subckts
+        } elseif {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first "=" $word] < 0} {lappend ports $word}
+            }
+            dict set subckts $current ports $ports
+            dict set subckts $current elements {}
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string index $first 0] ne "."} {
+            dict with subckts $current {lappend elements $words}
+        }
+    }
+}
+
+# Flatten into devices with instance-path net names
+proc flatten {subckts cell prefix netmap devices_var} {
+    upvar $devices_var devices
+    foreach words [dict get $subckts $cell elements] {
+        set name [lindex $words 0]
+        set nodes {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set nets {}
+        if {[string index $name 0] eq "x"} {
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+        } else {
+            set model ideal
+        }
+        foreach node $nodes {
+            if {[dict exists $netmap $node]} {
+                lappend nets [dict get $netmap $node]
+            } else {
+                lappend nets "$prefix$node"
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            set childmap [dict create]
+            foreach port [dict get $subckts $model ports] net $nets {
+                dict set childmap $port $net
+            }
+            flatten $subckts $model "$prefix$name/" $childmap devices
+        } else {
+            lappend devices [dict create name "$prefix$name" model $model nets $nets params $params]
+        }
+    }
+}
+
+set subckts [dict create]
+read_spice $netlist_path subckts
+set netmap [dict create]
+foreach port [dict get $subckts $top_cell ports] {dict set netmap $port $port}
+set devices {}
+flatten $subckts $top_cell "" $netmap devices
+puts "core.tcl: [llength $devices] elements read from $netlist_path"
+
+# Sort the elements
+set mos_devices [dict create]
+set mim_devices {}
+foreach device $devices {
+    set model [dict get $device model]
+    if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} $model]} {
+        dict set mos_devices [dict get $device name] $device
+    } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+        lappend mim_devices $device
+    } else {
+        puts "core.tcl: warning: [dict get $device name] ($model) is not drawn"
+    }
+}
+
+# Device cells
+
+# Draw each distinct device once and return its cell name
+proc device_cell {model w l} {
+    global device_cells
+    set key "$model/$w/$l"
+    if {[info exists device_cells($key)]} {return $device_cells($key)}
+    set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
+    set name [string map {. p} "slato_${kind}fet_w${w}_l${l}"]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
+        viasrc 100 viadrn 100 viagate 100]]
+    sky130::${model}_draw $params
+    select top cell
+    set bbox [box values]
+    set device_cells($key) $name
+    set device_cells($key,bbox) [lmap v $bbox {expr {$v * 0.005}}]
+
+    # The generator centres the whole device, so find the gate's own centre
+    select clear
+    select area ${kind}fet
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set device_cells($key,centre) [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+    return $name
+}
+
+proc mim_cell {w l} {
+    set name [string map {. p} "slato_mim_w${w}_l${l}"]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    select top cell
+    return [list $name [lmap v [box values] {expr {$v * 0.005}}]]
+}
+
+# Draw a guard ring of the device's kind, centred on the origin
+proc ring_cell {index model gx gy} {
+    set name "slato_ring_$index"
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    if {[string match *nfet* $model]} {
+        set kind [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    } else {
+        set kind [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    }
+    set params [dict merge $sky130::ruleset $kind [dict create \
+        full_metal 1 viagt 100 viagb 0 viagl 0 viagr 0]]
+    sky130::guard_ring $gx $gy $params
+    select top cell
+    return [list $name [lmap v [box values] {expr {$v * 0.005}}]]
+}
+
+# Build the blocks from the plan
+
+proc device_param {device key} {
+    return [magic::spice2float [dict get [dict get $device params] $key]]
+}
+
+proc device_body {device} {
+    return [lindex [dict get $device nets] 3]
+}
+
+set placed [dict create]
+set blocks {}
+
+proc take_matching {pattern} {
+    global mos_devices placed
+    set found {}
+    foreach name [dict keys $mos_devices] {
+        if {![dict exists $placed $name] && [string match $pattern $name]} {
+            lappend found $name
+            dict set placed $name 1
+        }
+    }
+    return $found
+}
+
+proc dummy_of {name} {
+    global mos_devices
+    set device [dict get $mos_devices $name]
+    set body [device_body $device]
+    dict set device name "$name/dummy"
+    dict set device nets [list $body $body $body $body]
+    return $device
+}
+
+foreach entry $plan {
+    set kind [lindex $entry 0]
+    if {$kind eq "shelf"} {
+        lappend blocks shelf
+        continue
+    }
+    set label [lindex $entry 1]
+    if {$kind eq "row"} {
+        set order {}
+        foreach pattern [lindex $entry 2] {
+            foreach name [take_matching $pattern] {
+                lappend order [dict get $mos_devices $name]
+            }
+        }
+    } else {
+        # Interleave the sets so that each has its centroid in the middle
+        set sets {}
+        foreach pattern [lindex $entry 2] {
+            set members [take_matching $pattern]
+            if {[llength $members] > 0} {lappend sets $members}
+        }
+        set order {}
+        set pass 0
+        while {1} {
+            set column {}
+            foreach members $sets {
+                set index [expr {$pass / 2 * 2 + ($pass % 2)}]
+                if {$index < [llength $members]} {lappend column [lindex $members $index]}
+            }
+            if {[llength $column] == 0} break
+            if {$pass % 2} {set column [lreverse $column]}
+            foreach name $column {lappend order [dict get $mos_devices $name]}
+            incr pass
+        }
+        if {[llength $order] > 0} {
+            set first [dict get [lindex $order 0] name]
+            for {set count 0} {$count < $::dummies_each_end} {incr count} {
+                set order [list [dummy_of $first] {*}$order [dummy_of $first]]
+            }
+        }
+    }
+    if {[llength $order] > 0} {lappend blocks [list $label $order]}
+}
+
+# Generic rows for whatever the plan does not name, by model and body net
+set leftover [dict create]
+foreach name [dict keys $mos_devices] {
+    if {[dict exists $placed $name]} continue
+    set device [dict get $mos_devices $name]
+    dict lappend leftover "[dict get $device model] [device_body $device]" $device
+    puts "core.tcl: $name is placed by the generic rows"
+}
+foreach key [lsort [dict keys $leftover]] {
+    lappend blocks [list "rest [lindex $key 1]" [dict get $leftover $key]]
+}
+
+# Split every block whose row is wider than a shelf
+proc device_width {device} {
+    global device_cells
+    set cell [device_cell [dict get $device model] [device_param $device w] [device_param $device l]]
+    set key "[dict get $device model]/[device_param $device w]/[device_param $device l]"
+    set bbox $device_cells($key,bbox)
+    return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+}
+
+set split_blocks {}
+foreach block $blocks {
+    if {$block eq "shelf"} {lappend split_blocks shelf; continue}
+    lassign $block label order
+    set row {}
+    set width [expr {2 * $ring_margin_x}]
+    foreach device $order {
+        set step [expr {[device_width $device] + $device_gap}]
+        if {[llength $row] > 0 && $width + $step > $shelf_width - 2.0} {
+            lappend split_blocks [list $label $row]
+            set row {}
+            set width [expr {2 * $ring_margin_x}]
+        }
+        lappend row $device
+        set width [expr {$width + $step}]
+    }
+    if {[llength $row] > 0} {lappend split_blocks [list $label $row]}
+}
+
+
+# Place the blocks in shelves
+#
+# Positions are shelf-local until the channels are sized. Each record is
+# {shelf kind ...}: instances {cell x y}, straps {x1 y1 x2 y2} and pads
+# {net x y}, where a pad is a terminal dropped up to its shelf's channel.
+
+proc cell_of {device} {
+    return [device_cell [dict get $device model] [device_param $device w] [device_param $device l]]
+}
+
+proc bbox_of {device} {
+    global device_cells
+    cell_of $device
+    return $device_cells([dict get $device model]/[device_param $device w]/[device_param $device l],bbox)
+}
+
+# Terminal offsets from a device's centre: drain x (source is its mirror) and gate y
+proc terminals {device} {
+    global device_cells
+    set w [device_param $device w]
+    set l [device_param $device l]
+    set gate_to_poly [expr {[string match *pfet* [dict get $device model]] ? 0.32 : 0.275}]
+    cell_of $device
+    lassign $device_cells([dict get $device model]/$w/$l,centre) x0 y0
+    return [list $x0 $y0 [expr {-($l / 2.0 + 0.145)}] [expr {$w / 2.0 + $gate_to_poly}]]
+}
+
+set items {}
+set shelf_heights {}
+set shelf 0
+set cursor_x 0.0
+set shelf_height 0.0
+set layout_right 0.0
+set ring_index 0
+
+proc next_shelf {} {
+    global shelf cursor_x shelf_height shelf_heights
+    if {$cursor_x == 0.0} return
+    lappend shelf_heights $shelf_height
+    incr shelf
+    set cursor_x 0.0
+    set shelf_height 0.0
+}
+
+foreach block $split_blocks {
+    if {$block eq "shelf"} {next_shelf; continue}
+    lassign $block label order
+
+    # Size the ring around the row
+    set inner_width [expr {2 * $ring_margin_x - $device_gap}]
+    set inner_height 0.0
+    foreach device $order {
+        lassign [bbox_of $device] x1 y1 x2 y2
+        set inner_width [expr {$inner_width + $x2 - $x1 + $device_gap}]
+        set inner_height [expr {max($inner_height, $y2 - $y1)}]
+    }
+    set inner_height [expr {$inner_height + 2 * $ring_margin_y}]
+    set gx [snap_um [expr {$inner_width + 0.17}]]
+    set gy [snap_um [expr {$inner_height + 0.17}]]
+    set outer_width [expr {$gx + 0.6}]
+    if {$cursor_x > 0 && $cursor_x + $outer_width > $shelf_width} {next_shelf}
+
+    # Ring, with its body pad at the top left corner
+    set model [dict get [lindex $order 0] model]
+    lassign [ring_cell $ring_index $model $gx $gy] ring_name ring_bbox
+    incr ring_index
+    set cx [snap_um [expr {$cursor_x + $outer_width / 2.0}]]
+    set cy [snap_um [expr {$gy / 2.0 + 0.3}]]
+    lappend items [list $shelf instance $ring_name $cx $cy "ring $label"]
+    set body [device_body [lindex $order 0]]
+    lappend items [list $shelf pad $body [snap_um [expr {$cx - $gx / 2.0 + 0.45}]] [expr {$cy + $gy / 2.0}]]
+
+    # Devices along the ring's floor, left to right
+    set x [expr {$cx - $gx / 2.0 + 0.085 + $ring_margin_x}]
+    set y_floor [expr {$cy - $gy / 2.0 + 0.085 + $ring_margin_y}]
+    foreach device $order {
+        lassign [bbox_of $device] x1 y1 x2 y2
+        set dx [snap_um [expr {$x - $x1}]]
+        set dy [snap_um [expr {$y_floor - $y1}]]
+        lappend items [list $shelf instance [cell_of $device] $dx $dy [dict get $device name]]
+        lassign [terminals $device] x0 y0 xd yg
+        set dx [expr {$dx + $x0}]
+        set dy [expr {$dy + $y0}]
+        set xs [expr {-$xd}]
+        lassign [dict get $device nets] nd ng ns nb
+
+        # Strap a diode's gate to its drain or source in metal 1
+        if {$ng eq $nd} {
+            lappend items [list $shelf strap [expr {$dx + $xd - 0.115}] [expr {$dy - 0.115}] $dx [expr {$dy + $yg + 0.115}]]
+        }
+        if {$ng eq $ns} {
+            lappend items [list $shelf strap $dx [expr {$dy - 0.115}] [expr {$dx + $xs + 0.115}] [expr {$dy + $yg + 0.115}]]
+        }
+        lappend items [list $shelf pad $ng $dx [expr {$dy + $yg}]]
+        if {$nd ne $ng} {lappend items [list $shelf pad $nd [expr {$dx + $xd}] $dy]}
+        if {$ns ne $ng && $ns ne $nd} {lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]}
+        if {$ns eq $nd && $ns ne $ng} {
+            # Join the source to the drain's drop with a metal 2 bridge over the gate pad
+            lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]
+        }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    }
+    set shelf_height [expr {max($shelf_height, $cy + $gy / 2.0 + 0.3)}]
+    set cursor_x [expr {$cursor_x + $outer_width + $block_gap}]
+    set layout_right [expr {max($layout_right, $cursor_x)}]
+}
+next_shelf
+set shelf_count [llength $shelf_heights]
+
+# Plan the wiring
+#
+# Every pad drops on metal 2 to a metal 3 track of its net in the channel over
+# its shelf. A net in more than one channel, or on the MIM, also gets a metal 4
+# spine in a column of its own that joins its tracks.
+
+set mim_nets {}
+foreach device $mim_devices {
+    lappend mim_nets {*}[lrange [dict get $device nets] 0 1]
+}
+
+set net_shelves [dict create]
+set net_xs [dict create]
+foreach item $items {
+    lassign $item s kind net x y
+    if {$kind ne "pad"} continue
+    dict set net_shelves $net $s 1
+    dict lappend net_xs $net $x
+}
+
+# Place the MIM capacitors over the top channel, left to right
+set mim_cells {}
+set mim_x 1.0
+foreach device $mim_devices {
+    lassign [mim_cell [device_param $device w] [device_param $device l]] name bbox
+    lassign $bbox x1 y1 x2 y2
+    set mx [snap_um [expr {$mim_x - $x1}]]
+    lappend mim_cells [list $device $name $mx $x1 $y1 $x2 $y2]
+    set mim_x [expr {$mim_x + $x2 - $x1 + 2.0}]
+    set layout_right [expr {max($layout_right, $mim_x)}]
+}
+
+# Reserve the MIM spines: top plate in the middle, bottom plate on the east strip
+set spines [dict create]
+foreach entry $mim_cells {
+    lassign $entry device name mx x1 y1 x2 y2
+    lassign [dict get $device nets] top bottom
+    dict set spines $top [snap_um $mx]
+    dict set spines $bottom [snap_um [expr {$mx + $x2 - 0.26}]]
+}
+
+proc spine_free {x} {
+    global spines spine_pitch
+    dict for {net other} $spines {
+        if {abs($x - $other) < $spine_pitch} {return 0}
+    }
+    return 1
+}
+
+foreach net [lsort [dict keys $net_shelves]] {
+    if {[dict exists $spines $net]} continue
+    if {[dict size [dict get $net_shelves $net]] < 2} continue
+    set xs [dict get $net_xs $net]
+    set mean [expr {([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
+    set best ""
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set x [snap_um [expr {round($mean / $spine_pitch) * $spine_pitch + $sign * $step * $spine_pitch}]]
+            if {$x < 0.5 || $x > $layout_right} continue
+            if {[spine_free $x]} {set best $x; break}
+        }
+        if {$best ne ""} break
+    }
+    if {$best eq ""} {error "no free spine column for $net"}
+    dict set spines $net $best
+}
+
+# Pack each channel's tracks, left edge first
+set track_of [dict create]
+set channel_tracks {}
+for {set s 0} {$s < $shelf_count} {incr s} {
+    set spans [dict create]
+    foreach item $items {
+        lassign $item shelf_number kind net x y
+        if {$shelf_number != $s || $kind ne "pad"} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    # The MIM nets reach the top channel through their spines
+    dict for {net x} $spines {
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set ends {}
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] a b
+        if {$b - $a < 1.0} {set b [expr {$a + 1.0}]}
+        dict set spans $net [list $a $b]
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 1.2 < $a} {set chosen $t; break}
+        }
+        if {$chosen < 0} {
+            lappend ends $b
+            set chosen [expr {[llength $ends] - 1}]
+        } else {
+            lset ends $chosen $b
+        }
+        dict set track_of $s $net [list $chosen $a $b]
+    }
+    lappend channel_tracks [llength $ends]
+}
+
+# Stack the shelves and channels
+set shelf_y {}
+set y 0.0
+for {set s 0} {$s < $shelf_count} {incr s} {
+    lappend shelf_y $y
+    set y [expr {$y + [lindex $shelf_heights $s]}]
+    set tracks [lindex $channel_tracks $s]
+    set channel_height [expr {2 * $channel_margin + max(0, $tracks - 1) * $track_pitch + $track_width}]
+    set y [snap_um [expr {$y + $channel_height}]]
+}
+set mim_floor [expr {$y + 0.5}]
+
+proc track_y {s t} {
+    global shelf_y shelf_heights channel_margin track_pitch track_width
+    return [snap_um [expr {[lindex $shelf_y $s] + [lindex $shelf_heights $s] + $channel_margin + $track_width / 2.0 + $t * $track_pitch}]]
+}
+
+# Draw
+
+load $top_cell
+set placement [open [file join $out_dir placement.txt] w]
+foreach item $items {
+    set s [lindex $item 0]
+    set base [lindex $shelf_y $s]
+    switch [lindex $item 1] {
+        instance {
+            lassign $item s kind name x y what
+            box position ${x}um [snap_um [expr {$y + $base}]]um
+            getcell $name child 0 0
+            puts $placement [format "%-24s %-32s %8.3f %8.3f" $what $name $x [expr {$y + $base}]]
+        }
+        strap {
+            lassign $item s kind x1 y1 x2 y2
+            paint_rect m1 $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+        }
+    }
+}
+
+close $placement
+
+# Drop every pad to its track
+proc via_at {kind x y size} {
+    set x1 [snap_um [expr {$x - $size / 2.0}]]
+    set y1 [snap_um [expr {$y - $size / 2.0}]]
+    box values ${x1}um ${y1}um [expr {$x1 + $size}]um [expr {$y1 + $size}]um
+    sky130::${kind}_draw
+}
+
+foreach item $items {
+    lassign $item s kind net x y
+    if {$kind ne "pad"} continue
+    set y [snap_um [expr {$y + [lindex $shelf_y $s]}]]
+    lassign [dict get $track_of $s $net] t
+    set ty [track_y $s $t]
+    via_at via1 $x $y 0.26
+    paint_rect m2 [expr {$x - $drop_width / 2.0}] $y [expr {$x + $drop_width / 2.0}] $ty
+    via_at via2 $x $ty 0.28
+}
+
+# Tracks and spines
+set spine_ends [dict create]
+dict for {s nets} $track_of {
+    dict for {net span} $nets {
+        lassign $span t a b
+        set ty [track_y $s $t]
+        paint_rect m3 [expr {$a - 0.3}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.3}] [expr {$ty + $track_width / 2.0}]
+        if {[dict exists $spines $net]} {
+            set x [dict get $spines $net]
+            via_at via3 $x $ty 0.32
+            if {[dict exists $spine_ends $net]} {
+                lassign [dict get $spine_ends $net] low high
+                dict set spine_ends $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+            } else {
+                dict set spine_ends $net [list $ty $ty]
+            }
+        }
+    }
+}
+
+# The MIM capacitors, each spine running up into its plate or strip
+foreach entry $mim_cells {
+    lassign $entry device name mx x1 y1 x2 y2
+    set my [snap_um [expr {$mim_floor - $y1}]]
+    box position ${mx}um ${my}um
+    getcell $name child 0 0
+    foreach net [lrange [dict get $device nets] 0 1] {
+        lassign [dict get $spine_ends $net] low high
+        dict set spine_ends $net [list $low [expr {max($high, $my)}]]
+    }
+}
+
+dict for {net ends} $spine_ends {
+    lassign $ends low high
+    set x [dict get $spines $net]
+    paint_rect m4 [expr {$x - $spine_width / 2.0}] [expr {$low - 0.165}] [expr {$x + $spine_width / 2.0}] [expr {$high + 0.165}]
+}
+
+# Label the ports and the reference's b line on their first track
+set labels [list {*}$top_ports xiref/b]
+set port_number 0
+foreach net $labels {
+    set text [string map {/ _} $net]
+    set done 0
+    for {set s 0} {$s < $shelf_count && !$done} {incr s} {
+        if {![dict exists $track_of $s $net]} continue
+        lassign [dict get $track_of $s $net] t a b
+        set ty [track_y $s $t]
+        box values [snap_um [expr {$a - 0.3}]]um [snap_um [expr {$ty - 0.15}]]um [snap_um [expr {$a}]]um [snap_um [expr {$ty + 0.15}]]um
+        label $text c metal3
+        if {[lsearch $top_ports $net] >= 0} {
+            port make [incr port_number]
+        }
+        set done 1
+    }
+    if {!$done} {puts "core.tcl: warning: $net has no track to label"}
+}
+
+# Write the layout
+select top cell
+set bbox [box values]
+set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
+set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
+puts [format "core.tcl: %d shelves, %.1f um x %.1f um" $shelf_count $width $height]
+gds write [file join $out_dir $top_cell.gds]
+puts "core.tcl: wrote [file join $out_dir $top_cell.gds]"
+quit -noprompt
