@@ -47,3 +47,21 @@ test: cosim $(VENV)/.installed
 # Sweep the Schmitt alone over the supply at the typical corner
 schmitt:
 	signoff sim signoff/slato.toml schmitt --corner tt
+
+.PHONY: layout layout-png
+
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+CORE_GDS   := $(BUILD)/layout/slato_core.gds
+
+# Draw the core from the current netlists; Magic's log goes to build/layout/core.log
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > $(BUILD)/layout/core.log 2>&1
+	grep "^core.tcl:" $(BUILD)/layout/core.log
+	test -s $(CORE_GDS)
+
+# Draw the picture of the core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/slato_core_layout.png

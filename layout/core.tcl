@@ -11,14 +11,17 @@ file mkdir $out_dir
 # Placement plan
 #
 # Blocks are drawn in this order, left to right in shelves no wider than
-# shelf_width. A block is one row of devices inside its own guard ring.
-#   centroid NAME {SET ...}: the sets' units are interleaved A B ... B A, with
-#                            one dummy of the first unit's size at each end
+# shelf_width. A block is one row of devices inside its own guard ring, and a
+# row too wide for a shelf is split over several.
+#   centroid NAME {SET ...}: the sets' units in pairs mirrored about the row's
+#                            middle, odd units in the middle, and one dummy of
+#                            the first unit's size at each end
 #   row NAME {PATTERN ...}:  the matching devices in netlist order
+#   mim NAME {PATTERN}:      the MIM capacitors, fed by spines from below
 #   shelf:                   start a new shelf
 # Patterns are globs on flattened instance names (xiref/xmq2_*). A device that
-# no pattern names falls into a generic row of its own model and body net,
-# placed after the planned blocks.
+# no pattern names falls into a generic row of its own model and body net, and
+# a MIM capacitor into a block of its own, after the planned blocks.
 set shelf_width 100.0
 set plan {
     {centroid wilson {xiref/xmq10_? xiref/xmq11_? xiref/xmq2_?}}
@@ -26,23 +29,35 @@ set plan {
     {centroid copies {xiref/xmq10oa_? xiref/xmq10ob_? xiref/xmsuc_?}}
     {shelf}
     {centroid cascodes {xiref/xmq11oa_? xiref/xmq11ob_?}}
-    {row q9 {xiref/xmq9_? xiref/xmq9c}}
+    {row q9 {xiref/xmq9_? xiref/xmq9c xiref/xmcg}}
     {shelf}
-    {row q3a {xiref/xmq3_1 xiref/xmq3_2 xiref/xmq3_3 xiref/xmq3_4}}
+    {row q3 {xiref/xmq3_*}}
     {shelf}
-    {row q3b {xiref/xmq3_5 xiref/xmq3_6 xiref/xmq3_7 xiref/xmq3_8}}
-    {shelf}
-    {row q3c {xiref/xmq3_9 xiref/xmq3_10 xiref/xmq3_11 xiref/xmq3_12}}
+    {row limiter {xiref/xmsul_*}}
+    {row startup_n {xiref/xmsus xiref/xmsui xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg}}
     {shelf}
     {centroid mirror {xiref/xmp1 xiref/xmp2}}
-    {row kick {xiref/xmsup_?}}
+    {row kick {xiref/xmsup_*}}
+    {row startup_p {xiref/xmsuk xiref/xmsur xiref/xmclp xiref/xminvp}}
     {shelf}
-    {centroid bankp {xbank/xpin xbank/xpc? xbank/xpl xbank/xpn xbank/xpfp?}}
+    {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpl xbank/xpn}}
+    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpcc xbank/xpnc xbank/xpoffb xbank/xpoffl}}
     {shelf}
-    {centroid bankn {xbank/xnn xbank/xnd? xbank/xnl xbank/xnfn}}
+    {centroid bank_n {xbank/xnd? xbank/xnn xbank/xnl xbank/xnfn}}
+    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnfp? xbank/xndc xbank/xnnc xbank/xnlc xbank/xnoff?}}
+    {row bank_fb {xbank/xpfn}}
     {shelf}
+    {row damping_b {xiref/xmcb}}
+    {row schmitt_top {xschmitt/xptop}}
+    {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
+    {row loop_p {xramp/xpsw xramp/xpstarve xramp/xpinv}}
+    {row loop_n {xramp/xninv xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xnstarve xramp/xnosc xramp/xnsw xramp/xnclamp}}
+    {mim timing {xramp/xct}}
 }
 set dummies_each_end 1
+
+# Nets whose wiring capacitance slows the loop, routed first on the tracks nearest their pads
+set quiet_nets {sch osc ramp xramp/ichg xramp/idis ichg idis xschmitt/mid_p xschmitt/mid_n}
 
 # Drawing rules in um
 set grid 0.005
@@ -161,6 +176,10 @@ set devices {}
 flatten $subckts $top_cell "" $netmap devices
 puts "core.tcl: [llength $devices] elements read from $netlist_path"
 
+# Create the top cell first, so that loading it later replaces nothing
+cellname create $top_cell
+load $top_cell
+
 # Sort the elements
 set mos_devices [dict create]
 set mim_devices {}
@@ -210,7 +229,9 @@ proc mim_cell {w l} {
     cellname create $name
     load $name
     box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+    # A narrow top-plate contact keeps metal 4 off most of the plate, which Magic
+    # would otherwise extract as metal 4 to metal 3 capacitance on top of the MIM's own
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l ccov 20]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
     select top cell
     return [list $name [lmap v [box values] {expr {$v * 0.005}}]]
@@ -275,6 +296,18 @@ foreach entry $plan {
         continue
     }
     set label [lindex $entry 1]
+    if {$kind eq "mim"} {
+        set order {}
+        foreach device $mim_devices {
+            set name [dict get $device name]
+            if {![dict exists $placed $name] && [string match [lindex $entry 2] $name]} {
+                lappend order $device
+                dict set placed $name 1
+            }
+        }
+        if {[llength $order] > 0} {lappend blocks [list $label $order mim]}
+        continue
+    }
     if {$kind eq "row"} {
         set order {}
         foreach pattern [lindex $entry 2] {
@@ -283,24 +316,34 @@ foreach entry $plan {
             }
         }
     } else {
-        # Interleave the sets so that each has its centroid in the middle
+        # Mirror pairs of units about the middle, taking the sets in turn
         set sets {}
         foreach pattern [lindex $entry 2] {
             set members [take_matching $pattern]
             if {[llength $members] > 0} {lappend sets $members}
         }
-        set order {}
-        set pass 0
-        while {1} {
-            set column {}
+        set left {}
+        set right {}
+        set middle {}
+        set pairs_left 1
+        while {$pairs_left} {
+            set pairs_left 0
+            set next {}
             foreach members $sets {
-                set index [expr {$pass / 2 * 2 + ($pass % 2)}]
-                if {$index < [llength $members]} {lappend column [lindex $members $index]}
+                if {[llength $members] >= 2} {
+                    lappend left [lindex $members 0]
+                    lappend right [lindex $members 1]
+                    set members [lrange $members 2 end]
+                    set pairs_left 1
+                }
+                lappend next $members
             }
-            if {[llength $column] == 0} break
-            if {$pass % 2} {set column [lreverse $column]}
-            foreach name $column {lappend order [dict get $mos_devices $name]}
-            incr pass
+            set sets $next
+        }
+        foreach members $sets {lappend middle {*}$members}
+        set order {}
+        foreach name [list {*}[lreverse $left] {*}$middle {*}$right] {
+            lappend order [dict get $mos_devices $name]
         }
         if {[llength $order] > 0} {
             set first [dict get [lindex $order 0] name]
@@ -309,7 +352,7 @@ foreach entry $plan {
             }
         }
     }
-    if {[llength $order] > 0} {lappend blocks [list $label $order]}
+    if {[llength $order] > 0} {lappend blocks [list $label $order mos]}
 }
 
 # Generic rows for whatever the plan does not name, by model and body net
@@ -321,7 +364,12 @@ foreach name [dict keys $mos_devices] {
     puts "core.tcl: $name is placed by the generic rows"
 }
 foreach key [lsort [dict keys $leftover]] {
-    lappend blocks [list "rest [lindex $key 1]" [dict get $leftover $key]]
+    lappend blocks [list "rest [lindex $key 1]" [dict get $leftover $key] mos]
+}
+foreach device $mim_devices {
+    if {[dict exists $placed [dict get $device name]]} continue
+    lappend blocks shelf [list "rest mim" [list $device] mim]
+    puts "core.tcl: [dict get $device name] is placed in a block of its own"
 }
 
 # Split every block whose row is wider than a shelf
@@ -335,21 +383,21 @@ proc device_width {device} {
 
 set split_blocks {}
 foreach block $blocks {
-    if {$block eq "shelf"} {lappend split_blocks shelf; continue}
+    if {$block eq "shelf" || [lindex $block 2] eq "mim"} {lappend split_blocks $block; continue}
     lassign $block label order
     set row {}
     set width [expr {2 * $ring_margin_x}]
     foreach device $order {
         set step [expr {[device_width $device] + $device_gap}]
         if {[llength $row] > 0 && $width + $step > $shelf_width - 2.0} {
-            lappend split_blocks [list $label $row]
+            lappend split_blocks [list $label $row mos]
             set row {}
             set width [expr {2 * $ring_margin_x}]
         }
         lappend row $device
         set width [expr {$width + $step}]
     }
-    if {[llength $row] > 0} {lappend split_blocks [list $label $row]}
+    if {[llength $row] > 0} {lappend split_blocks [list $label $row mos]}
 }
 
 
@@ -397,9 +445,40 @@ proc next_shelf {} {
     set shelf_height 0.0
 }
 
+set mim_places {}
+set block_spans {}
 foreach block $split_blocks {
     if {$block eq "shelf"} {next_shelf; continue}
-    lassign $block label order
+    lassign $block label order kind
+    set first_item [llength $items]
+
+    # MIM capacitors side by side, their plates reached by spines
+    if {$kind eq "mim"} {
+        set cells {}
+        set width 0.0
+        foreach device $order {
+            set cell [mim_cell [device_param $device w] [device_param $device l]]
+            lappend cells $cell
+            lassign [lindex $cell 1] x1 y1 x2 y2
+            set width [expr {$width + $x2 - $x1 + $block_gap}]
+        }
+        if {$cursor_x > 0 && $cursor_x + $width > $shelf_width} {next_shelf}
+        foreach device $order cell $cells {
+            lassign $cell name bbox
+            lassign $bbox x1 y1 x2 y2
+            set mx [snap_um [expr {$cursor_x + 0.5 - $x1}]]
+            set my [snap_um [expr {0.5 - $y1}]]
+            lappend items [list $shelf instance $name $mx $my [dict get $device name]]
+            lassign [dict get $device nets] top bottom
+            lappend mim_places [list $shelf $top $mx $bottom [snap_um [expr {$mx + $x2 - 0.26}]] $my \
+                [expr {$cursor_x}] [expr {$cursor_x + $x2 - $x1 + 1.0}]]
+            set cursor_x [expr {$cursor_x + $x2 - $x1 + 1.0 + $block_gap}]
+            set shelf_height [expr {max($shelf_height, $y2 - $y1 + 1.0)}]
+        }
+        set layout_right [expr {max($layout_right, $cursor_x)}]
+        continue
+    }
+    if {[llength $order] == 0} continue
 
     # Size the ring around the row
     set inner_width [expr {2 * $ring_margin_x - $device_gap}]
@@ -456,22 +535,35 @@ foreach block $split_blocks {
         set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
     set shelf_height [expr {max($shelf_height, $cy + $gy / 2.0 + 0.3)}]
+    lappend block_spans [list $shelf $first_item [expr {[llength $items] - 1}] [expr {$cy + $gy / 2.0 + 0.3}]]
     set cursor_x [expr {$cursor_x + $outer_width + $block_gap}]
     set layout_right [expr {max($layout_right, $cursor_x)}]
 }
 next_shelf
 set shelf_count [llength $shelf_heights]
 
+# Hang every row block from its shelf's top, so that its drops to the channel stay short
+foreach span $block_spans {
+    lassign $span s first last top
+    set lift [snap_um [expr {[lindex $shelf_heights $s] - $top}]]
+    for {set index $first} {$index <= $last} {incr index} {
+        set item [lindex $items $index]
+        switch [lindex $item 1] {
+            instance - pad {lset item 4 [expr {[lindex $item 4] + $lift}]}
+            strap {
+                lset item 3 [expr {[lindex $item 3] + $lift}]
+                lset item 5 [expr {[lindex $item 5] + $lift}]
+            }
+        }
+        lset items $index $item
+    }
+}
+
 # Plan the wiring
 #
 # Every pad drops on metal 2 to a metal 3 track of its net in the channel over
 # its shelf. A net in more than one channel, or on the MIM, also gets a metal 4
 # spine in a column of its own that joins its tracks.
-
-set mim_nets {}
-foreach device $mim_devices {
-    lappend mim_nets {*}[lrange [dict get $device nets] 0 1]
-}
 
 set net_shelves [dict create]
 set net_xs [dict create]
@@ -482,31 +574,26 @@ foreach item $items {
     dict lappend net_xs $net $x
 }
 
-# Place the MIM capacitors over the top channel, left to right
-set mim_cells {}
-set mim_x 1.0
-foreach device $mim_devices {
-    lassign [mim_cell [device_param $device w] [device_param $device l]] name bbox
-    lassign $bbox x1 y1 x2 y2
-    set mx [snap_um [expr {$mim_x - $x1}]]
-    lappend mim_cells [list $device $name $mx $x1 $y1 $x2 $y2]
-    set mim_x [expr {$mim_x + $x2 - $x1 + 2.0}]
-    set layout_right [expr {max($layout_right, $mim_x)}]
-}
-
-# Reserve the MIM spines: top plate in the middle, bottom plate on the east strip
+# Reserve the MIM spines, top plate in the middle and bottom plate on the east strip,
+# and keep every other spine off the capacitors
 set spines [dict create]
-foreach entry $mim_cells {
-    lassign $entry device name mx x1 y1 x2 y2
-    lassign [dict get $device nets] top bottom
-    dict set spines $top [snap_um $mx]
-    dict set spines $bottom [snap_um [expr {$mx + $x2 - 0.26}]]
+set keepouts {}
+foreach place $mim_places {
+    lassign $place s top x_top bottom x_bottom y left right
+    dict set spines $top $x_top
+    dict set spines $bottom $x_bottom
+    dict set net_shelves $top $s 1
+    dict set net_shelves $bottom $s 1
+    lappend keepouts [list [expr {$left - 1.0}] [expr {$right + 1.0}]]
 }
 
 proc spine_free {x} {
-    global spines spine_pitch
+    global spines spine_pitch keepouts
     dict for {net other} $spines {
         if {abs($x - $other) < $spine_pitch} {return 0}
+    }
+    foreach span $keepouts {
+        if {$x >= [lindex $span 0] && $x <= [lindex $span 1]} {return 0}
     }
     return 1
 }
@@ -544,33 +631,52 @@ for {set s 0} {$s < $shelf_count} {incr s} {
             dict set spans $net [list $x $x]
         }
     }
-    # The MIM nets reach the top channel through their spines
+    # A MIM net without a pad in this shelf still needs a track where its spine lands
+    foreach place $mim_places {
+        lassign $place shelf_number top x_top bottom x_bottom
+        if {$shelf_number != $s} continue
+        foreach net [list $top $bottom] x [list $x_top $x_bottom] {
+            if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
+        }
+    }
+
+    # Stretch each track to its net's spine
     dict for {net x} $spines {
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] a b
             dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
         }
     }
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-    set ends {}
-    foreach pair $order {
-        set net [lindex $pair 0]
+    # Quiet nets take the lowest tracks first, then the rest go in by left edge
+    set order {}
+    foreach net [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]] {
+        set net [lindex $net 0]
+        if {[lsearch $quiet_nets $net] >= 0} {lappend order $net}
+    }
+    foreach net [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]] {
+        set net [lindex $net 0]
+        if {[lsearch $quiet_nets $net] < 0} {lappend order $net}
+    }
+    set tracks {}
+    foreach net $order {
         lassign [dict get $spans $net] a b
         if {$b - $a < 1.0} {set b [expr {$a + 1.0}]}
-        dict set spans $net [list $a $b]
         set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 1.2 < $a} {set chosen $t; break}
+        for {set t 0} {$t < [llength $tracks] && $chosen < 0} {incr t} {
+            set fits 1
+            foreach span [lindex $tracks $t] {
+                if {$a < [lindex $span 1] + 1.2 && $b > [lindex $span 0] - 1.2} {set fits 0; break}
+            }
+            if {$fits} {set chosen $t}
         }
         if {$chosen < 0} {
-            lappend ends $b
-            set chosen [expr {[llength $ends] - 1}]
-        } else {
-            lset ends $chosen $b
+            lappend tracks {}
+            set chosen [expr {[llength $tracks] - 1}]
         }
+        lset tracks $chosen [list {*}[lindex $tracks $chosen] [list $a $b]]
         dict set track_of $s $net [list $chosen $a $b]
     }
-    lappend channel_tracks [llength $ends]
+    lappend channel_tracks [llength $tracks]
 }
 
 # Stack the shelves and channels
@@ -581,9 +687,10 @@ for {set s 0} {$s < $shelf_count} {incr s} {
     set y [expr {$y + [lindex $shelf_heights $s]}]
     set tracks [lindex $channel_tracks $s]
     set channel_height [expr {2 * $channel_margin + max(0, $tracks - 1) * $track_pitch + $track_width}]
+    puts [format "core.tcl: shelf %2d at %6.1f um, %5.1f um high, channel of %2d tracks" \
+        $s [lindex $shelf_y $s] [lindex $shelf_heights $s] $tracks]
     set y [snap_um [expr {$y + $channel_height}]]
 }
-set mim_floor [expr {$y + 0.5}]
 
 proc track_y {s t} {
     global shelf_y shelf_heights channel_margin track_pitch track_width
@@ -592,7 +699,11 @@ proc track_y {s t} {
 
 # Draw
 
+# Loading a cell leaves the box in the last one until the box is set again
 load $top_cell
+select top cell
+select clear
+box values 0 0 0 0
 set placement [open [file join $out_dir placement.txt] w]
 foreach item $items {
     set s [lindex $item 0]
@@ -652,15 +763,13 @@ dict for {s nets} $track_of {
     }
 }
 
-# The MIM capacitors, each spine running up into its plate or strip
-foreach entry $mim_cells {
-    lassign $entry device name mx x1 y1 x2 y2
-    set my [snap_um [expr {$mim_floor - $y1}]]
-    box position ${mx}um ${my}um
-    getcell $name child 0 0
-    foreach net [lrange [dict get $device nets] 0 1] {
+# Run each MIM spine into its plate or strip
+foreach place $mim_places {
+    lassign $place s top x_top bottom x_bottom y
+    set y [expr {$y + [lindex $shelf_y $s]}]
+    foreach net [list $top $bottom] {
         lassign [dict get $spine_ends $net] low high
-        dict set spine_ends $net [list $low [expr {max($high, $my)}]]
+        dict set spine_ends $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
     }
 }
 
