@@ -35,23 +35,23 @@ set plan {
     {shelf}
     {row limiter {xiref/xmsul_*}}
     {row startup_n {xiref/xmsus xiref/xmsui xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg}}
+    {row damping_b {xiref/xmcb}}
     {shelf}
     {centroid mirror {xiref/xmp1 xiref/xmp2}}
     {row kick {xiref/xmsup_*}}
     {row startup_p {xiref/xmsuk xiref/xmsur xiref/xmclp xiref/xminvp}}
     {shelf}
     {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpl xbank/xpn}}
-    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpcc xbank/xpnc xbank/xpoffb xbank/xpoffl}}
+    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpnc xbank/xpoffb xbank/xpoffl}}
     {shelf}
     {centroid bank_n {xbank/xnd? xbank/xnn xbank/xnl xbank/xnfn}}
-    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnfp? xbank/xndc xbank/xnnc xbank/xnlc xbank/xnoff?}}
+    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnfp? xbank/xnnc xbank/xnlc xbank/xnoff?}}
     {row bank_fb {xbank/xpfn}}
     {shelf}
-    {row damping_b {xiref/xmcb}}
     {row schmitt_top {xschmitt/xptop}}
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
-    {row loop_p {xramp/xpsw xramp/xpstarve xramp/xpinv}}
-    {row loop_n {xramp/xninv xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xnstarve xramp/xnosc xramp/xnsw xramp/xnclamp}}
+    {row loop_p {xbank/xpcc xramp/xpsw xramp/xpstarve xramp/xpinv}}
+    {row loop_n {xramp/xninv xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xnstarve xramp/xnosc xramp/xnsw xbank/xndc xramp/xnclamp}}
     {mim timing {xramp/xct}}
 }
 set dummies_each_end 1
@@ -65,7 +65,7 @@ set device_gap 0.6
 set ring_margin_x 1.0
 set ring_margin_y 0.5
 set block_gap 1.6
-set channel_margin 0.8
+set channel_margin 0.5
 set track_pitch 0.7
 set track_width 0.34
 set drop_width 0.14
@@ -231,7 +231,7 @@ proc mim_cell {w l} {
     box values 0 0 0 0
     # A narrow top-plate contact keeps metal 4 off most of the plate, which Magic
     # would otherwise extract as metal 4 to metal 3 capacitance on top of the MIM's own
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l ccov 20]]
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l ccov 5]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
     select top cell
     return [list $name [lmap v [box values] {expr {$v * 0.005}}]]
