@@ -1,4 +1,4 @@
-"""Generates doc/slato_core_layout.png from the drawn core's GDS."""
+"""Generates doc/slato_core_layout.png, a picture of the drawn core, from its GDS."""
 
 import sys
 
@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def main(gds_path, png_path, width=1000):
+def main(gds_path, png_path, width=600):
     print(f"plot: reading {gds_path}")
     view = lay.LayoutView()
     view.load_layout(gds_path, False)
@@ -36,12 +36,13 @@ def main(gds_path, png_path, width=1000):
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
 
-    # Show the whole hierarchy
+    # Show the whole hierarchy, sized to the top cell
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = max(1, round(width * box.height() / box.width()))
+    bbox = view.active_cellview().cell.dbbox()
+    height = max(1, round(width * bbox.height() / bbox.width()))
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.save_image(png_path, width, height)
     print(f"plot: wrote {png_path} ({width} x {height} pixels)")
 
