@@ -16,30 +16,26 @@ file mkdir $out_dir
 #   centroid NAME {SET ...}: the sets' units in pairs mirrored about the row's
 #                            middle, odd units in the middle, and one dummy of
 #                            the first unit's size at each end
-#   row NAME {PATTERN ...}:  the matching devices in netlist order
-#   mim NAME {PATTERN}:      the MIM capacitors, fed by spines from below
+#   row NAME {PATTERN ...} [N]: the matching devices in netlist order, at most N
+#                            to a row
+#   mim NAME {PATTERN} N:    the MIM capacitors at the right end of a new shelf,
+#                            beside the N shelves that follow; their plates are
+#                            fed by stubs from the channel under them
 #   shelf:                   start a new shelf
 # Patterns are globs on flattened instance names (xiref/xmq2_*). A device that
 # no pattern names falls into a generic row of its own model and body net, and
 # a MIM capacitor into a block of its own, after the planned blocks.
-set shelf_width 100.0
+set shelf_width 122.0
 set plan {
     {centroid wilson {xiref/xmq10_? xiref/xmq11_? xiref/xmq2_?}}
+    {row startup_n {xiref/xmsus xiref/xmsui xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg}}
     {shelf}
     {centroid copies {xiref/xmq10oa_? xiref/xmq10ob_? xiref/xmsuc_?}}
+    {row startup_p {xiref/xmsuk xiref/xmsur xiref/xmclp xiref/xminvp}}
     {shelf}
     {centroid cascodes {xiref/xmq11oa_? xiref/xmq11ob_?}}
     {row q9 {xiref/xmq9_? xiref/xmq9c xiref/xmcg}}
-    {shelf}
-    {row q3 {xiref/xmq3_*}}
-    {shelf}
-    {row limiter {xiref/xmsul_*}}
-    {row startup_n {xiref/xmsus xiref/xmsui xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg}}
-    {row damping_b {xiref/xmcb}}
-    {shelf}
-    {centroid mirror {xiref/xmp1 xiref/xmp2}}
-    {row kick {xiref/xmsup_*}}
-    {row startup_p {xiref/xmsuk xiref/xmsur xiref/xmclp xiref/xminvp}}
+    {row damping {xiref/xmcb}}
     {shelf}
     {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpl xbank/xpn}}
     {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpnc xbank/xpoffb xbank/xpoffl}}
@@ -52,7 +48,11 @@ set plan {
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
     {row loop_p {xbank/xpcc xramp/xpsw xramp/xpstarve xramp/xpinv}}
     {row loop_n {xramp/xninv xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xnstarve xramp/xnosc xramp/xnsw xbank/xndc xramp/xnclamp}}
-    {mim timing {xramp/xct}}
+    {centroid mirror {xiref/xmp1 xiref/xmp2}}
+    {mim timing {xramp/xct} 6}
+    {row q3 {xiref/xmq3_*} 4}
+    {row limiter {xiref/xmsul_*} 4}
+    {row kick {xiref/xmsup_*} 4}
 }
 set dummies_each_end 1
 
@@ -305,7 +305,8 @@ foreach entry $plan {
                 dict set placed $name 1
             }
         }
-        if {[llength $order] > 0} {lappend blocks [list $label $order mim]}
+        set beside [expr {[llength $entry] > 3 ? [lindex $entry 3] : 1}]
+        if {[llength $order] > 0} {lappend blocks shelf [list $label $order mim $beside]}
         continue
     }
     if {$kind eq "row"} {
@@ -352,7 +353,8 @@ foreach entry $plan {
             }
         }
     }
-    if {[llength $order] > 0} {lappend blocks [list $label $order mos]}
+    set per_row [expr {$kind eq "row" && [llength $entry] > 3 ? [lindex $entry 3] : 0}]
+    if {[llength $order] > 0} {lappend blocks [list $label $order mos $per_row]}
 }
 
 # Generic rows for whatever the plan does not name, by model and body net
@@ -368,7 +370,7 @@ foreach key [lsort [dict keys $leftover]] {
 }
 foreach device $mim_devices {
     if {[dict exists $placed [dict get $device name]]} continue
-    lappend blocks shelf [list "rest mim" [list $device] mim]
+    lappend blocks shelf [list "rest mim" [list $device] mim 1]
     puts "core.tcl: [dict get $device name] is placed in a block of its own"
 }
 
@@ -384,12 +386,12 @@ proc device_width {device} {
 set split_blocks {}
 foreach block $blocks {
     if {$block eq "shelf" || [lindex $block 2] eq "mim"} {lappend split_blocks $block; continue}
-    lassign $block label order
+    lassign $block label order kind per_row
     set row {}
     set width [expr {2 * $ring_margin_x}]
     foreach device $order {
         set step [expr {[device_width $device] + $device_gap}]
-        if {[llength $row] > 0 && $width + $step > $shelf_width - 2.0} {
+        if {[llength $row] > 0 && ($width + $step > $shelf_width - 2.0 || ($per_row > 0 && [llength $row] >= $per_row))} {
             lappend split_blocks [list $label $row mos]
             set row {}
             set width [expr {2 * $ring_margin_x}]
@@ -436,46 +438,50 @@ set shelf_height 0.0
 set layout_right 0.0
 set ring_index 0
 
+set shelf_limit $shelf_width
+set narrow_until -1
+set shelf_has_mim 0
+
 proc next_shelf {} {
-    global shelf cursor_x shelf_height shelf_heights
-    if {$cursor_x == 0.0} return
+    global shelf cursor_x shelf_height shelf_heights shelf_limit shelf_width narrow_until shelf_has_mim
+    if {$cursor_x == 0.0 && !$shelf_has_mim} return
     lappend shelf_heights $shelf_height
     incr shelf
     set cursor_x 0.0
     set shelf_height 0.0
+    set shelf_has_mim 0
+    if {$shelf > $narrow_until} {set shelf_limit $shelf_width}
 }
 
 set mim_places {}
+set mim_spans {}
 set block_spans {}
 foreach block $split_blocks {
     if {$block eq "shelf"} {next_shelf; continue}
     lassign $block label order kind
     set first_item [llength $items]
 
-    # MIM capacitors side by side, their plates reached by spines
+    # MIM capacitors at the right end, narrowing the shelves beside them
     if {$kind eq "mim"} {
-        set cells {}
-        set width 0.0
-        foreach device $order {
-            set cell [mim_cell [device_param $device w] [device_param $device l]]
-            lappend cells $cell
-            lassign [lindex $cell 1] x1 y1 x2 y2
-            set width [expr {$width + $x2 - $x1 + $block_gap}]
-        }
-        if {$cursor_x > 0 && $cursor_x + $width > $shelf_width} {next_shelf}
-        foreach device $order cell $cells {
-            lassign $cell name bbox
+        if {$shelf == 0} {error "a MIM needs a shelf under it for its stubs"}
+        set x_right $shelf_width
+        set tallest 0.0
+        foreach device [lreverse $order] {
+            lassign [mim_cell [device_param $device w] [device_param $device l]] name bbox
             lassign $bbox x1 y1 x2 y2
-            set mx [snap_um [expr {$cursor_x + 0.5 - $x1}]]
+            set mx [snap_um [expr {$x_right - $x2}]]
             set my [snap_um [expr {0.5 - $y1}]]
             lappend items [list $shelf instance $name $mx $my [dict get $device name]]
             lassign [dict get $device nets] top bottom
             lappend mim_places [list $shelf $top $mx $bottom [snap_um [expr {$mx + $x2 - 0.26}]] $my \
-                [expr {$cursor_x}] [expr {$cursor_x + $x2 - $x1 + 1.0}]]
-            set cursor_x [expr {$cursor_x + $x2 - $x1 + 1.0 + $block_gap}]
-            set shelf_height [expr {max($shelf_height, $y2 - $y1 + 1.0)}]
+                [expr {$mx + $x1}] [expr {$mx + $x2}]]
+            set x_right [expr {$mx + $x1 - $block_gap}]
+            set tallest [expr {max($tallest, $y2 - $y1 + 1.5)}]
         }
-        set layout_right [expr {max($layout_right, $cursor_x)}]
+        lappend mim_spans [list $shelf [lindex $block 3] $tallest]
+        set shelf_limit [expr {$x_right - 1.0}]
+        set narrow_until [expr {$shelf + [lindex $block 3] - 1}]
+        set shelf_has_mim 1
         continue
     }
     if {[llength $order] == 0} continue
@@ -492,7 +498,7 @@ foreach block $split_blocks {
     set gx [snap_um [expr {$inner_width + 0.17}]]
     set gy [snap_um [expr {$inner_height + 0.17}]]
     set outer_width [expr {$gx + 0.6}]
-    if {$cursor_x > 0 && $cursor_x + $outer_width > $shelf_width} {next_shelf}
+    if {$cursor_x > 0 && $cursor_x + $outer_width > $shelf_limit} {next_shelf}
 
     # Ring, with its body pad at the top left corner
     set model [dict get [lindex $order 0] model]
@@ -574,17 +580,15 @@ foreach item $items {
     dict lappend net_xs $net $x
 }
 
-# Reserve the MIM spines, top plate in the middle and bottom plate on the east strip,
-# and keep every other spine off the capacitors
+# Keep every spine left of the MIM capacitors; each MIM net also needs a track
+# in the channel under its capacitor, where its stub starts
 set spines [dict create]
 set keepouts {}
 foreach place $mim_places {
     lassign $place s top x_top bottom x_bottom y left right
-    dict set spines $top $x_top
-    dict set spines $bottom $x_bottom
-    dict set net_shelves $top $s 1
-    dict set net_shelves $bottom $s 1
-    lappend keepouts [list [expr {$left - 1.0}] [expr {$right + 1.0}]]
+    lappend keepouts [list [expr {$left - 1.0}] 1e6]
+    dict set net_shelves $top [expr {$s - 1}] 1
+    dict set net_shelves $bottom [expr {$s - 1}] 1
 }
 
 proc spine_free {x} {
@@ -631,12 +635,17 @@ for {set s 0} {$s < $shelf_count} {incr s} {
             dict set spans $net [list $x $x]
         }
     }
-    # A MIM net without a pad in this shelf still needs a track where its spine lands
+    # Stretch the tracks under a MIM to its stubs
     foreach place $mim_places {
         lassign $place shelf_number top x_top bottom x_bottom
-        if {$shelf_number != $s} continue
+        if {$shelf_number != $s + 1} continue
         foreach net [list $top $bottom] x [list $x_top $x_bottom] {
-            if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] a b
+                dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
         }
     }
 
@@ -683,6 +692,12 @@ for {set s 0} {$s < $shelf_count} {incr s} {
 set shelf_y {}
 set y 0.0
 for {set s 0} {$s < $shelf_count} {incr s} {
+
+    # Clear the top of any MIM beside the shelves below
+    foreach span $mim_spans {
+        lassign $span first count tallest
+        if {$s == $first + $count} {set y [expr {max($y, [lindex $shelf_y $first] + $tallest)}]}
+    }
     lappend shelf_y $y
     set y [expr {$y + [lindex $shelf_heights $s]}]
     set tracks [lindex $channel_tracks $s]
@@ -763,13 +778,14 @@ dict for {s nets} $track_of {
     }
 }
 
-# Run each MIM spine into its plate or strip
+# Run a metal 4 stub from the channel under each MIM into its plate and strip
 foreach place $mim_places {
     lassign $place s top x_top bottom x_bottom y
     set y [expr {$y + [lindex $shelf_y $s]}]
-    foreach net [list $top $bottom] {
-        lassign [dict get $spine_ends $net] low high
-        dict set spine_ends $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    foreach net [list $top $bottom] x [list $x_top $x_bottom] {
+        set ty [track_y [expr {$s - 1}] [lindex [dict get $track_of [expr {$s - 1}] $net] 0]]
+        via_at via3 $x $ty 0.32
+        paint_rect m4 [expr {$x - $spine_width / 2.0}] [expr {$ty - 0.165}] [expr {$x + $spine_width / 2.0}] $y
     }
 }
 
