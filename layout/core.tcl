@@ -187,6 +187,11 @@ foreach device $devices {
     set model [dict get $device model]
     if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} $model]} {
         dict set mos_devices [dict get $device name] $device
+
+        # Every nfet ring taps the one substrate, so an nfet body must be vss
+        if {[string match *nfet* $model] && [lindex [dict get $device nets] 3] ne "vss"} {
+            puts "core.tcl: warning: [dict get $device name] has its body off vss, which this layout cannot isolate"
+        }
     } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
         lappend mim_devices $device
     } else {
@@ -419,7 +424,8 @@ proc bbox_of {device} {
     return $device_cells([dict get $device model]/[device_param $device w]/[device_param $device l],bbox)
 }
 
-# Terminal offsets from a device's centre: drain x (source is its mirror) and gate y
+# Gate centre in the device's cell, then terminal offsets from it: drain x
+# (the source is its mirror) and gate contact y
 proc terminals {device} {
     global device_cells
     set w [device_param $device w]
@@ -531,13 +537,11 @@ foreach block $split_blocks {
         if {$ng eq $ns} {
             lappend items [list $shelf strap $dx [expr {$dy - 0.115}] [expr {$dx + $xs + 0.115}] [expr {$dy + $yg + 0.115}]]
         }
+
+        # Drop every terminal that is not strapped to the gate
         lappend items [list $shelf pad $ng $dx [expr {$dy + $yg}]]
         if {$nd ne $ng} {lappend items [list $shelf pad $nd [expr {$dx + $xd}] $dy]}
-        if {$ns ne $ng && $ns ne $nd} {lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]}
-        if {$ns eq $nd && $ns ne $ng} {
-            # Join the source to the drain's drop with a metal 2 bridge over the gate pad
-            lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]
-        }
+        if {$ns ne $ng} {lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]}
         set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
     set shelf_height [expr {max($shelf_height, $cy + $gy / 2.0 + 0.3)}]
@@ -568,8 +572,8 @@ foreach span $block_spans {
 # Plan the wiring
 #
 # Every pad drops on metal 2 to a metal 3 track of its net in the channel over
-# its shelf. A net in more than one channel, or on the MIM, also gets a metal 4
-# spine in a column of its own that joins its tracks.
+# its shelf. A net in more than one channel also gets a metal 4 spine in a
+# column of its own that joins its tracks.
 
 set net_shelves [dict create]
 set net_xs [dict create]
