@@ -37,13 +37,14 @@ set plan {
     {row q9 {xiref/xmq9_? xiref/xmq9c xiref/xmcg}}
     {row damping {xiref/xmcb}}
     {shelf}
-    {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpl xbank/xpn}}
-    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpnc xbank/xpoffb xbank/xpoffl}}
+    {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpn}}
+    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpnc xbank/xpoffb}}
     {shelf}
     {centroid bank_n {xbank/xnd? xbank/xnn xbank/xnl xbank/xnfn}}
     {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnfp? xbank/xnnc xbank/xnlc xbank/xnoff?}}
     {row bank_fb {xbank/xpfn}}
     {shelf}
+    {row top_limit {xbank/xpl xbank/xpoffl}}
     {row schmitt_top {xschmitt/xptop}}
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
     {row loop_p {xbank/xpcc xramp/xpsw xramp/xpstarve xramp/xpinv}}
@@ -57,7 +58,7 @@ set plan {
 set dummies_each_end 1
 
 # Nets whose wiring capacitance slows the loop, routed first on the tracks nearest their pads
-set quiet_nets {sch osc ramp xramp/ichg xramp/idis ichg idis xschmitt/mid_p xschmitt/mid_n}
+set quiet_nets {sch osc ramp ichg idis ilimp ilimn xschmitt/mid_p xschmitt/mid_n}
 
 # Drawing rules in um
 set grid 0.005
