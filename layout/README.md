@@ -37,7 +37,7 @@ right into shelves, and every row hangs from the top of its shelf.
 | 2 | Output cascodes (Q11OA, Q11OB), Q9 and its cascode, MCG, MCB |
 | 3 | Bank pfet units, bank pfet cascodes and bias |
 | 4 to 5 | Bank nfet units, bank nfet cascodes, bias and clamps, the vfbn pfet |
-| 6 | Schmitt, loop inverter, switches, charge and discharge cascodes, MP1 and MP2 |
+| 6 | Schmitt's top limit (Pl, Poffl), Schmitt, loop inverter, switches, charge and discharge cascodes, MP1 and MP2 |
 | 7 to 12 | Q3 units, start-up limiter units, MSUP units; the MIM stands beside them |
 
 The matched sets are common-centroid rows: units are taken in pairs from
@@ -54,8 +54,12 @@ own, kept left of the MIM. The MIM's plates are reached by metal 4 stubs from
 the channel under it. A diode's gate is strapped to its drain in metal 1.
 
 The nets that slow the loop when loaded (`sch`, `osc`, `ramp`, `ichg`,
-`idis` and the Schmitt's inner nodes) are listed in `quiet_nets` and take the
-tracks nearest their devices first. The MIM's top-plate contact is drawn at
+`idis`, `ilimp`, `ilimn` and the Schmitt's inner nodes) are listed in
+`quiet_nets` and take the tracks nearest their devices first. For the same
+reason the bank's top limit unit (Pl) and the switch cascodes (Pcc, Ndc) stand
+beside the Schmitt and the switches, out of the bank's arrays. On the first
+floorplan, with Pl in the bank array, ilimp carried 42 fF and the core ran at
+5.75 kHz at ss, 2.0 V, 70 C; beside the Schmitt it carries 14 fF. The MIM's top-plate contact is drawn at
 5% coverage, because Magic extracts the metal 4 over the plate as extra
 capacitance from ramp to vss (84 fF at full coverage, 15 fF at 5%).
 
