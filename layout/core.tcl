@@ -477,13 +477,14 @@ foreach block $split_blocks {
             lassign [mim_cell [device_param $device w] [device_param $device l]] name bbox
             lassign $bbox x1 y1 x2 y2
             set mx [snap_um [expr {$x_right - $x2}]]
-            set my [snap_um [expr {0.5 - $y1}]]
+            # Stand clear of the channel under it by the bottom plate's 1.2 um to other metal 3
+            set my [snap_um [expr {1.5 - $y1}]]
             lappend items [list $shelf instance $name $mx $my [dict get $device name]]
             lassign [dict get $device nets] top bottom
             lappend mim_places [list $shelf $top $mx $bottom [snap_um [expr {$mx + $x2 - 0.26}]] $my \
                 [expr {$mx + $x1}] [expr {$mx + $x2}]]
             set x_right [expr {$mx + $x1 - $block_gap}]
-            set tallest [expr {max($tallest, $y2 - $y1 + 1.5)}]
+            set tallest [expr {max($tallest, $y2 - $y1 + 2.5)}]
         }
         lappend mim_spans [list $shelf [lindex $block 3] $tallest]
         set shelf_limit [expr {$x_right - 1.0}]
