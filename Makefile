@@ -38,14 +38,14 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # Simulate the whole macro at the typical corner
-typical: cosim $(VENV)/.installed
+typical: cosim layout $(VENV)/.installed
 	signoff sim signoff/slato.toml osc --corner tt --samples 0
 	signoff sim signoff/slato.toml wake --corner tt
 
 # Run the unit tests, then the whole sign-off of each configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cosim $(VENV)/.installed
+test: cosim layout $(VENV)/.installed
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -55,7 +55,7 @@ test: cosim $(VENV)/.installed
 # Run each block's shortest bench at every crossing of the specification's ranges
 CROSSINGS := $(shell sed -n 's/^name = "\(.*_mim.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 
-crossings: cosim
+crossings: cosim layout
 	signoff sim signoff/crossings.toml iref schmitt osc --corner $(CROSSINGS) --samples 0 \
 	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 
