@@ -1,5 +1,5 @@
 * SLATO mirror bank
-.subckt slato_bank vdd vss en enb iin ichg idis ilimp ilimn vfbn vfbp vbp vbn
+.subckt slato_bank vdd vss en enb iin ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb
 * iin and vbp are joined in slato_core, so the input unit is a plain diode.
 * The input has no cascode: one biased from vpc latched the bank off (see the
 * design notes), and the outputs' cascodes keep their V_DS nearly constant
@@ -12,10 +12,7 @@ XPc1 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=
 XPc2 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
 XPc3 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
 XPc4 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
-XPcc ichg vpc pc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ cascode, short for headroom at ss 1.6 V
-
-* Schmitt top limit, one unit without cascode because ptop sits 0.3 V under vdd at 1.6 V
-XPl ilimp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
+XPcc ichg vpc pc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode, small to keep little charge on ichg
 
 * nfet diode leg
 XPn pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
@@ -28,11 +25,7 @@ XNd1 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8
 XNd2 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit
 XNd3 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit
 XNd4 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit
-XNdc idis vnc nd vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ cascode at four times the leg one
-
-* Schmitt bottom limit, one unit
-XNl nl vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit
-XNlc ilimn vnc nl vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode as the leg one
+XNdc idis vnc nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode, small to keep little charge on idis
 
 * pfet cascode bias, about 0.45 V above vss
 XPbp vpc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1 $ quarter unit, bias only
@@ -45,19 +38,26 @@ XPbn vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 as=0.435 ad=0.435 ps=3.58
 XNbn1 vnc vnc vnc_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long and narrow for the extra 0.15 V
 XNbn2 vnc_mid vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lower half of the same diode
 
-* feedback rail vfbp, sinks up to the top limit current and feeds vfbn
-XPfp1 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
-XPfp2 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit
-XPfp3 vfbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, three cover the vfbn leg and its load
-XNfp2 vfbp vfbp fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ two long stacked diodes set vfbp near 1.2 V, hence V_L
-XNfp1 fp fp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lower diode
+* Schmitt limits, a unit each plus a boost on the side that must win next
+* The boosts are switched by oscb, so at each trip the winning stack has about
+* ten times the current of the losing one and the output slews in well under
+* a microsecond, while the trip points still follow the quarter-unit currents.
+XPl ilimp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, holds out high until V_H
+XPlb plb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ boost, about three units, accuracy not needed
+XPls ilimp oscb plb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is high
+XNl ilimn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit, holds out low until V_L
+XNlb nlb vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ boost, about three units
+XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is low
 
-* feedback rail vfbn, one pfet V_SG under vfbp
-* Taking vfbn from vfbp cancels the rail's temperature coefficient in V_H
-* against the one of V_L; a plain nfet diode gave -2.4 mV/K on V_H and a
-* 31% drift of the frequency at constant current
-XPfn vfbn vfbn vfbp vfbp sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ drops about 0.8 V, well on its source
-XNfn vfbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit sink that biases the drop
+* feedback rail levels, fbl one nfet V_GS and fbh a second one above it
+XPfh fbh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ half unit
+XNfh fbh fbh fbl vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sets the window
+XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ sets V_L
+
+* rail followers, so that the Schmitt current does not move the rails
+XNfn vdd fbh vfbn vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ sources the nfet stack current, long against DIBL
+XPfp vss fbl vfbp vfbp sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ sinks the pfet stack current, well on its source
+
 
 * power-down clamps, pfet gates to vdd and nfet gates to vss
 XPoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
@@ -65,6 +65,6 @@ XPoffl ilimp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 p
 XNoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
 XNoffc vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
 XNoffp vpc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
-XNofff vfbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
-XNoffq vfbp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
+XNofff fbh enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
+XNoffq fbl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage
 .ends slato_bank

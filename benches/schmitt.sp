@@ -16,9 +16,9 @@ Xenbuf en_drive 0 0 vdig vdig en sky130_fd_sc_hd__buf_1
 * bias chain and Schmitt, loaded by its loop inverter and switches; the swept
 * source holds the ramp node, so the loop is open
 Xiref vdd 0 en enb vbp slato_iref
-Xbank vdd 0 en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn slato_bank
+Xbank vdd 0 en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb slato_bank
 Xschmitt vdd 0 enb ramp sch ilimp ilimn vfbn vfbp slato_schmitt
-Xramp vdd 0 enb ichg idis vbp vbn sch osc ramp slato_ramp
+Xramp vdd 0 enb ichg idis vbp vbn sch osc oscb ramp armb slato_ramp
 
 * input: 1 V/ms up to the supply and back, after the bias has settled
 Vin ramp 0 pwl(0 0 0.5m 0 {0.5m + supply*1m} {supply} {0.5m + 2*supply*1m} 0)
