@@ -43,10 +43,10 @@ XNbn2 vnc_mid vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218
 * ten times the current of the losing one and the output slews in well under
 * a microsecond, while the trip points still follow the quarter-unit currents.
 XPl ilimp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, holds out high until V_H
-XPlb plb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ boost, about three units, accuracy not needed
+XPlb plb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=6 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ boost, three units at the unit length, so its current tracks
 XPls ilimp oscb plb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is high
 XNl ilimn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit, holds out low until V_L
-XNlb nlb vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ boost, about three units
+XNlb nlb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 as=3.48 ad=3.48 ps=24.58 pd=24.58 nf=1 $ boost, three units at the unit length
 XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is low
 
 * feedback rail levels, fbl one nfet V_GS and fbh a second one above it
