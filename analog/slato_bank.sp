@@ -52,7 +52,7 @@ XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 * feedback rail levels, fbl one nfet V_GS and fbh a second one above it
 XPfh fbh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ half unit
 XNfh fbh fbh fbl vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sets the window
-XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ sets V_L
+XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ sets V_L, wide to keep V_H low enough for the pull-up at 1.6 V
 
 * rail followers, so that the Schmitt current does not move the rails
 XNfn vdd fbh vfbn vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ sources the nfet stack current, long against DIBL
