@@ -6,7 +6,7 @@
 * before the Schmitt had decided, and at ff 2.0 V 70 C the loop then ran at 140 kHz
 * around V_H. The weak pull-up and long pull-down put the threshold near 0.5 V,
 * between the two regeneration points of the Schmitt output.
-XPstarve loop_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ about one unit, weak pull-up
+XPstarve loop_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ one unit at the unit length, weak pull-up at every corner
 XPinv osc sch loop_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum switch, light load on sch
 XNinv osc sch loop_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long, the threshold is its V_GS at the pull-up current
 XNstarve loop_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ eight units, never the limit
