@@ -39,17 +39,18 @@ XNbn1 vnc vnc vnc_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218
 XNbn2 vnc_mid vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lower half of the same diode
 
 * Schmitt limits, a unit each plus a boost on the side that must win next
-* The boosts are switched by oscb, so at each trip the winning stack has about
-* ten times the current of the losing one and the output slews in well under
-* a microsecond, while the trip points still follow the quarter-unit currents.
+* oscb switches the boosts, so at each trip the winning stack has four units
+* against the losing one's single unit, while the trip points still follow the
+* unit currents. The boosts are unit-length devices because 1 um ones carried
+* several times their share and drew 30 nA more at 1.6 V.
 XPl ilimp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ unit, holds out high until V_H
-XPlb plb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=6 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ boost, three units at the unit length, so its current tracks
+XPlb plb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=6 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ boost, three units
 XPls ilimp oscb plb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is high
 XNl ilimn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ unit, holds out low until V_L
 XNlb nlb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 as=3.48 ad=3.48 ps=24.58 pd=24.58 nf=1 $ boost, three units at the unit length
 XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is low
 
-* feedback rail levels, fbl one nfet V_GS and fbh a second one above it
+* rail levels, fbl one nfet V_GS and fbh a second one above it
 XPfh fbh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ half unit
 XNfh fbh fbh fbl vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sets the window
 XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ sets V_L, wide to keep V_H low enough for the pull-up at 1.6 V
@@ -57,7 +58,6 @@ XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 p
 * rail followers, so that the Schmitt current does not move the rails
 XNfn vdd fbh vfbn vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ sources the nfet stack current, long against DIBL
 XPfp vss fbl vfbp vfbp sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ sinks the pfet stack current, well on its source
-
 
 * power-down clamps, pfet gates to vdd and nfet gates to vss
 XPoffb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long for leakage

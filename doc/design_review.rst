@@ -22,10 +22,10 @@ with its status in the sign-off run that the README names (schematic).
      - The feedback drains go to vfbn and vfbp, made from vss-referred diodes
        in slato_bank. The pfet wells of the Schmitt are tied to their sources
        so that body effect does not bring VDD back in.
-     - ``make schmitt`` (quasi-static sweep at tt): ΔV is 0.396, 0.440 and
-       0.447 V at 1.6, 1.8 and 2.0 V, so the ±3% supply term is missed at
-       1.6 V (see ``doc/design_notes.md``); f_corners at ff_1v6_0c and
-       ss_2v0_70c: met.
+     - ``make schmitt`` (quasi-static sweep at tt): ΔV is 0.441, 0.448 and
+       0.454 V at 1.6, 1.8 and 2.0 V with the follower rails, within the ±3%
+       supply term (the first cut gave 0.396, 0.440 and 0.447 V); f_corners
+       at ff_1v6_0c and ss_2v0_70c: met (``signoff sim``).
    * - R2
      - One threshold always survives in the reference's exponent; lined up
        with the MIM corner, ss_1v6_0c and ff_1v6_0c land at 5.6 and 17.9 kHz.

@@ -55,23 +55,19 @@ and V_L where the output crosses half the supply.
 
 `make schmitt` runs `signoff sim signoff/slato.toml schmitt --corner tt`, a
 quasi-static sweep of slato_schmitt with its real bias chain (slato_iref and
-slato_bank) and its real load (slato_ramp, loop opened at the ramp node). At
-tt, 27 C it gave:
+slato_bank) and its real load (slato_ramp, loop opened at the ramp node). The
+first cut gave a window of 0.396, 0.440 and 0.447 V at 1.6, 1.8 and 2.0 V
+(-10.0% and +1.7%), because the Schmitt loaded the vfbp rail, which lost
+about 60 mV at 1.6 V. With the follower rails it gives, at tt, 27 C:
 
 | Supply | V_H (V) | V_L (V) | ΔV (V) | ΔV against 1.8 V |
 |---|---|---|---|---|
-| 1.6 V | 0.903 | 0.507 | 0.396 | -10.0% |
-| 1.8 V | 0.947 | 0.507 | 0.440 | |
-| 2.0 V | 0.954 | 0.507 | 0.447 | +1.7% |
+| 1.6 V | 0.810 | 0.370 | 0.441 | -1.6% |
+| 1.8 V | 0.817 | 0.370 | 0.448 | |
+| 2.0 V | 0.823 | 0.370 | 0.454 | +1.4% |
 
-V_L no longer moves with the supply, but V_H still falls by 44 mV at 1.6 V,
-against the plan's supply term of ±3%. While the input rises towards V_H
-the Schmitt draws the bottom limit current from vfbn, and at 1.6 V the vfbp
-rail that feeds vfbn loses about 60 mV, because its three pfet units then
-leave too little current for its diode stack. This is not fixed in the first
-cut. The frequency rows hold at every corner (f_corners ranges from 6.8 to
-15.8 kHz), so the fix (a stiffer vfbp rail, at the cost of a few nA) is left
-for the corner tuning.
+Note that the bench runs at tt only. At any other corner signoff stops it,
+because it sets its own supply parameter instead of {vdd}.
 
 ## Reference latched and rang during its design
 
@@ -126,3 +122,113 @@ These failures were met while the reference was sized in scratch block runs
 - With en falling at 0.6 ms the pd bench saw only two clk edges before the
   disable at 6 kHz, and measure.py needs three. en now falls at 0.8 ms and
   the record runs to 2.4 ms.
+
+## Loop delay set the supply coefficient
+
+The first cut ran at 11.96 kHz at 1.6 V, 10.31 kHz at 1.8 V and 9.49 kHz at
+2.0 V (tt, 27 C). Its turn delays were 10 us per period at 1.6 V and 17.3 us
+at 2.0 V, and the ramp overshot V_H by 46 to 90 mV. At each trip the two
+limit currents of the Schmitt were equal, so its output had almost no net
+current until the feedback pair diverted the losing stack, and it then slewed
+over about 45 fF at 5 nA. The feedback rails were bias nodes that the Schmitt
+loaded directly, so vfbp also sagged by about 60 mV at 1.6 V.
+
+Each limit is now one unit plus a three-unit boost. oscb, a starved inverter
+of osc in slato_ramp, switches the boost onto the side that must win the next
+trip (the nfet stack while the ramp rises, the pfet stack while it falls), so
+the winner has four units against one. The feedback pair and the loop
+inverter's switches are minimum size, which leaves about 12 fF on the Schmitt
+output. vfbn and vfbp are now source followers (XNfn, XPfp) driven from two
+stacked diodes (fbh, fbl), so the Schmitt current no longer moves the rails.
+The charge and discharge cascodes were shrunk to 2/0.5 um to cut the charge
+that ichg and idis dump onto the ramp when the switches change over.
+
+The loop delay, taken as the period less the time the two measured slopes
+need to cross the quasi-static window, went from 13.0 us (15.6%) at 1.6 V and
+24.6 us (23.3%) at 2.0 V to 12.7 us (13.1%), 15.0 us (14.9%) and 16.8 us
+(16.2%) at 1.6, 1.8 and 2.0 V. That is still far from the 3% of the plan. The
+ramp overshoots V_H by 38 to 57 mV and undershoots V_L by about 34 mV, because
+near each trip the winning stack's current grows only by e for every n·V_t
+that the ramp moves (about 3 us), and it must first carry the losing unit
+and then the charge of the output swing.
+
+## Limit boosts drew several times their share
+
+With the boosts drawn as 3/1 um (pfet) and 3/2 um (nfet) devices, the macro
+drew 139 nW at 1.6 V against 117 nW at 1.8 V (tt), and the supply current
+after each V_H trip rose to 660 nA. The short devices have lower thresholds
+than the 6 um units, so at the same gate voltage they carried several times
+their intended three units. They are now unit-length devices (18/6 um and
+12/8 um), and the macro draws 91, 105 and 124 nW at 1.6, 1.8 and 2.0 V.
+
+## Loop ran at 140 kHz around V_H at ff, 2.0 V, 70 C
+
+With the boosts in place and a symmetric starved loop inverter, osc at
+ff_2v0_70c ran at 140 kHz with the ramp held between 0.75 and 0.78 V. The
+loop inverter flipped as soon as sch drooped by a pfet threshold, before the
+Schmitt had regenerated, and the ramp turned back while the Schmitt was still
+undecided. oscb then moved the boost to the other side and the Schmitt fell
+back. The loop inverter is now ratioed, a one-unit pull-up (6/6 um, so that
+its current holds at the fast corner) against a long 0.42/2 um pull-down, so
+osc rises only once sch is below about 0.5 V. That lies between the two
+regeneration points of the Schmitt output (about vfbn plus an nfet threshold,
+and vfbp less a pfet threshold). A first try with a 1/1 um pull-up failed
+the same way at ff_2v0_70c, because the short device again carried far more
+than one unit.
+
+## Clock pulsed during a supply ramp
+
+In a 1 ms supply ramp with the enable following VDD through a kit buffer on
+the same ramp, clk gave a 38 us high pulse at VDD 1.22 to 1.29 V while the
+ramp was still at 0.02 to 0.05 V (the first cut gave 1.4 to 9.8 us at 1.25 to
+1.45 V). Before the bias is valid the Schmitt output is not driven, osc
+floats high, and the buffer passes it. slato_ramp now holds an arming latch.
+It powers up disarmed (gate capacitors pull arm to vss and armb to vdd), is
+cleared by enb, and is set by an nfet whose gate is the ramp, so only a real
+charge past an nfet threshold arms it. The buffer's NOR stage takes armb in
+place of enb, so clk is low in power-down and until the first charge, and its
+first rising edge comes when the ramp first reaches V_H.
+
+## Remaining supply coefficient
+
+At tt, 27 C the frequency is still 4.1% above its 1.8 V value at 1.6 V and
+3.0% below it at 2.0 V (the first cut gave +16.0% and -8.0%). Two causes
+remain. The quasi-static V_H rises by 13 mV from 1.6 to 2.0 V, because at
+1.6 V the pfet stack and its limit source barely fit under V_H (at the trip
+ptop sits 25 mV below vdd at ss, 1.6 V, 0 C and 69 mV at ff, 1.6 V, 0 C), so
+the pull-up carries less than a unit and the trip comes early. The larger part is dynamic, and the loop delay grows
+from 12.7 us at 1.6 V to 16.8 us at 2.0 V. Before the Schmitt regenerates, its output must droop from VDD to
+about vfbn plus an nfet threshold, and that droop grows with VDD while the
+nfet current that drives it only grows with the ramp. Wider pfets (16 um) and
+a pfet well on vdd for the top device did not help in scratch runs, and a
+short upper nfet whose DIBL offsets the droop broke the fast corner.
+
+## Window falls with temperature
+
+With a fixed 5 nA reference, the quasi-static window at tt, 1.8 V is 0.484 V
+at 0 C, 0.448 V at 27 C and 0.388 V at 70 C, and the drift bench with the
+first cut's reference gives 19.4% (9.16 kHz at 0 C, 11.09 kHz at 70 C). The
+first cut gave 2.2%, partly because its long loop delay shortened with
+temperature and hid the window's slope. ΔV is set by one nfet V_GS in weak
+inversion (XNfh), about -1.5 mV/K, and same-type pairs at different current
+densities add only n·V_t·ln(ratio) of PTAT. A flat window built that way
+needs a ΔV of about 0.75 V, which does not fit under V_H at 1.6 V with the
+sink's compliance at V_L. The frequency therefore needs a reference current
+that falls by about 20% from 0 to 70 C (I(70 C)/I(0 C) near 0.80, about
+-0.3%/K), the ratio of the window at the two ends.
+
+## Skewed corners pushed the window and the reference the same way
+
+In the first cut the ramp peaked at 0.81 V at sf, 1.6 V, 0 C and at 1.20 V at
+fs, 2.0 V, 0 C, and the frequency reached 17.9 and 5.97 kHz there with the
+MIM corners against it. The window reduced to the V_GS of the Schmitt's upper
+nfet, which falls as I_ref rises, so the two moved the frequency together.
+The window is now fbh less fbl (the V_GS of XNfh) plus two same-type
+differences (XNtop against the follower XNfn, XPbot against the follower
+XPfp), so with a fixed 5 nA reference at 1.8 V, 27 C it is 0.448 V at tt,
+0.468 V at ss, 0.428 V at ff, 0.407 V at sf and 0.487 V at fs (-9.2% to
++8.7%). With the first cut's reference still in place, the crossings
+configuration gives 14.0 kHz at sf_1v6_0c_mimlow and 6.07 kHz at
+fs_2v0_0c_mimhigh, but 16.6 kHz at sf_1v6_70c_mimlow, where the window's
+temperature slope adds to the sf terms. That corner needs the reference
+within its ±12% and the temperature tilt described below.
