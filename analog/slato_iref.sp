@@ -7,83 +7,270 @@ XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.5
 XMINVN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long and narrow: little leakage
 
 * mirror the Wilson current
-XMQ10_1 a a q10s1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ diode, 4 units in series, 36 um2; the unit length sets the temperature tilt
-XMQ10_2 q10s1 a q10s2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
-XMQ10_3 q10s2 a q10s3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
-XMQ10_4 q10s3 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
-XMQ11_1 vdd b q11s1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ output device, Q10's units
-XMQ11_2 q11s1 b q11s2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q11 unit
-XMQ11_3 q11s2 b q11s3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q11 unit
-XMQ11_4 q11s3 b a vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q11 unit
-XMQ2_1 g a q2s1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ input device, Q10's units: sinks Q3's current
-XMQ2_2 q2s1 a q2s2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
-XMQ2_3 q2s2 a q2s3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
-XMQ2_4 q2s3 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ10_1_1 a a mq10_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ diode, 2 strings of 8 N units (2 um x 2.4 um), 77 um2; the unit length tilts I_ref over temperature
+XMQ10_1_2 mq10_1_1 a mq10_1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_3 mq10_1_2 a mq10_1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_4 mq10_1_3 a mq10_1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_5 mq10_1_4 a mq10_1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_6 mq10_1_5 a mq10_1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_7 mq10_1_6 a mq10_1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_1_8 mq10_1_7 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_1 a a mq10_2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_2 mq10_2_1 a mq10_2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_3 mq10_2_2 a mq10_2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_4 mq10_2_3 a mq10_2_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_5 mq10_2_4 a mq10_2_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_6 mq10_2_5 a mq10_2_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_7 mq10_2_6 a mq10_2_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ10_2_8 mq10_2_7 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10 unit
+XMQ2_1_1 g a mq2_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ input device, 4 strings of 16 N units: the K of Q10 at four times its area, 307 um2
+XMQ2_1_2 mq2_1_1 a mq2_1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_3 mq2_1_2 a mq2_1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_4 mq2_1_3 a mq2_1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_5 mq2_1_4 a mq2_1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_6 mq2_1_5 a mq2_1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_7 mq2_1_6 a mq2_1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_8 mq2_1_7 a mq2_1_8 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_9 mq2_1_8 a mq2_1_9 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_10 mq2_1_9 a mq2_1_10 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_11 mq2_1_10 a mq2_1_11 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_12 mq2_1_11 a mq2_1_12 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_13 mq2_1_12 a mq2_1_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_14 mq2_1_13 a mq2_1_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_15 mq2_1_14 a mq2_1_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_1_16 mq2_1_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_1 g a mq2_2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_2 mq2_2_1 a mq2_2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_3 mq2_2_2 a mq2_2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_4 mq2_2_3 a mq2_2_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_5 mq2_2_4 a mq2_2_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_6 mq2_2_5 a mq2_2_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_7 mq2_2_6 a mq2_2_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_8 mq2_2_7 a mq2_2_8 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_9 mq2_2_8 a mq2_2_9 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_10 mq2_2_9 a mq2_2_10 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_11 mq2_2_10 a mq2_2_11 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_12 mq2_2_11 a mq2_2_12 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_13 mq2_2_12 a mq2_2_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_14 mq2_2_13 a mq2_2_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_15 mq2_2_14 a mq2_2_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_2_16 mq2_2_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_1 g a mq2_3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_2 mq2_3_1 a mq2_3_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_3 mq2_3_2 a mq2_3_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_4 mq2_3_3 a mq2_3_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_5 mq2_3_4 a mq2_3_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_6 mq2_3_5 a mq2_3_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_7 mq2_3_6 a mq2_3_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_8 mq2_3_7 a mq2_3_8 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_9 mq2_3_8 a mq2_3_9 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_10 mq2_3_9 a mq2_3_10 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_11 mq2_3_10 a mq2_3_11 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_12 mq2_3_11 a mq2_3_12 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_13 mq2_3_12 a mq2_3_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_14 mq2_3_13 a mq2_3_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_15 mq2_3_14 a mq2_3_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_3_16 mq2_3_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_1 g a mq2_4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_2 mq2_4_1 a mq2_4_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_3 mq2_4_2 a mq2_4_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_4 mq2_4_3 a mq2_4_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_5 mq2_4_4 a mq2_4_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_6 mq2_4_5 a mq2_4_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_7 mq2_4_6 a mq2_4_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_8 mq2_4_7 a mq2_4_8 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_9 mq2_4_8 a mq2_4_9 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_10 mq2_4_9 a mq2_4_10 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_11 mq2_4_10 a mq2_4_11 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_12 mq2_4_11 a mq2_4_12 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_13 mq2_4_12 a mq2_4_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_14 mq2_4_13 a mq2_4_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_15 mq2_4_14 a mq2_4_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ2_4_16 mq2_4_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
+XMQ11_1_1 vdd b mq11_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ output device, 8 strings of 2 S units (0.5 um x 20 um), 160 um2; Q3's unit, so their corner shifts cancel
+XMQ11_1_2 mq11_1_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_2_1 vdd b mq11_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_2_2 mq11_2_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_3_1 vdd b mq11_3_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_3_2 mq11_3_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_4_1 vdd b mq11_4_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_4_2 mq11_4_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_5_1 vdd b mq11_5_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_5_2 mq11_5_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_6_1 vdd b mq11_6_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_6_2 mq11_6_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_7_1 vdd b mq11_7_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_7_2 mq11_7_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_8_1 vdd b mq11_8_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_8_2 mq11_8_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 
 * set V_BIAS with the diode Q3
-XMQ3_1 b b q3s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ diode in moderate inversion, 120 um2; w=0.5 as the ss nfet model fails at w=0.42 near zero V_DS
-XMQ3_2 q3s1 b q3s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_3 q3s2 b q3s3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_4 q3s3 b q3s4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_5 q3s4 b q3s5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_6 q3s5 b q3s6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_7 q3s6 b q3s7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_8 q3s7 b q3s8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_9 q3s8 b q3s9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_10 q3s9 b q3s10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_11 q3s10 b q3s11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
-XMQ3_12 q3s11 b g vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_1 b b mq3_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ diode in moderate inversion, 12 S units in series, 120 um2
+XMQ3_2 mq3_1_1 b mq3_1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_3 mq3_1_2 b mq3_1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_4 mq3_1_3 b mq3_1_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_5 mq3_1_4 b mq3_1_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_6 mq3_1_5 b mq3_1_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_7 mq3_1_6 b mq3_1_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_8 mq3_1_7 b mq3_1_8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_9 mq3_1_8 b mq3_1_9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_10 mq3_1_9 b mq3_1_10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_11 mq3_1_10 b mq3_1_11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
+XMQ3_12 mq3_1_11 b g vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q3 unit
 
 * drive the current-source stage
-XMQ9_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=11.01 l=4 as=3.193 ad=3.193 ps=22.6 pd=22.6 nf=1 $ 2 units, 88 um2; the width sets I_ref
-XMQ9_2 c9 g vss vss sky130_fd_pr__nfet_01v8 w=11.01 l=4 as=3.193 ad=3.193 ps=22.6 pd=22.6 nf=1 $ Q9 unit
+XMQ9_1_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 36 units of 2 um x 8 um, 576 um2; Q10's width, longer to flatten I_ref over temperature; the count sets I_ref
+XMQ9_2_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_3_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_4_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_5_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_6_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_7_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_8_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_9_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_10_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_11_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_12_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_13_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_14_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_15_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_16_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_17_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_18_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_19_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_20_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_21_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_22_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_23_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_24_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_25_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_26_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_27_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_28_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_29_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_30_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_31_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_32_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_33_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_34_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_35_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
+XMQ9_36_1 c9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q9 unit
 XMQ9C p b c9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ narrow cascode: holds Q9's drain near 0.45 V at any supply
 
 * copy the Wilson current into iout
-XMQ10OA_1 o a q10oa1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ two stacks of Q10's units: twice the Wilson current
-XMQ10OA_2 q10oa1 a q10oa2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OA_3 q10oa2 a q10oa3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OA_4 q10oa3 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OB_1 o a q10ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OB_2 q10ob1 a q10ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OB_3 q10ob2 a q10ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ10OB_4 q10ob3 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copy unit
-XMQ11OA_1 iout b q11oa1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode from Q11's units: o sits at a's voltage
-XMQ11OA_2 q11oa1 b q11oa2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OA_3 q11oa2 b q11oa3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OA_4 q11oa3 b o vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OB_1 iout b q11ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OB_2 q11ob1 b q11ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OB_3 q11ob2 b q11ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
-XMQ11OB_4 q11ob3 b o vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ cascode unit
+XMQ10O_1_1 o o mq10o_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ output diode, twice Q10, on its own node so that the copy loads b and not a
+XMQ10O_1_2 mq10o_1_1 o mq10o_1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_3 mq10o_1_2 o mq10o_1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_4 mq10o_1_3 o mq10o_1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_5 mq10o_1_4 o mq10o_1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_6 mq10o_1_5 o mq10o_1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_7 mq10o_1_6 o mq10o_1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_1_8 mq10o_1_7 o vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_1 o o mq10o_2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_2 mq10o_2_1 o mq10o_2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_3 mq10o_2_2 o mq10o_2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_4 mq10o_2_3 o mq10o_2_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_5 mq10o_2_4 o mq10o_2_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_6 mq10o_2_5 o mq10o_2_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_7 mq10o_2_6 o mq10o_2_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_2_8 mq10o_2_7 o vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_1 o o mq10o_3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_2 mq10o_3_1 o mq10o_3_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_3 mq10o_3_2 o mq10o_3_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_4 mq10o_3_3 o mq10o_3_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_5 mq10o_3_4 o mq10o_3_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_6 mq10o_3_5 o mq10o_3_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_7 mq10o_3_6 o mq10o_3_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_3_8 mq10o_3_7 o vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_1 o o mq10o_4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_2 mq10o_4_1 o mq10o_4_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_3 mq10o_4_2 o mq10o_4_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_4 mq10o_4_3 o mq10o_4_4 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_5 mq10o_4_4 o mq10o_4_5 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_6 mq10o_4_5 o mq10o_4_6 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_7 mq10o_4_6 o mq10o_4_7 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ10O_4_8 mq10o_4_7 o vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q10O unit
+XMQ11O_1_1 iout b mq11o_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ twice Q11: with Q10O it copies 2 I_W from b
+XMQ11O_1_2 mq11o_1_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_2_1 iout b mq11o_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_2_2 mq11o_2_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_3_1 iout b mq11o_3_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_3_2 mq11o_3_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_4_1 iout b mq11o_4_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_4_2 mq11o_4_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_5_1 iout b mq11o_5_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_5_2 mq11o_5_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_6_1 iout b mq11o_6_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_6_2 mq11o_6_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_7_1 iout b mq11o_7_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_7_2 mq11o_7_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_8_1 iout b mq11o_8_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_8_2 mq11o_8_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_9_1 iout b mq11o_9_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_9_2 mq11o_9_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_10_1 iout b mq11o_10_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_10_2 mq11o_10_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_11_1 iout b mq11o_11_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_11_2 mq11o_11_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_12_1 iout b mq11o_12_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_12_2 mq11o_12_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_13_1 iout b mq11o_13_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_13_2 mq11o_13_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_14_1 iout b mq11o_14_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_14_2 mq11o_14_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_15_1 iout b mq11o_15_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_15_2 mq11o_15_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_16_1 iout b mq11o_16_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
+XMQ11O_16_2 mq11o_16_1 b o vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11O unit
 
 * return Q9's current to b
-XMP1 p p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ Q9's load; 32 um2 for the mirror ratio, long for output resistance
-XMP2 b p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ same as MP1: feeds Q3 and Q2
+XMP1_1_1 p p mp1_1_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ diode, 2 strings of 2 units (4 um x 9 um), 144 um2 for the mirror ratio
+XMP1_1_2 mp1_1_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP1 unit
+XMP1_2_1 p p mp1_2_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP1 unit
+XMP1_2_2 mp1_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP1 unit
+XMP2_1_1 b p mp2_1_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ as MP1
+XMP2_1_2 mp2_1_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP2 unit
+XMP2_2_1 b p mp2_2_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP2 unit
+XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ MP2 unit
 
-* kick the loop after enable
-* k is high after power-down or a supply ramp, so MSUI pulls p down until the Wilson
-* current sensed by MSUC outweighs MSUP's share of the kick
-XMSUI p k sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ small gate keeps k light
-XMSUL_1 sul vdd sull1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limits the kick to a few hundred nA
-XMSUL_2 sull1 vdd sull2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_3 sull2 vdd sull3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_4 sull3 vdd sull4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_5 sull4 vdd sull5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_6 sull5 vdd sull6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_7 sull6 vdd sull7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
-XMSUL_8 sull7 vdd su vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ limiter unit
+* kick the loop while its current is missing
+* MSUT lifts k while b sits low under p. MSUP then holds k and MSUI pulls p down
+* until the sensed Wilson current outweighs MSUP's share of the kick.
+XMSUT_1 k b msut_1_1 p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well tied to p, which lowers that threshold
+XMSUT_2 msut_1_1 b p p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUT unit
+XMSUB_1 k b kc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ opens the sense only with b up, because a keeps its charge after a disturbance
+XMSUC_1_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ four N units in parallel: 16 times the Wilson current
+XMSUC_2_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
+XMSUC_3_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
+XMSUC_4_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
+XMSUP_1 k p msup_1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=14 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of MP1 at 1/25 by aspect ratio, holds k during the kick
+XMSUP_2 msup_1_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=14 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUP unit
+XMSUI p k sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k is high
+XMSUL_1 sul vdd msul_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 24 units in series limit the kick
+XMSUL_2 msul_1_1 vdd msul_1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_3 msul_1_2 vdd msul_1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_4 msul_1_3 vdd msul_1_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_5 msul_1_4 vdd msul_1_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_6 msul_1_5 vdd msul_1_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_7 msul_1_6 vdd msul_1_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_8 msul_1_7 vdd msul_1_8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_9 msul_1_8 vdd msul_1_9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_10 msul_1_9 vdd msul_1_10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_11 msul_1_10 vdd msul_1_11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_12 msul_1_11 vdd msul_1_12 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_13 msul_1_12 vdd msul_1_13 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_14 msul_1_13 vdd msul_1_14 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_15 msul_1_14 vdd msul_1_15 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_16 msul_1_15 vdd msul_1_16 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_17 msul_1_16 vdd msul_1_17 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_18 msul_1_17 vdd msul_1_18 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_19 msul_1_18 vdd msul_1_19 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_20 msul_1_19 vdd msul_1_20 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_21 msul_1_20 vdd msul_1_21 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_22 msul_1_21 vdd msul_1_22 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_23 msul_1_22 vdd msul_1_23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
+XMSUL_24 msul_1_23 vdd su vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUS su en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cuts the kick in power-down
-XMSUC_1 k a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 4 Q10 units in parallel: 16 times the Wilson current
-XMSUC_2 k a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sense unit
-XMSUC_3 k a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sense unit
-XMSUC_4 k a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sense unit
-XMSUP_1 k p sup1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ small copy of MP1: holds k high during the kick, about 0.3 nA once running
-XMSUP_2 sup1 p sup2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ pull-up unit
-XMSUP_3 sup2 p sup3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ pull-up unit
-XMSUP_4 sup3 p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ pull-up unit
-XMSUK vdd k vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ about 35 fF from k to vdd, so k rises with a supply ramp
-XMSUR k en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ sets k high in power-down
 
 * clamp the bias gates in power-down
 XMCLP p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long: little leakage onto p when running
@@ -92,9 +279,7 @@ XMCLB b enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 
 XMCLG g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long, as MCLP
 
 * damp the loop
-* The Wilson path and the Q3 path into g cancel at low frequency and part near 7 kHz,
-* where the loop gain peaks close to one; these gate capacitors damp that peak.
-XMCB vss b vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 as=4.06 ad=4.06 ps=28.58 pd=28.58 nf=1 $ about 1.7 pF on b
+XMCB_1 vss b vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 as=4.06 ad=4.06 ps=28.58 pd=28.58 nf=1 $ about 1.6 pF on b
 XMCG vss g vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ about 0.3 pF on g
 
 * add wire loads

@@ -6,6 +6,13 @@ for the other blocks, and draws nothing but leakage when `en` is low. This
 page shows you how its current follows from its loop, how the sizes were
 chosen, and what the block runs gave.
 
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 2.0 V |
+| en | in | High to run, low for power-down |
+| enb | out | en inverted, for the other blocks' clamps |
+| iout | out | Sinks I_ref, 5.0 nA at tt, 1.8 V, 27 C |
+
 ## Origin
 
 The circuit follows the reference of "Ultra Low Frequency Low Power CMOS
@@ -24,10 +31,6 @@ own numbering, and its current equation is derived from its own loop.
 
 ## Circuit
 
-Every device in the loop is an nfet_01v8 built from repeated unit instances.
-Q10, Q11 and Q2 share one unit (w = 2 um, l = 4.5 um) and are each a stack of
-four units in series.
-
 ```
  vdd ──┬─────────────┬──────────────┬────────────
        MP1 (diode)   MP2            Q11 drain
@@ -38,7 +41,7 @@ four units in series.
        │             │              │
  vss ──┴─────────────┴──────────────┴────────────
 
- iout ── Q11O (gate b) ── o ── Q10O (gate a) ── vss      two stacks each
+ iout ── Q11O (gate b) ── o ── Q10O (diode at o) ── vss
 ```
 
 - Q10 (diode), Q11 (output device, gate on b) and Q2 (input device) form a
@@ -49,10 +52,18 @@ four units in series.
 - V_BIAS drives Q9, the current-source stage. Its drain current comes back
   through MP1 and MP2 into b, which closes the self-biased loop. Q9C holds
   Q9's drain near 0.45 V at any supply.
-- Q10O and Q11O copy the Wilson current twice into `iout`. Q11O is a cascode
-  whose source o sits at the voltage of a, so the copy sees the same drain
-  voltage as Q10 and `iout` sees a high output resistance.
+- Q11O and Q10O are a copy of the Q11 and Q10 pair at twice their size, driven
+  from b alone. Q10O is a diode on its own node o, so the copy's gate area
+  loads b and not a (see Start-up) and `iout` sees Q11O's output resistance.
 - MCB and MCG are gate capacitors that damp the loop (see Compensation).
+
+Every loop device is an nfet_01v8 built from repeated units of two kinds,
+paired so that each pair meets in the loop with opposite signs:
+
+| Unit | Size | Used by |
+|---|---|---|
+| N | 2 um × 2.4 um (Q9: 2 um × 8 um) | Q10, Q2, Q10O, MSUC, Q9 |
+| S | 0.5 um × 20 um | Q3, Q11, Q11O, MSUB |
 
 ## Current equation
 
@@ -64,182 +75,347 @@ Q9, Q10 and Q11 are in weak inversion, I = I_D0·K·exp((V_GS − V_T)/(n·V_t))
 Q10 and Q11 carry the Wilson current I_W. Q2 copies it into Q3, so
 I_3 = (K2/K10)·I_W. Nothing but Q3 draws current from b, so MP2 carries I_3,
 and with MP2 = m·MP1 the current-source stage carries I_9 = I_3/m. Putting
-V_GS10 and V_GS11 into Q9's law:
-
-    I_9 = I_D0·K9 · (I_W/(I_D0·K10)) · (I_W/(I_D0·K11)) · exp((V_T10 + V_T11 − V_T9 − V_GS3)/(n·V_t))
-
-and solving with I_9 = (K2/(m·K10))·I_W and I_ref = N·I_W gives the block's
-form of equation 1:
+V_GS10 and V_GS11 into Q9's law and solving with I_ref = N·I_W gives the
+block's form of equation 1:
 
     I_ref = I_D0 · N·K2·K11/(m·K9) · exp((V_GS3 + δV_TH) / (n·V_t))
     δV_TH = V_T9 − V_T10 − V_T11
 
 | Term | Where it comes from | Value here |
 |---|---|---|
-| N | output stacks Q10O, Q11O per Wilson stack | 2 |
+| N | output copy over the Wilson pair | 2 |
 | m | MP2 over MP1 | 1 |
-| K2, K10, K11 | Wilson devices, 2/(4 × 4.5) | 0.111 |
-| K9 | current-source stage, 2 × 11.01/4 | 5.5 |
-| V_GS3 | Q3 in moderate inversion at I_3 | 0.699 V |
-| V_T9 | gate drive of the current-source stage | + |
-| V_T10, V_T11 | the Wilson stack that sets b | − |
+| K10, K2 | 2 strings of 8, 4 strings of 16 N units | 0.21 each |
+| K11 | 8 strings of 2 S units | 0.1 |
+| K9 | 36 units of 2/8 | 9 |
+| K3 | 12 S units in series | 1/480 |
 
-V_GS3 stays explicit, as in equation 1, because Q3 is out of weak inversion
-and its gate voltage is not a logarithm of its current. With the EKV
-interpolation I_3 = I_S3·[ln(1 + e^(v3/2))]², V_GS3 = V_T3 + n·V_t·v3 and
-I_S3 = I_S□·K3, the equation above fixes v3 by
+V_GS3 stays explicit, as in equation 1, because Q3 is out of weak inversion.
+With the EKV interpolation the equation above fixes Q3's inversion level IC3
+by
 
     IC3·e^(−v3) = B,    B = K2²·K11 / (m·K9·K10·K3) · exp(ΔV_T/(n·V_t)),
     ΔV_T = V_T3 + V_T9 − V_T10 − V_T11
 
-and I_ref = N·(K10/K2)·I_S□·K3·IC3. The left side falls from 1 in weak
-inversion towards zero as Q3 inverts further, so a solution exists only for
-B < 1, and then it is unique. The current is set by Q3's specific current,
-scaled by the inversion level that the ratios in B allow. The zero-current
-state is also a solution, which is why the block needs its start-up.
+and I_ref = N·(K10/K2)·I_S□·K3·IC3. A solution exists only for B < 1, and the
+zero-current state is also a solution, which is why the block needs its
+start-up. Written as gate voltages, the loop reads
+
+    V_GS3 − V_T3 = n·V_t·ln(m·K9·I_W / (r·I_S□·K10·K11)) − ΔV_T,    r = K2/K10
+
+so every millivolt of threshold in ΔV_T moves Q3's overdrive by a millivolt.
+Because Q3 is only in moderate inversion, its V_GS changes by about
+1.7·n·V_t per e-fold of current against n·V_t for the weak-inversion
+devices, and the loop turns a millivolt into about 4% of I_ref. This gain
+sets both the corner spread and the mismatch, so the sizing below is about
+making the thresholds in ΔV_T cancel and giving each device the area that its
+sensitivity asks for.
+
+## Thresholds at the corners
+
+The kit moves an nfet_01v8 threshold at a corner by the corner's vth0 shift
+times a geometry factor, (0.064/L + 0.992)·(0.245/W + 0.965)·(0.056/(W·L) +
+0.999) with W and L in um. The shift is 15 mV at ss and ff and 27 mV at sf
+and fs, where nothing else moves. In the first cut Q3 was 0.5 um wide
+(factor 1.45), Q9 11 um (0.99) and the Wilson units 2 um (1.09), so ΔV_T moved
+by about 7 mV at sf and I_ref by 20%.
+
+The loop is therefore built as two pairs, each of one unit width: Q3 with
+Q11 (S units, both 0.5 um wide), and Q9 with Q10 (N units, both 2 um wide).
+Each pair enters ΔV_T with opposite signs, so the shift cancels within the
+pair. The lengths differ within the N pair (2.4 um and 8 um), which leaves a
+residue of 2% of the shift, about 0.7 mV at sf. That difference is the
+temperature handle (see Temperature), and it was kept because matching the
+lengths too left a tilt of +10 to +18% at 70 C.
+
+What still moves I_ref at ss and ff is Q3's width. The kit narrows every
+device by 45 nm at ss, which takes 9% off Q3's and Q11's 0.5 um. Q11 cancels
+it in B, but I_ref = N·(K10/K2)·I_S□·K3·IC3 keeps Q3's K3, so I_ref falls
+about 9% at ss and rises at ff.
+
+## Offset sensitivities and mismatch
+
+Each row below is one block run with a 1 mV source in series with the gates
+of every unit of that device (a positive gate offset, a threshold 1 mV
+lower for an nfet and 1 mV higher in magnitude for a pfet), against the same
+run without it (4.982 nA). The runs are scratch copies of `op`, a 2 ms
+transient of the block with the bench load (tt, 1.8 V, 27 C). σ_VT is the
+device's threshold sigma from the kit's matching constants (3.356 mV·um for
+nfet_01v8 times the geometry factor above, 5.856 mV·um for pfet_01v8) over
+the square root of its gate area, and the share is each device's part of the
+summed variance.
+
+| Device | dI_ref/dV (%/mV) | Gate area (um²) | σ_VT (mV) | σ of I_ref (%) | Share |
+|---|---|---|---|---|---|
+| Q2 | −9.72 | 307 | 0.214 | 2.08 | 24% |
+| Q10 | +4.68 | 77 | 0.429 | 2.01 | 22% |
+| Q11 | −4.44 | 160 | 0.386 | 1.71 | 16% |
+| Q3 | +3.40 | 120 | 0.446 | 1.52 | 13% |
+| MP1 | +2.82 | 144 | 0.488 | 1.38 | 10% |
+| MP2 | −2.80 | 144 | 0.488 | 1.37 | 10% |
+| Q9 | +4.12 | 576 | 0.153 | 0.63 | 2% |
+| Q10O | +1.35 | 154 | 0.303 | 0.41 | 1% |
+| Q11O | +1.12 | 320 | 0.273 | 0.31 | 0.5% |
+| Sum | | | | 4.25 | |
+
+Q2 is the most sensitive device because it sets the current of both Q3 and
+(through MP1 and MP2) Q9, so its offset enters the loop twice. Q10 enters as
+a threshold in ΔV_T and as the other half of Q2's ratio, with the same sign.
+The mismatch runs of the block (`signoff sim` with `--samples 30`, op bench,
+tt) gave:
+
+| Draw | Mean (nA) | σ (nA) | σ/mean |
+|---|---|---|---|
+| seeds 1 to 30 | 4.981 | 0.252 | 5.06% |
+| `--seed 1000` | 5.051 | 0.208 | 4.12% |
+
+The first cut gave 8.8%. The 4% aim is not reached on either draw. The next
+step is Q10 at four times its area (4 strings of 16, as Q2), which the
+table puts at 3.9%, but it adds 230 um² of gate to node a, which slows the
+start-up (see Start-up).
 
 ## Sizing
 
 1. Currents. N = 2 sets I_W = 2.5 nA for I_ref = 5 nA. K2 = K10 sends 2.5 nA
-   through Q3, and m = 1 gives I_9 = 2.5 nA. The block draws I_W + I_3 + I_9,
-   7.5 nA, plus about 0.3 nA in the start-up sense branch.
-2. Q3. At 2.5 nA it must be out of weak inversion, IC3 of 1 to 4, which with
-   the kit's I_S□ of about 0.8 uA (estimated from the block's operating
-   point) asks for K3 near 1/500. Q3 is 12 units of w = 0.5 um, l = 20 um in
-   series (K3 = 1/480, 120 um²). The width is 0.5 um because the kit's ss
-   nfet model returns NaN at w = 0.42 um near zero V_DS, and each unit stays
-   inside the kit's longest bin (20.2 um). A longer Q3 inverts more, but its
-   channel takes longer to charge (the transit time grows with L²), which
-   the start-up limit forbids.
-3. Q10, Q11, Q2. Weak inversion at 2.5 nA (IC near 0.03) and at least 31 um²
-   each: four units of 2 um × 4.5 um, 36 um².
-4. Q9. B is set near 0.3 through K9, which puts Q3 at IC3 ≈ 1.4 by the
-   estimate above. The width was then trimmed in a block run to give 5.0 nA
-   at tt, 1.8 V, 27 C, which gives two units of 11.01 um × 4 um, 88 um².
-5. Temperature. I_S3 rises with T (mobility times T²), and the slope is
-   cancelled by the temperature coefficient of ΔV_T, which differs between the
-   kit's bins. The length of the Wilson unit is the handle: with Q9 retrimmed
-   for 5 nA each time, these block runs (tt, 1.8 V) show how it tilts I_ref.
+   through Q3, and m = 1 gives I_9 = 2.5 nA. The loop draws I_W + I_3 + I_9,
+   7.5 nA, and the start-up about 0.8 nA more (see Start-up).
+2. Q3. At 2.5 nA it must be out of weak inversion. 12 S units in series give
+   K3 = 1/480 (120 um²). The width is 0.5 um because the kit's ss nfet model
+   fails at w = 0.42 um near zero V_DS.
+3. Q11 takes Q3's unit, 8 strings of 2 (K = 0.1, 160 um²).
+4. Q10 and Q2 take one N unit, Q10 as 2 strings of 8 (77 um²) and Q2 as 4
+   strings of 16 (307 um²), the same K at four times the area.
+5. Q9 takes Q10's width. Its length is the temperature handle, and its unit
+   count trims I_ref: 36 units give 4.98 nA at tt, 1.8 V, 27 C, and each unit
+   moves I_ref by about 5%.
+6. MP1 and MP2 are 2 strings of 2 pfet units of 4 um × 9 um (144 um² each).
 
-| Wilson unit length | I_ref(0 C) − I_ref(27 C) | I_ref(70 C) − I_ref(27 C) |
-|---|---|---|
-| 4.0 um | +0.6% | −4.2% |
-| 4.5 um (chosen) | −1.9% | −0.3% |
-| 5.0 um | −3.9% | +2.8% |
-| 5.5 um | −6.4% | +7.0% |
+## Temperature
 
-   If you need a tilt to cancel the temperature coefficient of ΔV, move this
-   length and retrim Q9's width.
+I_S□ rises with T and, with the thresholds cancelled, nothing in ΔV_T holds
+it back, so a design with one unit length everywhere rose by 10 to 18% from
+27 C to 70 C. Lengthening Q9's unit against Q10's tilts I_ref down. These
+scratch block runs of an intermediate design (Q2 as Q10, output copy on a;
+tt, 1.8 V, a 2 ms transient, Q9's count retrimmed near 5 nA) show the
+handle:
 
-The exponent devices carry these gate areas: Q3 120 um², Q9 88 um², Q10, Q11
-and Q2 36 um² each, all as repeated units. The mismatch run has not been
-done for this block.
+| Q10 unit length | Q9 unit length | I_ref(0 C) − I_ref(27 C) | I_ref(70 C) − I_ref(27 C) |
+|---|---|---|---|
+| 4.5 um | 4.5 um | −12.8% | +17.8% |
+| 2.5 um | 4.5 um | −6.7% | +7.1% |
+| 2.5 um | 8 um | −3.2% | +3.0% |
+| 2.25 um | 8 um | −0.9% | −1.0% |
+| 2.0 um | 8 um | +1.0% | −3.9% |
 
-## Surviving threshold
+Both lengths stay inside one model bin each (Q10 in 2 to 4 um, Q9 in 4 to
+8 um); a step across a bin boundary moves the tilt unpredictably (1.5 um gave
++10% at 70 C). The design uses 2.4 um and 8 um. If the oscillator needs a
+tilt, move Q10's unit length within its bin and retrim Q9's count.
 
-All five thresholds of the loop belong to nfets. In the exponent V_T3 (inside
-V_GS3) and V_T9 enter with a plus sign and V_T10, V_T11 with a minus sign, so
-they cancel by type and no threshold survives. The finding of the SLATO
-plan review that one threshold always survives holds for equation 1 as
-printed, where V_GS3 appears twice, but not for this loop, where it appears
-once.
-
-No pfet sits in the exponent, so the block does not have the large-area pfet
-survivor, raising I_ref at ss, that SLATO architecture (section Reference)
-asks for. Two facts of this kit stand against it:
-
-- At a few nA a pfet_01v8 needs 0.76 to 0.82 V of V_SG at 27 C and up to
-  0.85 V at ss, 0 C. The loop needs two gate voltages stacked on one side,
-  and two pfets do not fit under 1.6 V with any headroom left for the
-  mirrors.
-- A net threshold left in the exponent moves the current by
-  exp(V_T/(n·V_t)). With V_T near 0.5 V this alone tilts I_ref by about 7%
-  per kelvin, which no ratio can cancel against the 3% window over 0 to 70 C.
-
-What moves I_ref at the corners is therefore Q3's specific current. At ss the
-gate oxide is 3.7% thicker and Q3's 0.5 um width loses 45 nm (9%) to the
-active-area shift, so I_ref falls by 15 to 20%. At ff it rises by 15 to
-20%. The nfet threshold shifts cancel within a few millivolts, as the table
-below shows. I_ref falls at ss together with the high MIM corner, so
-both push the frequency down at ss_1v6_0c.
-
-Thresholds of the exponent devices, from the model's vth at the operating
-point of a scratch block run (schematic, 1.8 V, 27 C, iout loaded by a 6/6
-pfet diode). A stack gives the mean of its units and their range, which comes
-from the body effect along the stack.
-
-| Device | Role in the exponent | tt vth (V) | units (V) | ss − tt (mV) | ff − tt (mV) | V_GS at tt (V) |
-|---|---|---|---|---|---|---|
-| Q3 | + (in V_GS3) | 0.608 | 0.599 to 0.623 | +15.6 | −17.0 | 0.699 |
-| Q9 | + | 0.535 | 0.535 | +14.9 | −14.9 | 0.291 |
-| Q10 | − | 0.545 | 0.541 to 0.551 | +16.5 | −16.6 | 0.444 |
-| Q11 | − | 0.649 | 0.645 to 0.654 | +18.7 | −18.7 | 0.546 |
-| Q2 | ratio K2/K10 | 0.545 | 0.541 to 0.551 | +16.5 | −16.6 | 0.444 |
-
-ΔV_T = V_T3 + V_T9 − V_T10 − V_T11 is −51.0 mV at tt, −55.7 mV at ss and
-−47.6 mV at ff.
+With 2.4 um and 8 um, I_ref is 4.921 nA at 0 C, 4.982 nA at 27 C and 4.900 nA
+at 70 C (tt, 1.8 V, op bench, `--at temp=0,27,70`), that is −1.2% and −1.6%.
+The first cut had −1.9% and −0.3%. The shape is now a shallow arch rather than
+a rise, because the handle moves the slope and the curvature together. At
+27 C, I_ref is 5.001 nA at 1.6 V and 4.962 nA at 2.0 V (`--at vdd=1.6,2.0`),
+−2.0% per volt.
 
 ## Compensation
 
 The loop reaches g along two paths from b. Through Q3, g follows b. Through
-Q11, a and Q2, a rise of b pulls g down. At low frequency they nearly cancel,
-and the loop gain is 0.38. Near 7 kHz the two paths part and, without MCB and
-MCG, the loop gain peaks at 0.996 with little phase, so the loop rings and a
-large start-up step ends in a slow collapse. MCB (about 1.7 pF on b) and MCG
-(about 0.3 pF on g) lower the peak to 0.42 at 2.2 kHz. These figures come
-from an AC run of the loop broken at MP2's gate (scratch, tt, 1.8 V, 27 C).
+Q11, a and Q2, a rise of b pulls g down. At low frequency the two nearly
+cancel and the loop is a positive feedback of about 0.37. Above a few hundred
+hertz node a lags, so the positive part grows before the phase turns, and the
+return to the operating point slows. The gate area on a sets this lag. In
+scratch runs of an intermediate design (Q10 as 3 strings of 12, the output
+copy on a) the positive part rose to 0.49 near 1 kHz, and moving the copy
+off a (Q10O on its own node) cut t_start at tt from about 640 us to about
+290 us. In the same design MCB (about 1.6 pF on b) held the gain peak at
+0.83 against 0.93 without it, and taking MCB and MCG out slowed the start.
+
+The loop gain below comes from an AC run of the loop broken at MP2's gate
+(a 1 V AC source in series with it, T = −v(p)/v(p2), scratch deck, at the
+operating point). No corner reaches a magnitude of 1. The peak lies where the
+phase is near 0, which is negative feedback, and at low frequency the
+positive feedback stays near 0.3 to 0.4.
+
+| Corner | T at 10 Hz | Peak of abs(T) | At |
+|---|---|---|---|
+| tt | −0.365 | 0.85 | 71 kHz, 9° |
+| ss_1v6_0c | −0.330 | 0.73 | 56 kHz, 9° |
+| ff_2v0_70c | −0.420 | 0.88 | 79 kHz, 10° |
+| sf_1v6_0c_mimlow | −0.347 | 0.74 | 63 kHz, 8° |
+| fs_2v0_0c_mimhigh | −0.318 | 0.86 | above 1 MHz |
 
 ## Start-up and power-down
 
-In power-down MSUR holds k at vdd, and during a supply ramp MSUK lifts k
-with vdd. When `en` rises, MSUI pulls p down through the limiter MSUL, so
-MP1 and MP2 charge b. MSUC (16 times the Wilson current) and MSUP (a small
-copy of MP1, so a share of the kick) compare at k. Once the Wilson current
-outweighs that share, k falls and the kick stops. Running, MSUP leaves 0.26 nA
-through MSUC at tt and 0.34 nA at ff, 2.0 V, 70 C (scratch operating points).
+The kick pulls p down through MSUI and the limiter MSUL, so MP1 and MP2 charge
+b. Three devices decide whether k, MSUI's gate, is high:
 
-With `en` low, MCLP holds p at vdd and MCLA, MCLB and MCLG hold a, b and g at
-vss, so every loop device and the output copy are off. MSUS cuts the kick
-path. The inverter that makes `enb` is 0.5 um × 2 um on both sides.
+- MSUT, a pfet from p to k with its gate on b and its n-well on p, conducts
+  while p − b exceeds a pfet threshold. That is the state with no loop
+  current: MP1 carries nothing, so p sits near vdd, and b is low. Running,
+  p − b is near 0 V at tt, so MSUT is off.
+- MSUP, a copy of MP1 at 1/25, holds k high once the kick flows.
+- MSUC senses 16 times the Wilson current at a and pulls k down when that
+  outweighs MSUP's share of the kick. MSUB, in series with it and gated by b,
+  opens the sense only when b is up, because a keeps its charge for
+  milliseconds after the loop dies and would otherwise read as current.
+
+Running, k sits within a few mV of vss. MSUP's share is 1/25 by its aspect
+ratio, but the block draws 8.27 nA at tt against 7.47 nA in the three loop
+branches, and a scratch run with MSUP at 1/100 drew 0.8 nA less. The
+start-up therefore draws about 0.8 nA (0.9 nA at ff, 2.0 V, 70 C), above the
+0.5 nA aim. MSUP at 1/100 meets it but stops the kick later (larger
+overshoot, slower pull-down recovery), and was not carried through.
+In power-down MCLP holds p at vdd and MCLA, MCLB and MCLG hold a, b and g at
+vss, so MSUT holds k at vdd with no path for current, and MSUS cuts the
+kick. The inverter that makes `enb` is 0.5 um × 2 um on both sides.
+
+What was tried and dropped:
+
+| Try | What failed | Cause |
+|---|---|---|
+| Pull-up on k from an off pfet | Gave 2 pA at every corner, which is ngspice's gmin, not the device; a real short pfet leaked 2 pA at ss, 0 C and 69 nA at ff, 2.0 V, 70 C | Subthreshold leakage spans four decades over the corners |
+| Sense at a alone | After b was pulled low, a stayed near 0.35 V for over a millisecond and the sense held k low | a discharges only through Q10's own falling current |
+| Sense through a replica of Q11 and Q10 driven from b | Its own diode node charged in hundreds of us, so the kick ran past the final value | A nA replica on a large diode is slow |
+| Kick as a source follower into b | a rose with b and Q2 held g low, so the loop never took over | The kick must drive the whole loop through p |
+| Comparator of I_9 against I_W | Latched on at 300 nA | The kick itself breaks I_9 = I_W |
+
+The kick and the loop bring iout within 20% of I_ref about 45 us after the
+enable at tt (scratch copy of the bench), but the
+Wilson current then overshoots, because b runs ahead of a while the kick
+flows and its excess drains only through Q3. The overshoot peaks at 1.7 to 4.8
+times the final current and decays over 200 to 400 us, so t_start (within
+10%) is 186 to 469 us, against the 150 us aim at ss, 1.6 V, 0 C. A smaller
+kick lowers the peak but delays the start, because the kick first has to
+discharge the 288 um² of MP1 and MP2 on p.
+
+After a brown-out (VDD at 0.4 V for 50 us) the loop is left half charged:
+b near 0.7 V, a near 0.37 V and p near 1.2 V, with the current decaying.
+p − b is then below a pfet threshold, so MSUT does not fire, and the gated
+sense still reads the charge on a as current. That state is not restarted
+within 1 ms at most corners (see Results). A fix needs a detector that sees
+the missing current itself rather than the voltages left on b and p, and it
+was not found in this round.
 
 ## Results
 
-All figures come from `benches/iref.sp` through signoff (`signoff sim
-signoff/slato.toml iref --corner CORNER`, schematic, 500 us transient, en
-rising at 10 us). i_block_na is the block's own supply current with iout
-excluded, t_start_us runs from the enable until iout stays within 10% of its
-final value, and i_pd_na is taken at 9 us, before the enable.
+All figures come from `benches/iref.sp` through signoff, schematic with the
+marked wire loads. The five locked corners come from `signoff sim
+signoff/slato.toml iref --corner tt,ss_1v6_0c,ss_2v0_70c,ff_1v6_0c,ff_2v0_70c
+-j 2 --samples 0`, the others from `signoff sim signoff/crossings.toml iref
+--corner ... -j 2 --samples 0`. The bench enables at 10 us and takes I_ref
+and the own current (iout excluded) at 1.19 ms, the power-down current at
+9 us, t_start as the last time iout is outside 10% of I_ref, and the
+overshoot as the peak of iout after the enable over I_ref. The MIM corner
+does not reach this block, so each mimlow and mimhigh pair is the same run.
 
-| Corner | I_ref (nA) | Own current (nA) | t_start (us) | Power-down (nA) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 5.006 | 7.77 | 108 | 0.039 |
-| ss, 1.6 V, 0 C | 4.244 | 6.59 | 127 | 0.033 |
-| ss, 2.0 V, 70 C | 4.022 | 6.28 | 173 | 0.052 |
-| ff, 1.6 V, 0 C | 5.744 | 8.90 | 90 | 0.033 |
-| ff, 2.0 V, 70 C | 6.010 | 9.34 | 102 | 0.059 |
+| Corner | I_ref (nA) | vs tt | Own (nA) | Power-down (nA) | t_start (us) | Overshoot |
+|---|---|---|---|---|---|---|
+| tt | 4.981 | +0.0% | 8.27 | 0.084 | 258 | 215% |
+| ss_1v6_0c | 4.549 | -8.7% | 7.75 | 0.070 | 321 | 120% |
+| ss_2v0_70c | 4.392 | -11.8% | 7.25 | 0.103 | 344 | 252% |
+| ff_1v6_0c | 5.298 | +6.4% | 8.78 | 0.072 | 260 | 134% |
+| ff_2v0_70c | 5.317 | +6.7% | 8.87 | 0.107 | 271 | 236% |
+| ff_1v6_0c_mimhigh | 5.298 | +6.4% | 8.78 | 0.072 | 260 | 134% |
+| ff_1v6_70c_mimhigh | 5.357 | +7.6% | 8.95 | 0.085 | 348 | 108% |
+| ff_1v6_70c_mimlow | 5.357 | +7.6% | 8.95 | 0.085 | 348 | 108% |
+| ff_2v0_70c_mimhigh | 5.317 | +6.7% | 8.87 | 0.107 | 271 | 236% |
+| fs_1v6_0c_mimhigh | 5.097 | +2.3% | 8.71 | 0.069 | 280 | 115% |
+| fs_1v6_0c_mimlow | 5.097 | +2.3% | 8.71 | 0.069 | 280 | 115% |
+| fs_1v6_70c_mimhigh | 5.062 | +1.6% | 8.52 | 0.079 | 396 | 67% |
+| fs_1v6_70c_mimlow | 5.062 | +1.6% | 8.52 | 0.079 | 396 | 67% |
+| fs_2v0_0c_mimhigh | 5.057 | +1.5% | 8.63 | 0.092 | 186 | 313% |
+| fs_2v0_0c_mimlow | 5.057 | +1.5% | 8.63 | 0.092 | 186 | 313% |
+| fs_2v0_70c_mimhigh | 5.029 | +1.0% | 8.45 | 0.101 | 282 | 259% |
+| fs_2v0_70c_mimlow | 5.029 | +1.0% | 8.45 | 0.101 | 282 | 259% |
+| sf_1v6_0c_mimhigh | 4.771 | -4.2% | 7.86 | 0.073 | 293 | 142% |
+| sf_1v6_0c_mimlow | 4.771 | -4.2% | 7.86 | 0.073 | 293 | 142% |
+| sf_1v6_70c_mimhigh | 4.754 | -4.5% | 7.80 | 0.088 | 410 | 109% |
+| sf_1v6_70c_mimlow | 4.754 | -4.5% | 7.80 | 0.088 | 410 | 109% |
+| sf_2v0_0c_mimhigh | 4.734 | -5.0% | 7.79 | 0.095 | 199 | 374% |
+| sf_2v0_0c_mimlow | 4.734 | -5.0% | 7.79 | 0.095 | 199 | 374% |
+| sf_2v0_70c_mimhigh | 4.721 | -5.2% | 7.74 | 0.111 | 301 | 295% |
+| sf_2v0_70c_mimlow | 4.721 | -5.2% | 7.74 | 0.111 | 301 | 295% |
+| ss_1v6_0c_mimlow | 4.549 | -8.7% | 7.75 | 0.070 | 321 | 120% |
+| ss_1v6_70c_mimlow | 4.416 | -11.3% | 7.29 | 0.080 | 469 | 71% |
+| ss_2v0_0c_mimlow | 4.527 | -9.1% | 7.70 | 0.093 | 406 | 379% |
+| ss_2v0_70c_mimlow | 4.392 | -11.8% | 7.25 | 0.103 | 344 | 252% |
 
-| tt, 1.8 V | I_ref (nA) | Run |
-|---|---|---|
-| 0 C | 4.915 | `signoff sim signoff/slato.toml iref --corner tt --at temp=0,70` |
-| 27 C | 5.006 | `signoff sim signoff/slato.toml iref --corner tt` |
-| 70 C | 4.978 | `signoff sim signoff/slato.toml iref --corner tt --at temp=0,70` |
+I_ref stays within −11.8% and +7.6% of tt at every corner, against 3.82 to
+6.08 nA (−24% to +22%) in the first cut. The skewed corners (sf, fs) are
+within ±5.2%. The largest terms are the 0.5 um width at ss and ff and the
+temperature and supply terms above.
 
-At tt and 27 C, I_ref is 5.035 nA at 1.6 V and 4.978 nA at 2.0 V
-(`--at vdd=1.6,2.0`), a supply sensitivity of −2.9% per volt. In a scratch
-run with vdd ramping from 0 to 1.8 V in 1 ms and `en` tied to vdd, the block
-started near 1.1 V and reached 5.006 nA by 1.2 ms (tt, 27 C). At ss, 1.6 V,
-0 C it started near 1.15 V and settled at 4.246 nA by 1.4 ms.
+Recovery, from the same runs. The bench pulls b to vss for 20 us at 1.2 ms,
+dips VDD to 0.4 V for 50 us at 2.4 ms, and re-enables 10 ns, 1 us and 100 us
+after `en` falls at 3.6, 4.6 and 5.6 ms. Each column gives iout 1 ms after
+the event against I_ref, and the back columns the time from the end of the
+event until iout stays within 10% (1137 us means it never came back in the
+window). A second copy on a supply ramped from 0 V in 1 ms, with its enable
+following VDD through a kit buffer, is compared with I_ref at 6.79 ms.
 
-Note that iout overshoots after the kick (to 77 nA at tt, 12 us after the
-enable) and comes down within the settling time above, so the bank sees a
-brief excess current after every enable.
+| Corner | b pulled: I 1 ms later | back within 10% (us) | dip: I 1 ms later | back (us) | re-enable 10 ns | 1 us | 100 us | ramp: I vs enable (%) | ramp settled (ms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.1% | 44 | -85.2% | 1136 | -83.1% | 0.1% | 0.0% | 0.02 | 1.14 |
+| ss_1v6_0c | -0.0% | 189 | -95.7% | 1137 | -96.6% | 0.0% | 0.1% | 0.03 | 1.21 |
+| ss_2v0_70c | 0.2% | 376 | -66.5% | 1136 | -43.6% | -0.1% | -0.1% | 0.22 | 1.19 |
+| ff_1v6_0c | -0.0% | 293 | -89.7% | 1137 | -85.1% | 0.1% | 0.0% | 0.05 | 1.16 |
+| ff_2v0_70c | -0.1% | 323 | -11.2% | 1014 | -2.3% | -0.0% | -0.0% | 0.52 | 1.11 |
+| ff_1v6_0c_mimhigh | -0.0% | 293 | -89.7% | 1137 | -85.1% | 0.1% | 0.0% | 0.05 | 1.16 |
+| ff_1v6_70c_mimhigh | -18.4% | 1080 | -20.6% | 1121 | 0.1% | -0.0% | -0.0% | 0.54 | 1.13 |
+| ff_1v6_70c_mimlow | -18.4% | 1080 | -20.6% | 1121 | 0.1% | -0.0% | -0.0% | 0.54 | 1.13 |
+| ff_2v0_70c_mimhigh | -0.1% | 323 | -11.2% | 1014 | -2.3% | -0.0% | -0.0% | 0.52 | 1.11 |
+| fs_1v6_0c_mimhigh | -0.0% | 302 | -97.9% | 1137 | -98.7% | 0.1% | 0.0% | 0.04 | 1.17 |
+| fs_1v6_0c_mimlow | -0.0% | 302 | -97.9% | 1137 | -98.7% | 0.1% | 0.0% | 0.04 | 1.17 |
+| fs_1v6_70c_mimhigh | -32.2% | 1169 | -88.6% | 1136 | -82.9% | -0.0% | -0.0% | 0.14 | 0.98 |
+| fs_1v6_70c_mimlow | -32.2% | 1169 | -88.6% | 1136 | -82.9% | -0.0% | -0.0% | 0.14 | 0.98 |
+| fs_2v0_0c_mimhigh | 0.1% | 231 | -97.5% | 1136 | -99.0% | 0.1% | 0.0% | 0.06 | 1.07 |
+| fs_2v0_0c_mimlow | 0.1% | 231 | -97.5% | 1136 | -99.0% | 0.1% | 0.0% | 0.06 | 1.07 |
+| fs_2v0_70c_mimhigh | -0.1% | 349 | -79.4% | 1137 | -64.7% | -0.1% | -0.0% | 0.09 | 1.13 |
+| fs_2v0_70c_mimlow | -0.1% | 349 | -79.4% | 1137 | -64.7% | -0.1% | -0.0% | 0.09 | 1.13 |
+| sf_1v6_0c_mimhigh | 0.2% | 432 | -43.7% | 1137 | 0.3% | 0.1% | 0.0% | 0.03 | 1.20 |
+| sf_1v6_0c_mimlow | 0.2% | 432 | -43.7% | 1137 | 0.3% | 0.1% | 0.0% | 0.03 | 1.20 |
+| sf_1v6_70c_mimhigh | -28.7% | 1169 | -3.3% | 824 | 0.0% | -0.0% | -0.0% | 0.52 | 1.17 |
+| sf_1v6_70c_mimlow | -28.7% | 1169 | -3.3% | 824 | 0.0% | -0.0% | -0.0% | 0.52 | 1.17 |
+| sf_2v0_0c_mimhigh | 0.0% | 236 | -26.9% | 1128 | -19.6% | 0.2% | 0.0% | 0.02 | 1.09 |
+| sf_2v0_0c_mimlow | 0.0% | 236 | -26.9% | 1128 | -19.6% | 0.2% | 0.0% | 0.02 | 1.09 |
+| sf_2v0_70c_mimhigh | -0.0% | 368 | -2.3% | 775 | -3.3% | -0.2% | -0.1% | 0.50 | 1.16 |
+| sf_2v0_70c_mimlow | -0.0% | 368 | -2.3% | 775 | -3.3% | -0.2% | -0.1% | 0.50 | 1.16 |
+| ss_1v6_0c_mimlow | -0.0% | 189 | -95.7% | 1137 | -96.6% | 0.0% | 0.1% | 0.03 | 1.21 |
+| ss_1v6_70c_mimlow | -59.0% | 1169 | -65.2% | 1138 | -8.1% | 0.0% | 0.0% | 0.22 | 0.99 |
+| ss_2v0_0c_mimlow | -0.1% | 261 | -94.9% | 1137 | -98.0% | 0.2% | 0.1% | -0.02 | 1.11 |
+| ss_2v0_70c_mimlow | 0.2% | 376 | -66.5% | 1136 | -43.6% | -0.1% | -0.1% | 0.22 | 1.19 |
+
+
+- The b pull-down recovers at every corner at 0 C and at 2.0 V, within 44 to
+  432 us. At 1.6 V and 70 C it is still 18 to 59% low after 1 ms.
+- The dip is not recovered within 1 ms at most corners (half-charged state,
+  see Start-up).
+- The 10 ns re-enable in this bench starts from the state that the dip left,
+  so a failed dip shows again there. Started from a running reference
+  (scratch deck with only the 10 ns disable, tt and ss_1v6_0c), it recovered:
+  4.999 nA 1.2 ms later at tt with a peak of 5.40 nA, and 4.552 nA at
+  ss, 1.6 V, 0 C.
+- The 1 us and 100 us re-enables recover at every corner, within 0.2%.
+- The supply ramp starts at every corner and settles by 0.98 to 1.21 ms.
+
+In the macro (`signoff sim signoff/slato.toml osc --corner tt -j 2 --samples 0`)
+the oscillator runs at 10.265 kHz with 100.87 nW. The pd bench at ff_2v0_70c
+gives 0.208 nA (`signoff sim signoff/slato.toml pd --corner ff_2v0_70c`). The
+planted fault (`tests/faults/startup_left_on.patch`, applied with `patch -p1`
+to a copy of the repository) gives 140.6 nA on the pd bench at tt, against the
+20 nA row.
 
 ## Not run
 
-- Mismatch runs, so the reference's share of the frequency sigma is not
-  known. The exponent devices meet the 31 um² floor. MP1 and MP2 (32 um²
-  each) set the ratio m in weak inversion and are the largest expected
-  mismatch term.
-- The block with the real mirror bank, the layout, extraction and the full
-  signoff run of the configuration.
-- Corners other than the five above, and noise.
+- The start-up meets neither the 150 us aim at ss, 1.6 V, 0 C nor the 20%
+  overshoot aim, and the brown-out restart is not solved (see Start-up).
+- The mismatch run of the whole macro (f_sigma) and the wake, drift and ramp
+  benches with this block were not run, nor the pd bench at corners other than
+  ff_2v0_70c.
+- The mismatch of the start-up devices and of the power-down clamps was not
+  split out. The split above is from offset runs times the kit's matching
+  constants, not from runs with mismatch on subsets of devices.
+- Layout, extraction and noise. Note for the layout that MSUT sits in its own
+  n-well tied to p.
