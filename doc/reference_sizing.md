@@ -263,9 +263,10 @@ b. Three devices decide whether k, MSUI's gate, is high:
 
 Running, k sits within a few mV of vss. MSUP's share is 1/25 by its aspect
 ratio, but the block draws 8.27 nA at tt against 7.47 nA in the three loop
-branches, and a scratch run with MSUP at 1/100 drew 0.8 nA less. The
-start-up therefore draws about 0.8 nA (0.9 nA at ff, 2.0 V, 70 C), above the
-0.5 nA aim. MSUP at 1/100 meets it but stops the kick later (larger
+branches, and a scratch run of the same block with MSUP at 1/100 drew
+7.78 nA, 0.48 nA less. The start-up and the inverter therefore draw about
+0.8 nA at tt (0.9 nA at ff, 2.0 V, 70 C), above the 0.5 nA aim, and MSUP is
+the larger part. MSUP at 1/100 meets it but stops the kick later (larger
 overshoot, slower pull-down recovery), and was not carried through.
 In power-down MCLP holds p at vdd and MCLA, MCLB and MCLG hold a, b and g at
 vss, so MSUT holds k at vdd with no path for current, and MSUS cuts the
