@@ -11,7 +11,7 @@ Ven en_input 0 PWL(0 0 10u 0 10.001u {vdd})
 xenable en_input 0 0 vdig vdig en sky130_fd_sc_hd__buf_1
 
 * Run the core
-xcore vdd 0 en enb vbp vbn osc slato_core
+xcore vdd 0 en enb vbp vbn osc armb slato_core
 
 * Load osc with the clock buffer's first stage, as in analog/slato_buf.sp
 XP1s s1p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
