@@ -260,3 +260,71 @@ configuration gives 14.0 kHz at sf_1v6_0c_mimlow and 6.07 kHz at
 fs_2v0_0c_mimhigh, but 16.6 kHz at sf_1v6_70c_mimlow, where the window's
 temperature slope adds to the sf terms. That corner needs the reference
 within its ±12% and the temperature tilt described below.
+
+## Reference rework
+
+These failures were met while the reference was rebuilt for the skewed
+corners, mismatch and restart (block runs of `benches/iref.sp` and scratch
+copies of it, tt unless stated).
+
+- I_ref moved about 0.8% per mV of nfet threshold at the skewed corners.
+  The kit scales its corner shift of vth0 by a width factor (1.45 at
+  w = 0.5 um against 1.09 at 2 um), and the loop gains about 4% per mV of
+  uncancelled threshold. The exponent devices are now two same-width pairs,
+  Q3 with Q11 (0.5 um) and Q9 with Q10 (2 um), each entering the loop with
+  opposite signs. I_ref now stays within -11.8% to +7.6% of tt over the
+  locked corners and the crossings.
+- With one unit length everywhere, I_ref rose 10 to 18% from 27 C to 70 C,
+  because once the thresholds cancel nothing offsets the rise of the
+  specific current. Q9's unit is now longer than Q10's, each inside one
+  model bin; a step across a bin boundary moved the tilt unpredictably.
+- After the areas of Q2, MP1 and MP2 were raised the start took 600 to
+  1800 us and rang, because the gate area on node a made the loop's negative
+  path lag. The output copy now takes its gates from its own diode on b's
+  side, which brought the start back to 220 to 290 us at tt. This is still
+  above the plan's 150 us at ss, 1.6 V, 0 C (321 us there).
+- A leakage pull-up on k, sized between the sense device's leakage and its
+  sensed current, looked right only because ngspice's gmin showed 2 pA
+  everywhere. A short pfet leaks 2 pA at ss, 1.6 V, 0 C and 69 nA at ff,
+  2.0 V, 70 C, four decades apart. It was replaced by MSUT, a pfet from p to
+  k with its gate on b, which lifts k while p - b exceeds a pfet threshold,
+  that is while the loop carries no current.
+- Sensing the loop current at a alone gave no restart after b was pulled
+  low, because a keeps about 0.35 V for milliseconds. MSUB, gated by b, now
+  lets the sense act only once b is up.
+- A sense through a replica driven from b terminated the kick too slowly and
+  overshot; a kick as a source follower into b never handed over to the
+  loop, because a rose with b and Q2 held g low; a comparison of Q9's
+  current against the Wilson current latched on at 300 nA, because the kick
+  itself breaks their equality. All three were dropped.
+- A VDD dip to 0.4 V for 50 us leaves the block run's loop half charged
+  (b near 0.7 V, p near 1.2 V) with its current decaying, because p - b is
+  then below MSUT's threshold and a's retained charge reads as current. This
+  is not fixed in the block: its iref bench shows no recovery within 1 ms
+  at most corners. In the macro, the brownout bench (tt) recovers in 1.17 ms.
+- The kick still overshoots 1.7 to 4.8 times the final current (3.2 times
+  at tt), against the plan's 20%, and the start-up branch draws about 0.8 nA
+  running, against 0.5 nA. A 1/100 MSUP removed about 0.48 nA but delayed
+  the kick's end and was not carried through.
+
+## Layout
+
+- A guard-ring cell was missing from the GDS, because after `load` Magic
+  leaves the edit box in the last cell loaded and the first placement was
+  refused. The script creates the top cell first and resets the box.
+- 440 metal 1 spacing errors came from via pads placed off their contacts,
+  because the generator centres the whole device, not its gate. The script
+  reads the gate's centre from the generated cell.
+- Metal 3 spacing errors in the notches between via pads came from pads
+  taller than the 0.30 um tracks. The tracks are now 0.34 um wide.
+- The first extracted core ran 28% slow at tt (7.66 against 10.62 kHz):
+  rows in the tall MIM shelf had drops about 25 um long, sch carried 42 fF
+  and ramp 126 fF, 84 fF of it metal 4 over the MIM plate. Rows now hang from
+  the top of their shelf, the nets that slow the loop take the nearest
+  tracks, the MIM's top-plate contact covers 5% of the plate, and the switch
+  cascodes sit beside the switches.
+- ss_2v0_70c stayed under 6 kHz (5.75 kHz) on the extracted core because
+  ilimp carried 42 fF with the Schmitt's top-limit unit in the bank's array.
+  That unit and its clamp now stand beside the Schmitt (14 fF, 6.03 kHz).
+- MIM spacing errors (capm.11, capm.2b) came from a channel track within
+  1.2 um of the bottom plate. The MIM now stands 1.5 um above its shelf.
