@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist_path [file join $root analog slato_core.sp]
 set out_dir [file join $root build layout]
 set top_cell slato_core
-set top_ports {vdd vss en enb vbp vbn osc}
+set top_ports {vdd vss en enb vbp vbn osc armb}
 file mkdir $out_dir
 
 # Placement plan
