@@ -25,35 +25,37 @@ file mkdir $out_dir
 # Patterns are globs on flattened instance names (xiref/xmq2_*). A device that
 # no pattern names falls into a generic row of its own model and body net, and
 # a MIM capacitor into a block of its own, after the planned blocks.
-set shelf_width 122.0
+set shelf_width 132.0
 set plan {
-    {centroid wilson {xiref/xmq10_? xiref/xmq11_? xiref/xmq2_?}}
-    {row startup_n {xiref/xmsus xiref/xmsui xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg}}
+    {centroid s_units {xiref/xmq11_[1-4]_* xiref/xmq3_[1-6] xiref/xmq11o_[1-8]_*} 8 2}
     {shelf}
-    {centroid copies {xiref/xmq10oa_? xiref/xmq10ob_? xiref/xmsuc_?}}
-    {row startup_p {xiref/xmsuk xiref/xmsur xiref/xmclp xiref/xminvp}}
+    {centroid s_units {xiref/xmq11_* xiref/xmq3_* xiref/xmq11o_* xiref/xmsub_*} 8 2}
     {shelf}
-    {centroid cascodes {xiref/xmq11oa_? xiref/xmq11ob_?}}
-    {row q9 {xiref/xmq9_? xiref/xmq9c xiref/xmcg}}
-    {row damping {xiref/xmcb}}
+    {centroid n_units {xiref/xmq10_* xiref/xmq2_* xiref/xmq10o_* xiref/xmsuc_*} 5 8 2}
     {shelf}
-    {centroid bank_p {xbank/xpc? xbank/xpfp? xbank/xpin xbank/xpn}}
-    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpnc xbank/xpoffb}}
+    {centroid q9 {xiref/xmq9_*} 3}
     {shelf}
-    {centroid bank_n {xbank/xnd? xbank/xnn xbank/xnl xbank/xnfn}}
-    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnfp? xbank/xnnc xbank/xnlc xbank/xnoff?}}
-    {row bank_fb {xbank/xpfn}}
+    {row limiter {xiref/xmsul_*} 6 4}
+    {row startup_t {xiref/xmsut_*}}
     {shelf}
-    {row top_limit {xbank/xpl xbank/xpoffl}}
+    {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 1 2}
+    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp}}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsus xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_*}}
+    {shelf}
+    {centroid bank_p {xbank/xpc[0-9] xbank/xpin xbank/xpn}}
+    {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpfh xbank/xpnc xbank/xpoffb}}
+    {centroid bank_n {xbank/xnd[0-9] xbank/xnn}}
+    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl xbank/xnfn}}
+    {shelf}
+    {centroid limit_p {xbank/xpl xbank/xplb}}
+    {row limit_p_switch {xbank/xpls xbank/xpoffl}}
     {row schmitt_top {xschmitt/xptop}}
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
-    {row loop_p {xbank/xpcc xramp/xpsw xramp/xpstarve xramp/xpinv}}
-    {row loop_n {xramp/xninv xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xnstarve xramp/xnosc xramp/xnsw xbank/xndc xramp/xnclamp}}
-    {centroid mirror {xiref/xmp1 xiref/xmp2}}
-    {mim timing {xramp/xct} 6}
-    {row q3 {xiref/xmq3_*} 4}
-    {row limiter {xiref/xmsul_*} 4}
-    {row kick {xiref/xmsup_*} 4}
+    {row follower_p {xbank/xpfp}}
+    {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpbinv xramp/xpstarve xramp/xpbstarve xramp/xparm xramp/xparmb xramp/xcarmb}}
+    {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnstarve xramp/xnsw xbank/xndc xramp/xnclamp xramp/xnosc xramp/xnbinv xramp/xnbstarve xramp/xnoscb xbank/xnls xramp/xnset xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
+    {centroid limit_n {xbank/xnl xbank/xnlb}}
+    {mim timing {xramp/xct} 2}
 }
 set dummies_each_end 1
 
@@ -72,6 +74,9 @@ set track_width 0.34
 set drop_width 0.14
 set spine_pitch 1.0
 set spine_width 0.3
+set row_gap 0.6
+set pad_reach 0.43
+set pad_separation 0.43
 
 proc snap_um {value} {
     global grid
@@ -271,6 +276,42 @@ proc device_body {device} {
     return [lindex [dict get $device nets] 3]
 }
 
+proc cell_of {device} {
+    return [device_cell [dict get $device model] [device_param $device w] [device_param $device l]]
+}
+
+proc bbox_of {device} {
+    global device_cells
+    cell_of $device
+    return $device_cells([dict get $device model]/[device_param $device w]/[device_param $device l],bbox)
+}
+
+# Width a device takes in its row, with room for the pads of a short gate
+proc device_width {device} {
+    lassign [bbox_of $device] x1 y1 x2 y2
+    return [expr {$x2 - $x1 + 2 * [pad_room $device]}]
+}
+
+# Gate centre in the device's cell, then terminal offsets from it: drain
+# contact x (the source is its mirror), gate contact y and drain pad x
+proc terminals {device} {
+    global device_cells pad_reach
+    set w [device_param $device w]
+    set l [device_param $device l]
+    set gate_to_poly [expr {[string match *pfet* [dict get $device model]] ? 0.32 : 0.275}]
+    cell_of $device
+    lassign $device_cells([dict get $device model]/$w/$l,centre) x0 y0
+    set xd [expr {-($l / 2.0 + 0.145)}]
+    return [list $x0 $y0 $xd [expr {$w / 2.0 + $gate_to_poly}] [expr {min($xd, -$pad_reach)}]]
+}
+
+# Extra room each side of a device whose drain and source pads move out past its cell
+proc pad_room {device} {
+    global pad_reach
+    set l [device_param $device l]
+    return [expr {$l / 2.0 + 0.145 < $pad_reach - 1e-6 ? 0.3 : 0.0}]
+}
+
 set placed [dict create]
 set blocks {}
 
@@ -286,13 +327,75 @@ proc take_matching {pattern} {
     return $found
 }
 
-proc dummy_of {name} {
-    global mos_devices
-    set device [dict get $mos_devices $name]
+proc dummy_of {device} {
     set body [device_body $device]
-    dict set device name "$name/dummy"
+    dict set device name "[dict get $device name]/dummy"
     dict set device nets [list $body $body $body $body]
     return $device
+}
+
+# Cut a wide device into parallel units of the unit's width, so that it can
+# share an array with its unit; the match merges the parallel units again
+proc unit_copies {device unit} {
+    set w [device_param $device w]
+    set unit_w [device_param $unit w]
+    set count [expr {round($w / $unit_w)}]
+    if {[device_param $device l] != [device_param $unit l] || $count < 2 || abs($count * $unit_w - $w) > 1e-6} {
+        return [list $device]
+    }
+    set copies {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set copy $device
+        dict set copy name "[dict get $device name]/$index"
+        dict set copy params w $unit_w
+        lappend copies $copy
+    }
+    return $copies
+}
+
+# Group units into series strings by their name less its last index (xmq2_3_7
+# is in xmq2_3), then cut each string into segments of at most max_units
+proc segments_of {devices max_units} {
+    set strings [dict create]
+    foreach device $devices {
+        set name [dict get $device name]
+        if {![regsub {_[0-9]+$} $name {} key]} {set key $name}
+        dict lappend strings $key $device
+    }
+    set segments {}
+    dict for {key units} $strings {
+        for {set start 0} {$start < [llength $units]} {incr start $max_units} {
+            lappend segments [lrange $units $start [expr {$start + $max_units - 1}]]
+        }
+    }
+    return $segments
+}
+
+proc row_width {order} {
+    global device_gap
+    set width 0.0
+    foreach device $order {set width [expr {$width + [device_width $device] + $device_gap}]}
+    return $width
+}
+
+# Split devices into rows no wider than a shelf and at most per_row long
+proc split_rows {order per_row} {
+    global shelf_width ring_margin_x device_gap
+    set rows {}
+    set row {}
+    set width [expr {2 * $ring_margin_x}]
+    foreach device $order {
+        set step [expr {[device_width $device] + $device_gap}]
+        if {[llength $row] > 0 && ($width + $step > $shelf_width - 2.0 || ($per_row > 0 && [llength $row] >= $per_row))} {
+            lappend rows $row
+            set row {}
+            set width [expr {2 * $ring_margin_x}]
+        }
+        lappend row $device
+        set width [expr {$width + $step}]
+    }
+    if {[llength $row] > 0} {lappend rows $row}
+    return $rows
 }
 
 foreach entry $plan {
@@ -322,45 +425,79 @@ foreach entry $plan {
                 lappend order [dict get $mos_devices $name]
             }
         }
-    } else {
-        # Mirror pairs of units about the middle, taking the sets in turn
-        set sets {}
-        foreach pattern [lindex $entry 2] {
-            set members [take_matching $pattern]
-            if {[llength $members] > 0} {lappend sets $members}
+        set per_row [expr {[llength $entry] > 3 ? [lindex $entry 3] : 0}]
+        set stack [expr {[llength $entry] > 4 ? [lindex $entry 4] : 1}]
+        set rows [split_rows $order $per_row]
+        for {set start 0} {$start < [llength $rows]} {incr start $stack} {
+            lappend blocks [list $label [lrange $rows $start [expr {$start + $stack - 1}]] mos]
         }
-        set left {}
-        set right {}
-        set middle {}
-        set pairs_left 1
-        while {$pairs_left} {
-            set pairs_left 0
-            set next {}
-            foreach members $sets {
-                if {[llength $members] >= 2} {
-                    lappend left [lindex $members 0]
-                    lappend right [lindex $members 1]
-                    set members [lrange $members 2 end]
-                    set pairs_left 1
-                }
-                lappend next $members
-            }
-            set sets $next
-        }
-        foreach members $sets {lappend middle {*}$members}
-        set order {}
-        foreach name [list {*}[lreverse $left] {*}$middle {*}$right] {
-            lappend order [dict get $mos_devices $name]
-        }
-        if {[llength $order] > 0} {
-            set first [dict get [lindex $order 0] name]
-            for {set count 0} {$count < $::dummies_each_end} {incr count} {
-                set order [list [dummy_of $first] {*}$order [dummy_of $first]]
-            }
-        }
+        continue
     }
-    set per_row [expr {$kind eq "row" && [llength $entry] > 3 ? [lindex $entry 3] : 0}]
-    if {[llength $order] > 0} {lappend blocks [list $label $order mos $per_row]}
+
+    # Centroid array: segments of each set in mirrored pairs, spread over the rows
+    set stack [expr {[llength $entry] > 3 ? [lindex $entry 3] : 1}]
+    set max_units [expr {[llength $entry] > 4 ? [lindex $entry 4] : 1}]
+    set sets {}
+    set unit ""
+    foreach pattern [lindex $entry 2] {
+        set members {}
+        foreach name [take_matching $pattern] {
+            set device [dict get $mos_devices $name]
+            if {$unit eq ""} {set unit $device}
+            lappend members {*}[unit_copies $device $unit]
+        }
+        if {[llength $members] > 0} {lappend sets [segments_of $members $max_units]}
+    }
+    if {$unit eq ""} continue
+    set pairs {}
+    set singles {}
+    set pairs_left 1
+    while {$pairs_left} {
+        set pairs_left 0
+        set next {}
+        foreach segments $sets {
+            if {[llength $segments] >= 2} {
+                lappend pairs [list [lindex $segments 0] [lindex $segments 1]]
+                set segments [lrange $segments 2 end]
+                set pairs_left 1
+            }
+            lappend next $segments
+        }
+        set sets $next
+    }
+    foreach segments $sets {lappend singles {*}$segments}
+
+    # Give each pair to the narrowest row; the right half is mirrored
+    set lefts [lrepeat $stack {}]
+    set rights [lrepeat $stack {}]
+    set middles [lrepeat $stack {}]
+    set widths [lrepeat $stack 0.0]
+    foreach pair $pairs {
+        set row [lsearch -exact -real $widths [tcl::mathfunc::min {*}$widths]]
+        lassign $pair first second
+        lset lefts $row [list {*}[lreverse $first] {*}[lindex $lefts $row]]
+        lset rights $row [list {*}[lindex $rights $row] {*}$second]
+        lset widths $row [expr {[lindex $widths $row] + [row_width $first] + [row_width $second]}]
+    }
+    set row 0
+    foreach segment $singles {
+        set row [lsearch -exact -real $widths [tcl::mathfunc::min {*}$widths]]
+        lset middles $row [list {*}[lindex $middles $row] {*}$segment]
+        lset widths $row [expr {[lindex $widths $row] + [row_width $segment]}]
+    }
+    set rows {}
+    for {set row 0} {$row < $stack} {incr row} {
+        set order [list {*}[lindex $lefts $row] {*}[lindex $middles $row] {*}[lindex $rights $row]]
+        if {[llength $order] == 0} continue
+        for {set count 0} {$count < $dummies_each_end} {incr count} {
+            set order [list [dummy_of $unit] {*}$order [dummy_of $unit]]
+        }
+        lappend rows $order
+    }
+    set per_block [expr {[llength $entry] > 5 ? [lindex $entry 5] : $stack}]
+    for {set start 0} {$start < [llength $rows]} {incr start $per_block} {
+        lappend blocks [list $label [lrange $rows $start [expr {$start + $per_block - 1}]] mos]
+    }
 }
 
 # Generic rows for whatever the plan does not name, by model and body net
@@ -372,7 +509,9 @@ foreach name [dict keys $mos_devices] {
     puts "core.tcl: $name is placed by the generic rows"
 }
 foreach key [lsort [dict keys $leftover]] {
-    lappend blocks [list "rest [lindex $key 1]" [dict get $leftover $key] mos]
+    foreach row [split_rows [dict get $leftover $key] 0] {
+        lappend blocks [list "rest [lindex $key 1]" [list $row] mos]
+    }
 }
 foreach device $mim_devices {
     if {[dict exists $placed [dict get $device name]]} continue
@@ -380,33 +519,21 @@ foreach device $mim_devices {
     puts "core.tcl: [dict get $device name] is placed in a block of its own"
 }
 
-# Split every block whose row is wider than a shelf
-proc device_width {device} {
-    global device_cells
-    set cell [device_cell [dict get $device model] [device_param $device w] [device_param $device l]]
-    set key "[dict get $device model]/[device_param $device w]/[device_param $device l]"
-    set bbox $device_cells($key,bbox)
-    return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-}
-
-set split_blocks {}
+# Count each net's terminals, so that a net whose only two terminals are strapped side by side needs no track
+set terminal_count [dict create]
+foreach net [list {*}$top_ports xiref/b] {dict set terminal_count $net 100}
 foreach block $blocks {
-    if {$block eq "shelf" || [lindex $block 2] eq "mim"} {lappend split_blocks $block; continue}
-    lassign $block label order kind per_row
-    set row {}
-    set width [expr {2 * $ring_margin_x}]
-    foreach device $order {
-        set step [expr {[device_width $device] + $device_gap}]
-        if {[llength $row] > 0 && ($width + $step > $shelf_width - 2.0 || ($per_row > 0 && [llength $row] >= $per_row))} {
-            lappend split_blocks [list $label $row mos]
-            set row {}
-            set width [expr {2 * $ring_margin_x}]
+    if {$block eq "shelf" || [lindex $block 2] ne "mos"} continue
+    foreach row [lindex $block 1] {
+        foreach device $row {
+            foreach net [lrange [dict get $device nets] 0 2] {dict incr terminal_count $net}
         }
-        lappend row $device
-        set width [expr {$width + $step}]
     }
-    if {[llength $row] > 0} {lappend split_blocks [list $label $row mos]}
 }
+foreach device $mim_devices {
+    foreach net [dict get $device nets] {dict incr terminal_count $net 100}
+}
+dict for {name device} $mos_devices {dict incr terminal_count [device_body $device] 100}
 
 
 # Place the blocks in shelves
@@ -415,26 +542,131 @@ foreach block $blocks {
 # {shelf kind ...}: instances {cell x y}, straps {x1 y1 x2 y2} and pads
 # {net x y}, where a pad is a terminal dropped up to its shelf's channel.
 
-proc cell_of {device} {
-    return [device_cell [dict get $device model] [device_param $device w] [device_param $device l]]
+# Order a row left to right, flipping a device end for end where that puts a
+# diffusion net beside the same net of its neighbour
+proc row_plan {order} {
+    global device_gap
+    set plan {}
+    set x 0.0
+    set right ""
+    set count [llength $order]
+    for {set index 0} {$index < $count} {incr index} {
+        set device [lindex $order $index]
+        lassign [dict get $device nets] nd ng ns
+        set flip 0
+        if {$right ne ""} {
+            if {$nd ne $right && $ns eq $right} {set flip 1}
+        } elseif {$index + 1 < $count} {
+            set next [lrange [dict get [lindex $order [expr {$index + 1}]] nets] 0 2]
+            if {[lsearch $next $nd] >= 0 && [lsearch $next $ns] < 0} {set flip 1}
+        }
+        set right [expr {$flip ? $nd : $ns}]
+        lappend plan [list $device $x $flip]
+        set x [expr {$x + [device_width $device] + $device_gap}]
+    }
+    return [list $plan [expr {$x - $device_gap}]]
 }
 
-proc bbox_of {device} {
-    global device_cells
-    cell_of $device
-    return $device_cells([dict get $device model]/[device_param $device w]/[device_param $device l],bbox)
-}
+# Instances, straps and pads of a planned row, and the columns of its drops.
+# Neighbours on one diffusion net are joined in metal 1 and drop once; a net
+# with no terminal elsewhere does not drop at all.
+proc row_items {plan shelf x_base y_floor taken} {
+    global terminal_count pad_separation
+    set parts {}
+    foreach record $plan {
+        lassign $record device x flip
+        lassign [bbox_of $device] x1 y1 x2 y2
+        set dx [snap_um [expr {$x_base + $x + [pad_room $device] - $x1}]]
+        set dy [snap_um [expr {$y_floor - $y1}]]
+        lassign [terminals $device] x0 y0 xd yg xp
+        lassign [dict get $device nets] nd ng ns
+        set nets [expr {$flip ? [list $ns $nd] : [list $nd $ns]}]
+        lappend parts [dict create device $device dx $dx dy $dy gx [expr {$dx + $x0}] gy [expr {$dy + $y0}] \
+            xd $xd yg $yg xp $xp gate $ng left [lindex $nets 0] right [lindex $nets 1] \
+            drop_left [expr {[lindex $nets 0] ne $ng}] drop_right [expr {[lindex $nets 1] ne $ng}] bar 0]
+    }
+    for {set index 1} {$index < [llength $parts]} {incr index} {
+        set before [lindex $parts [expr {$index - 1}]]
+        set part [lindex $parts $index]
+        set net [dict get $part left]
+        if {$net ne [dict get $before right] || abs([dict get $part gy] - [dict get $before gy]) > 0.001} continue
+        dict set part bar 1
+        dict set part drop_left 0
+        if {[dict get $terminal_count $net] <= 2} {dict set before drop_right 0}
+        lset parts $index $part
+        lset parts [expr {$index - 1}] $before
+    }
 
-# Gate centre in the device's cell, then terminal offsets from it: drain x
-# (the source is its mirror) and gate contact y
-proc terminals {device} {
-    global device_cells
-    set w [device_param $device w]
-    set l [device_param $device l]
-    set gate_to_poly [expr {[string match *pfet* [dict get $device model]] ? 0.32 : 0.275}]
-    cell_of $device
-    lassign $device_cells([dict get $device model]/$w/$l,centre) x0 y0
-    return [list $x0 $y0 [expr {-($l / 2.0 + 0.145)}] [expr {$w / 2.0 + $gate_to_poly}]]
+    set items {}
+    set xs {}
+    set gates {}
+    set before ""
+    foreach part $parts {
+        dict with part {
+            lappend items [list $shelf instance [cell_of $device] $dx $dy [dict get $device name]]
+            set left_x [expr {$gx + $xd}]
+            set right_x [expr {$gx - $xd}]
+
+            # Strap a diode's gate to its drain or source in metal 1
+            if {$gate eq $left} {
+                lappend items [list $shelf strap [expr {$left_x - 0.115}] [expr {$gy - 0.115}] $gx [expr {$gy + $yg + 0.115}]]
+            }
+            if {$gate eq $right} {
+                lappend items [list $shelf strap $gx [expr {$gy - 0.115}] [expr {$right_x + 0.115}] [expr {$gy + $yg + 0.115}]]
+            }
+
+            # Carry a short device's diffusion out to pads clear of its gate pad
+            if {$xp < $xd} {
+                lappend items [list $shelf strap [expr {$gx + $xp - 0.13}] [expr {$gy - 0.13}] $left_x [expr {$gy + 0.13}]]
+                lappend items [list $shelf strap $right_x [expr {$gy - 0.13}] [expr {$gx - $xp + 0.13}] [expr {$gy + 0.13}]]
+            }
+
+            # Join this device's left diffusion to its neighbour's right one
+            if {$bar} {
+                lappend items [list $shelf strap [dict get $before right_x] [expr {$gy - 0.13}] $left_x [expr {$gy + 0.13}]]
+            }
+
+            if {$drop_left} {
+                lappend items [list $shelf pad $left [expr {$gx + $xp}] $gy]
+                lappend xs [expr {$gx + $xp}]
+            }
+            if {$drop_right} {
+                lappend items [list $shelf pad $right [expr {$gx - $xp}] $gy]
+                lappend xs [expr {$gx - $xp}]
+            }
+            lappend gates [list $gate $gx [expr {$gy + $yg}] [expr {max(0.0, [device_param $device l] / 2.0 - 0.5)}]]
+        }
+        set before [dict create right_x $right_x]
+    }
+
+    # Keep the diffusion drops clear of the drops already taken
+    foreach x $xs {
+        foreach other $taken {
+            if {abs($x - $other) < $pad_separation - 1e-6} {return ""}
+        }
+    }
+
+    # Slide each gate pad along its contact strip to a free column
+    set used [list {*}$taken {*}$xs]
+    foreach gate_pad $gates {
+        lassign $gate_pad net gx y reach
+        set found ""
+        for {set step 0} {$step * 0.05 <= 2 * $reach + 1e-9 && $found eq ""} {incr step} {
+            set offset [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+            if {abs($offset) > $reach + 1e-9} continue
+            set x [snap_um [expr {$gx + $offset}]]
+            set clear 1
+            foreach other $used {
+                if {abs($x - $other) < $pad_separation - 1e-6} {set clear 0; break}
+            }
+            if {$clear} {set found $x}
+        }
+        if {$found eq ""} {return ""}
+        lappend items [list $shelf pad $net $found $y]
+        lappend xs $found
+        lappend used $found
+    }
+    return [list $items $xs]
 }
 
 set items {}
@@ -463,7 +695,7 @@ proc next_shelf {} {
 set mim_places {}
 set mim_spans {}
 set block_spans {}
-foreach block $split_blocks {
+foreach block $blocks {
     if {$block eq "shelf"} {next_shelf; continue}
     lassign $block label order kind
     set first_item [llength $items]
@@ -493,58 +725,62 @@ foreach block $split_blocks {
         continue
     }
     if {[llength $order] == 0} continue
+    set rows $order
 
-    # Size the ring around the row
-    set inner_width [expr {2 * $ring_margin_x - $device_gap}]
-    set inner_height 0.0
-    foreach device $order {
-        lassign [bbox_of $device] x1 y1 x2 y2
-        set inner_width [expr {$inner_width + $x2 - $x1 + $device_gap}]
-        set inner_height [expr {max($inner_height, $y2 - $y1)}]
+    # Lay out each row, then shift it until no two of the block's drops share a column
+    set plans {}
+    set heights {}
+    set shifts {}
+    set taken {}
+    set inner_width 0.0
+    foreach row $rows {
+        lassign [row_plan $row] plan width
+        set height 0.0
+        foreach device $row {
+            lassign [bbox_of $device] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set chosen ""
+        for {set step 0} {$step < 600 && $chosen eq ""} {incr step} {
+            set shift [expr {$step * 0.05}]
+            set trial [row_items $plan 0 $shift 0.0 $taken]
+            if {$trial ne ""} {set chosen $shift}
+        }
+        if {$chosen eq ""} {error "no drop columns left for a row of $label"}
+        lappend taken {*}[lindex $trial 1]
+        lappend plans $plan
+        lappend heights $height
+        lappend shifts $chosen
+        set inner_width [expr {max($inner_width, $width + $chosen)}]
     }
-    set inner_height [expr {$inner_height + 2 * $ring_margin_y}]
+    set inner_width [expr {$inner_width + 2 * $ring_margin_x}]
+    puts [format "core.tcl: block %-16s %2d rows, shifted %s um" $label [llength $rows] $shifts]
+    set inner_height [expr {[tcl::mathop::+ {*}$heights] + ([llength $rows] - 1) * $row_gap + 2 * $ring_margin_y}]
     set gx [snap_um [expr {$inner_width + 0.17}]]
     set gy [snap_um [expr {$inner_height + 0.17}]]
     set outer_width [expr {$gx + 0.6}]
     if {$cursor_x > 0 && $cursor_x + $outer_width > $shelf_limit} {next_shelf}
 
     # Ring, with its body pad at the top left corner
-    set model [dict get [lindex $order 0] model]
+    set model [dict get [lindex $rows 0 0] model]
     lassign [ring_cell $ring_index $model $gx $gy] ring_name ring_bbox
     incr ring_index
     set cx [snap_um [expr {$cursor_x + $outer_width / 2.0}]]
     set cy [snap_um [expr {$gy / 2.0 + 0.3}]]
     lappend items [list $shelf instance $ring_name $cx $cy "ring $label"]
-    set body [device_body [lindex $order 0]]
+    set body [device_body [lindex $rows 0 0]]
     lappend items [list $shelf pad $body [snap_um [expr {$cx - $gx / 2.0 + 0.45}]] [expr {$cy + $gy / 2.0}]]
 
-    # Devices along the ring's floor, left to right
-    set x [expr {$cx - $gx / 2.0 + 0.085 + $ring_margin_x}]
+    # Rows up from the ring's floor
+    set x_left [expr {$cx - $gx / 2.0 + 0.085 + $ring_margin_x}]
     set y_floor [expr {$cy - $gy / 2.0 + 0.085 + $ring_margin_y}]
-    foreach device $order {
-        lassign [bbox_of $device] x1 y1 x2 y2
-        set dx [snap_um [expr {$x - $x1}]]
-        set dy [snap_um [expr {$y_floor - $y1}]]
-        lappend items [list $shelf instance [cell_of $device] $dx $dy [dict get $device name]]
-        lassign [terminals $device] x0 y0 xd yg
-        set dx [expr {$dx + $x0}]
-        set dy [expr {$dy + $y0}]
-        set xs [expr {-$xd}]
-        lassign [dict get $device nets] nd ng ns nb
-
-        # Strap a diode's gate to its drain or source in metal 1
-        if {$ng eq $nd} {
-            lappend items [list $shelf strap [expr {$dx + $xd - 0.115}] [expr {$dy - 0.115}] $dx [expr {$dy + $yg + 0.115}]]
-        }
-        if {$ng eq $ns} {
-            lappend items [list $shelf strap $dx [expr {$dy - 0.115}] [expr {$dx + $xs + 0.115}] [expr {$dy + $yg + 0.115}]]
-        }
-
-        # Drop every terminal that is not strapped to the gate
-        lappend items [list $shelf pad $ng $dx [expr {$dy + $yg}]]
-        if {$nd ne $ng} {lappend items [list $shelf pad $nd [expr {$dx + $xd}] $dy]}
-        if {$ns ne $ng} {lappend items [list $shelf pad $ns [expr {$dx + $xs}] $dy]}
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    set taken {}
+    foreach plan $plans height $heights shift $shifts {
+        set placed_row [row_items $plan $shelf [expr {$x_left + $shift}] $y_floor $taken]
+        if {$placed_row eq ""} {error "the drops of a row of $label moved when placed"}
+        lappend items {*}[lindex $placed_row 0]
+        lappend taken {*}[lindex $placed_row 1]
+        set y_floor [expr {$y_floor + $height + $row_gap}]
     }
     set shelf_height [expr {max($shelf_height, $cy + $gy / 2.0 + 0.3)}]
     lappend block_spans [list $shelf $first_item [expr {[llength $items] - 1}] [expr {$cy + $gy / 2.0 + 0.3}]]
