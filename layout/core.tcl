@@ -25,42 +25,47 @@ file mkdir $out_dir
 # Patterns are globs on flattened instance names (xiref/xmq2_*). A device that
 # no pattern names falls into a generic row of its own model and body net, and
 # a MIM capacitor into a block of its own, after the planned blocks.
-set shelf_width 132.0
+set shelf_width 135.0
 set plan {
     {centroid s_units {xiref/xmq11_[1-4]_* xiref/xmq3_[1-6] xiref/xmq11o_[1-8]_*} 8 2}
     {shelf}
     {centroid s_units {xiref/xmq11_* xiref/xmq3_* xiref/xmq11o_* xiref/xmsub_*} 8 2}
     {shelf}
     {centroid n_units {xiref/xmq10_* xiref/xmq2_* xiref/xmq10o_* xiref/xmsuc_*} 5 8 2}
+    {centroid bank_n {xbank/xnd[0-9] xbank/xnn}}
     {shelf}
     {centroid q9 {xiref/xmq9_*} 3}
     {shelf}
     {row limiter {xiref/xmsul_*} 6 4}
-    {row startup_t {xiref/xmsut_*}}
     {shelf}
-    {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 1 2}
-    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp}}
-    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsus xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_*}}
-    {shelf}
+    {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 2 2}
     {centroid bank_p {xbank/xpc[0-9] xbank/xpin xbank/xpn}}
+    {shelf}
     {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpfh xbank/xpnc xbank/xpoffb}}
-    {centroid bank_n {xbank/xnd[0-9] xbank/xnn}}
-    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl xbank/xnfn}}
+    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp}}
+    {row arm_p {xramp/xparm xramp/xparmb xramp/xcarmb}}
+    {row arm_n {xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
+    {row startup_t {xiref/xmsut_*} 1 2}
     {shelf}
     {centroid limit_p {xbank/xpl xbank/xplb}}
     {row limit_p_switch {xbank/xpls xbank/xpoffl}}
     {row schmitt_top {xschmitt/xptop}}
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
     {row follower_p {xbank/xpfp}}
-    {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpbinv xramp/xpstarve xramp/xpbstarve xramp/xparm xramp/xparmb xramp/xcarmb}}
-    {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnstarve xramp/xnsw xbank/xndc xramp/xnclamp xramp/xnosc xramp/xnbinv xramp/xnbstarve xramp/xnoscb xbank/xnls xramp/xnset xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
-    {centroid limit_n {xbank/xnl xbank/xnlb}}
+    {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpstarve xramp/xpbinv xramp/xpbstarve}}
+    {row boost_n {xbank/xnls xramp/xnbinv xramp/xnoscb xramp/xnbstarve}}
+    {row follower_n {xbank/xnfn}}
     {mim timing {xramp/xct} 2}
+    {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnsw xramp/xnclamp xramp/xnosc xbank/xndc xramp/xnstarve xramp/xnset}}
+    {centroid limit_n {xbank/xnl xbank/xnlb}}
+    {shelf}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsus xiref/xminvn xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_*}}
+    {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl}}
 }
 set dummies_each_end 1
 
 # Nets whose wiring capacitance slows the loop, routed first on the tracks nearest their pads
-set quiet_nets {sch osc ramp ichg idis ilimp ilimn xschmitt/mid_p xschmitt/mid_n}
+set quiet_nets {sch osc oscb ramp ichg idis ilimp ilimn vfbn vfbp xschmitt/mid_p xschmitt/mid_n}
 
 # Drawing rules in um
 set grid 0.005
@@ -754,12 +759,12 @@ foreach block $blocks {
         set inner_width [expr {max($inner_width, $width + $chosen)}]
     }
     set inner_width [expr {$inner_width + 2 * $ring_margin_x}]
-    puts [format "core.tcl: block %-16s %2d rows, shifted %s um" $label [llength $rows] $shifts]
     set inner_height [expr {[tcl::mathop::+ {*}$heights] + ([llength $rows] - 1) * $row_gap + 2 * $ring_margin_y}]
     set gx [snap_um [expr {$inner_width + 0.17}]]
     set gy [snap_um [expr {$inner_height + 0.17}]]
     set outer_width [expr {$gx + 0.6}]
     if {$cursor_x > 0 && $cursor_x + $outer_width > $shelf_limit} {next_shelf}
+    puts [format "core.tcl: block %-16s %2d rows, %5.1f x %5.1f um in shelf %d" $label [llength $rows] $outer_width [expr {$gy + 0.6}] $shelf]
 
     # Ring, with its body pad at the top left corner
     set model [dict get [lindex $rows 0 0] model]
