@@ -11,13 +11,20 @@ file mkdir $out_dir
 # Placement plan
 #
 # Blocks are drawn in this order, left to right in shelves no wider than
-# shelf_width. A block is one row of devices inside its own guard ring, and a
-# row too wide for a shelf is split over several.
-#   centroid NAME {SET ...}: the sets' units in pairs mirrored about the row's
-#                            middle, odd units in the middle, and one dummy of
-#                            the first unit's size at each end
-#   row NAME {PATTERN ...} [N]: the matching devices in netlist order, at most N
-#                            to a row
+# shelf_width. A block is one or more rows of devices inside its own guard
+# ring, and a row too wide for a shelf is split over several.
+#   centroid NAME {SET ...} [ROWS] [SEGMENT] [PER_BLOCK]:
+#                            the sets' series strings, cut into segments of at
+#                            most SEGMENT units, in pairs mirrored about each
+#                            row's middle and spread over ROWS rows, odd
+#                            segments in the middle, one dummy of the first
+#                            unit's size at each end of every row, and at most
+#                            PER_BLOCK rows to a ring. A device as long as the
+#                            first unit and a whole number of units wide is cut
+#                            into parallel units.
+#   row NAME {PATTERN ...} [N] [ROWS]:
+#                            the matching devices in netlist order, at most N
+#                            to a row (0 for no limit), ROWS rows to a ring
 #   mim NAME {PATTERN} N:    the MIM capacitors at the right end of a new shelf,
 #                            beside the N shelves that follow; their plates are
 #                            fed by stubs from the channel under them
@@ -65,7 +72,7 @@ set plan {
 set dummies_each_end 1
 
 # Nets whose wiring capacitance slows the loop, routed first on the tracks nearest their pads
-set quiet_nets {sch osc oscb ramp ichg idis ilimp ilimn vfbn vfbp xschmitt/mid_p xschmitt/mid_n}
+set quiet_nets {sch osc ramp ichg idis ilimp ilimn xschmitt/mid_p xschmitt/mid_n}
 
 # Drawing rules in um
 set grid 0.005
