@@ -52,12 +52,13 @@ XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 
 * rail levels, fbl one nfet V_GS and fbh a pfet V_SG less an nfet V_GS above it
 * The window is the difference of a pfet and an nfet gate voltage, so their
-* temperature slopes cancel. A single nfet diode here fell by 1.5 mV/K.
+* temperature slopes cancel. A single nfet diode here fell by 1.5 mV/K. XNft is
+* a diode rather than a follower from vdd, whose DIBL raised fbh with the supply.
 XPfh fbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1 $ half unit
 XPfd fbl fbl fbt fbt sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sets the window with XNft, narrow and long for its slope
 XNfl fbl fbl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ sets V_L, wide to keep V_H low enough for the pull-up at 1.6 V
-XNft vdd fbt fbh vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ follower down from fbt, wide and starved for its slope
-XNfs fbh vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=2.08 pd=2.08 nf=1 $ eighth unit, the follower's sink
+XNft fbt fbt fbh vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ diode down from fbt, wide and starved for its slope
+XNfs fbh vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=2.08 pd=2.08 nf=1 $ eighth unit, the diode's sink
 
 * rail followers, so that the Schmitt current does not move the rails
 XNfn vdd fbh vfbn vss sky130_fd_pr__nfet_01v8 w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 nf=1 $ sources the nfet stack current, long against DIBL
