@@ -260,3 +260,32 @@ configuration gives 14.0 kHz at sf_1v6_0c_mimlow and 6.07 kHz at
 fs_2v0_0c_mimhigh, but 16.6 kHz at sf_1v6_70c_mimlow, where the window's
 temperature slope adds to the sf terms. That corner needs the reference
 within its ±12% and the temperature tilt described below.
+
+## Window made of a pfet and an nfet gate voltage
+
+With the window set by XNfh, the drift bench gave 17.85% (9.41, 10.17 and
+11.23 kHz at 0, 27 and 70 C). fbh is now taken from fbl through a pfet diode
+(XPfd, 2/8 um) up to fbt and an nfet diode (XNft, 18/2 um, on an eighth-unit
+sink) back down, so the rail difference is a pfet V_SG less an nfet V_GS. At
+a fixed 2.5 nA the pfet falls by about 2.2 mV/K and a wide, starved nfet by
+about 1.6 mV/K, and the narrow, long pfet brings its slope down to the
+nfet's. The two same-type differences at the Schmitt add about +13 mV from 0
+to 70 C, which the rail difference's own slight fall takes up. With the first
+sizing (XPfd 1.5/8 um, XNft a follower from vdd) the quasi-static window at
+tt, 1.8 V was 0.457, 0.459 and 0.461 V at 0, 27 and 70 C, and the drift bench
+gave 1.90%.
+
+XNft was first a source follower with its drain on vdd. Its DIBL raised fbh
+with the supply, and the supply span grew from 6.54% to 7.06%. As a diode
+from fbt its drain sits one V_GS above its source at every supply, and the
+span is 6.79%. The drift bench then gives 1.80% (10.09, 10.23 and 10.05 kHz at
+0, 27 and 70 C).
+
+The skewed corners now move the window against the reference. The window is
++13% at sf and -13% at fs (fixed currents, 27 C), while the old one was -9.2%
+and +8.7%, so the crossings that were worst for the old window (sf with the
+low MIM, fs with the high MIM) now fall between 9.8 and 10.6 kHz.
+
+Note that this window needs a flat reference. A reference that falls by about
+20% from 0 to 70 C, as the previous entry proposed, would now put the drift
+near 20% again.
