@@ -283,8 +283,8 @@ span is 6.79%. The drift bench then gives 1.80% (10.09, 10.23 and 10.05 kHz at
 
 The skewed corners now move the window against the reference. The window is
 +13% at sf and -13% at fs (fixed currents, 27 C), while the old one was -9.2%
-and +8.7%, so the crossings that were worst for the old window (sf with the
-low MIM, fs with the high MIM) now fall between 9.8 and 10.6 kHz.
+and +8.7%, so the crossings that were worst for the old window give 10.46 kHz at
+sf_1v6_70c_mimlow and 10.00 kHz at fs_2v0_0c_mimhigh.
 
 Note that this window needs a flat reference. A reference that falls by about
 20% from 0 to 70 C, as the previous entry proposed, would now put the drift
