@@ -20,8 +20,12 @@ xload3 clk 0 0 vdig vdig load3 sky130_fd_sc_hd__inv_1
 xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
 
 * Pull the reference's b line to vss for 20 us through a kit nfet
+* The line is xiref.b in the schematic and xiref_b, its label in the top
+* cell, in the extracted core; the nfet on the name that does not exist
+* floats, and slato.measure fails the run if the pull leaves clk undisturbed.
 Vpull pull 0 PWL(0 0 3.3m 0 3.301m {vdd} 3.32m {vdd} 3.321m 0)
-XMpull xmacro.xcore.xiref.b pull 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XMpull xmacro.xcore.xiref_b pull 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XMpull_schematic xmacro.xcore.xiref.b pull 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 .control
 save vdd clk pull

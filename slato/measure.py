@@ -394,6 +394,9 @@ def recovery(t, rise, start, stop, reference, name):
     # Time from the end of a disturbance until every later period before the
     # next one lies within 5% of the period settled before it
     inside = rise[(rise > start) & (rise < stop)]
+    spanning = rise[(rise < start)][-1:].tolist() + inside[:1].tolist()
+    if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference:
+        raise MeasureError(f"{name}: clk runs on undisturbed through it")
     if len(inside) < 2:
         raise MeasureError(f"{name}: clk shows {len(inside)} rising edges after it")
     periods = np.diff(inside)

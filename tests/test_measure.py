@@ -111,6 +111,7 @@ FAILURES = [
     ("brownout", "brownout_dead_after_pull", "pull: clk shows 1 rising edges"),
     ("brownout", "brownout_slower_after_dip", "dip holds 0 periods after the settle point"),
     ("brownout", "brownout_no_pull", "never pulled"),
+    ("brownout", "brownout_pull_undisturbed", "pull: clk runs on undisturbed through it"),
 ]
 
 RECORDS = {"osc": "osc.dat", "drift": "drift_0.dat", "pd": "pd.dat", "wake": "wake.dat", "ramp": "ramp.dat",

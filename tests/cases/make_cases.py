@@ -362,7 +362,7 @@ def supply_cases():
 
 # Brown-out records
 
-def brownout_record(case, after_dip, after_pull, pull=True):
+def brownout_record(case, after_dip, after_pull, pull=True, through=None):
     # clk runs at 100 us from 0.1 ms. vdd dips to 0.4 V from 1.0 to 1.05 ms
     # and the bias line is pulled from 3.3 to 3.32 ms; clk restarts at 1.2 ms
     # and 3.5 ms with the periods given.
@@ -370,6 +370,8 @@ def brownout_record(case, after_dip, after_pull, pull=True):
     rises = [rise for rise in rises_from(0.1 * MS, [100 * US] * 8) if rise < 1.0 * MS]
     rises += [rise for rise in rises_from(1.2 * MS, after_dip) if rise < 3.3 * MS]
     rises += [rise for rise in rises_from(3.5 * MS, after_pull) if rise < 5.6 * MS]
+    if through is not None:
+        rises = [rise for rise in rises if rise < 3.3 * MS] + [rise for rise in through if 3.3 * MS <= rise < 5.6 * MS]
     changes = clock(rises, 30 * US)
     pull_changes = [(3.3 * MS, 1.0), (3.32 * MS, 0.0)] if pull else []
     t = grid(5.6 * MS, dip, steps(changes), steps(pull_changes))
@@ -383,6 +385,10 @@ def brownout_cases():
     brownout_record("brownout_dead_after_pull", settling, [])
     brownout_record("brownout_slower_after_dip", [120 * US] * 30, [100 * US] * 30)
     brownout_record("brownout_no_pull", settling, [100 * US] * 30, pull=False)
+
+    # A pull that reaches no node leaves clk running through it
+    brownout_record("brownout_pull_undisturbed", settling, [100 * US] * 30,
+                    through=rises_from(1.2 * MS, settling + [100 * US] * 30))
 
 
 def main(folder):
