@@ -5,7 +5,7 @@
 .include $ROOT/analog/slato_schmitt.sp
 
 .param vdd=1.8
-.param supply=1.8
+.param supply={vdd}
 
 * supplies, the kit buffer on its own source
 Vdd vdd 0 {supply}
