@@ -357,3 +357,68 @@ sf_1v6_70c_mimlow and 10.00 kHz at fs_2v0_0c_mimhigh.
 Note that this window needs a flat reference. A reference that falls by about
 20% from 0 to 70 C, as the previous entry proposed, would now put the drift
 near 20% again.
+
+## Drift came back with the follower rails
+
+With the reworked loop and the rebuilt, nearly flat reference, the drift
+bench gave 17.85% (9.41 kHz at 0 C, 11.23 kHz at 70 C, schematic, tt),
+over the 8% row, because the window had become one nfet gate voltage. Two
+fixes were tried in parallel. Tilting the reference down (Q10's unit to
+2.05 um, Q9 to 35 units of 2 x 14 um, Q3 to 8 units) gave 0.80%, but the
+reference then started 2 to 5 times slower (t_start 682 us at tt) and was
+not taken. The window is instead a pfet V_SG less an nfet V_GS (XPfd and
+XNft in slato_bank), whose slopes cancel: 1.80% on the schematic and 4.24%
+on the extracted core.
+
+## Extracted core ran 23% slow
+
+On the first extraction of the reworked loop the macro ran at 7.85 kHz at
+tt against 10.23 kHz on the schematic (6.03 and 9.56 kHz at ss_2v0_70c and
+ff_1v6_0c), below the 8.5 kHz floor of f_typ. The loop's nodes (sch, osc,
+oscb, ilimp, ilimn, vfbn, vfbp) carry 20 to 35 fF of wiring each and are
+driven by unit currents, so the turn delays grew by about 30% of the period
+at every corner alike. Routing the loop nets first or leaving empty tracks
+between them did not lower the capacitance. The timing capacitor is now
+sized on the extracted core, 24 um x 24 um instead of 29 um x 29 um, which
+gives 10.16 kHz at tt (7.80 and 12.42 kHz at ss_2v0_70c and ff_1v6_0c). The
+delays are then a larger share of the period, which is why the supply span
+grew from 6.8% on the schematic to 12.2% on the extracted core.
+
+## Brown-out pull reached no node on the extracted core
+
+The brownout bench pulled `xmacro.xcore.xiref.b`, a name that exists only
+in the schematic, so on the extracted core the pull nfet floated and the
+run reported a recovery of 0.05 ms. The deck now also pulls `xiref_b`, the
+line's label in the top cell, and `slato.measure brownout` fails a run whose
+clk period across the event stays within 5% of the settled one.
+
+## Crossings (make crossings)
+
+`make crossings` ran the osc bench on the extracted core at the 24 crossing
+corners of `signoff/crossings.toml` (the capacitor at 24 um x 24 um). Its
+iref and schmitt benches were stopped before they finished, to leave the
+machine to the sign-off run, and are not recorded here. f_khz:
+
+| Process, supply, temperature | low MIM | high MIM |
+|---|---|---|
+| sf 1.6 V 0 C | 10.89 | 9.19 |
+| sf 1.6 V 70 C | 10.58 | 8.98 |
+| sf 2.0 V 0 C | 9.64 | 8.21 |
+| sf 2.0 V 70 C | 9.39 | 8.07 |
+| fs 1.6 V 0 C | 12.74 | 10.88 |
+| fs 1.6 V 70 C | 12.15 | 10.44 |
+| fs 2.0 V 0 C | 11.08 | 9.57 |
+| fs 2.0 V 70 C | 10.86 | 9.43 |
+| ss 1.6 V 0 C | 11.17 | |
+| ss 1.6 V 70 C | 10.27 | |
+| ss 2.0 V 0 C | 9.74 | |
+| ss 2.0 V 70 C | 9.05 | |
+| ff 1.6 V 0 C | | 10.54 |
+| ff 1.6 V 70 C | 12.21 | 10.43 |
+| ff 2.0 V 70 C | | 9.47 |
+
+Every crossing lies between 8.07 and 12.74 kHz, inside the 6.3 to 15.2 kHz
+that leaves 5% to either limit (the first cut gave 17.9 kHz at sf, 1.6 V,
+0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM). The configuration
+keeps the two lowest (sf, 2.0 V, high MIM, at 70 C and 0 C) and the three
+highest (fs, 1.6 V, low MIM, at 0 C and 70 C; ff, 1.6 V, 70 C, low MIM).
