@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives the failing case, its severity, the fix that is
 in the design (or the reason for none) and the test or run that covers it,
-with its status in the sign-off run that the README names (schematic).
+with its status in the sign-off run that the README names. Rows R1 to R10
+come from the review of the plan; rows F1 to F7 from the review of the first
+cut, and rows P1 to P3 from a second review of the plan, each run here on
+the blocks before it was fixed.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +97,94 @@ with its status in the sign-off run that the README names (schematic).
      - not a fault
      - None needed; rst_n is pulsed anyway.
      - Bench ``wake``.
+   * - F1
+     - With en high, the reference's b line pulled to vss for 20 us, or VDD
+       dipped to 0.4 V for 50 us, left I_ref at picoamperes for good, because
+       the start-up answered charge stored on k, not a missing current.
+     - serious
+     - MSUT lifts k while p - b exceeds a pfet threshold, that is while the
+       loop carries no current, and MSUB lets the sense act only once b is
+       up. A dip that leaves the loop half charged is still missed at
+       ss, 1.6 V, 0 C.
+     - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core):
+       pull met at tt, ss_1v6_0c and ff_2v0_70c; dip met at tt (1.04 ms) and
+       ff_2v0_70c (0.61 ms), open at ss_1v6_0c (listed in
+       ``signoff/pending``).
+   * - F2
+     - With clk_raw stopped, en low never reaches the gate flop, so the macro
+       is never powered down and clk_ok stays high over a dead clock.
+     - serious
+     - Not fixed yet. It comes with the qualifier's cocotb bench.
+     - Listed in ``signoff/pending`` (qual_stopped_clock).
+   * - F3
+     - The loop delay was 24 to 33% of the period and grew with VDD: 11.96,
+       10.31 and 9.49 kHz at 1.6, 1.8 and 2.0 V (tt), a span of 24%.
+     - serious
+     - The Schmitt's winning side gets a three-unit boost switched by oscb,
+       the feedback pair and loop inverter are switch size, the rails are
+       followers, and the loop inverter is ratioed. The span fell to 6.8% on
+       the schematic but is 12.2% on the extracted core, where the wiring of
+       the loop's nodes adds delay.
+     - Bench ``supply`` (row supply_span, 5%): open, listed with its best
+       figure.
+   * - F4
+     - Skewed corners pushed I_ref and ΔV the same way: 17.9 kHz at sf, 1.6 V,
+       0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM.
+     - serious
+     - The reference's exponent devices are two same-width pairs (Q3 with
+       Q11, Q9 with Q10), so the kit's width-scaled corner shift cancels;
+       the window is a pfet V_SG less an nfet V_GS, which moves against the
+       reference at the skewed corners.
+     - ``make crossings`` (osc at 24 crossings, extracted core): 8.07 to
+       12.74 kHz. Rows cross_f, cross_wake, cross_early_edges and cross_runts
+       at the worst crossings.
+   * - F5
+     - f sigma was 0.956 kHz against 1.0 on the project's seeds; I_ref's own
+       sigma of 8.8% gave 90% of the variance.
+     - serious
+     - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
+       reference's sigma is now 4.1 to 5.1% in block runs.
+     - Row f_sigma (30 samples) and a second draw with ``--seed 1000``; the
+       figures are in the README.
+   * - F6
+     - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
+       9.8 us pulse before the bias was valid, and a reset released there
+       let the qualifier count it as a period.
+     - moderate
+     - An arming latch in slato_ramp, set only by the ramp's first real
+       charge, holds clk low through slato_buf until then.
+     - Bench ``ramp`` with rst_n released at 1.2 V (row ramp_runts in
+       ``signoff/crossings.toml``).
+   * - F7
+     - The kick overshot to 77 nA at tt, so the first periods ran up to twice
+       as fast.
+     - minor
+     - The kick is limited by a 24-unit limiter and stopped by the sensed
+       loop current; it still peaks at 1.7 to 4.8 times the final current in
+       block runs, against the plan's 20%.
+     - Bench ``wake`` with re-enables and row ramp_runts (short pulses
+       before clk_ok count there).
+   * - P1
+     - The ramp bench enabled the macro with an edge through d_cosim once
+       VDD was half up, so a start-up armed by the enable edge passed.
+     - serious
+     - The ramp bench drives the macro's enable from the ramping VDD through
+       a sky130_fd_sc_hd__buf_1 on the same ramp, with no d_cosim in that
+       path, and releases rst_n as VDD passes 1.2 V. The start-up answers
+       the missing current (F1).
+     - Bench ``ramp`` (rows ramp_start and ramp_runts).
+   * - P2
+     - The frequency budget relied on slow transistors coming with a high
+       MIM capacitor.
+     - serious
+     - Each process corner is run with the opposite MIM corner, and sf and fs
+       with both.
+     - ``make crossings`` and row cross_f in ``signoff/crossings.toml``.
+   * - P3
+     - No bench enabled the macro again after a short disable, which the
+       qualifier allows to be arbitrarily short.
+     - serious
+     - The start-up answers the missing current, not stored state. The wake
+       bench enables four times, the re-enables 10 ns, 1 us and 100 us after
+       osc_en falls, each held to the wake, early_edges and runts rows.
+     - Bench ``wake`` at every corner and at the skewed crossings.
