@@ -877,17 +877,23 @@ foreach net [lsort [dict keys $net_shelves]] {
 # Pack each channel's tracks, left edge first
 set track_of [dict create]
 set channel_tracks {}
+# Widen a net's range in a dict of {low high} pairs to take in a value
+proc widen {name net value} {
+    upvar $name ranges
+    if {[dict exists $ranges $net]} {
+        lassign [dict get $ranges $net] low high
+        dict set ranges $net [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        dict set ranges $net [list $value $value]
+    }
+}
+
 for {set s 0} {$s < $shelf_count} {incr s} {
     set spans [dict create]
     foreach item $items {
         lassign $item shelf_number kind net x y
         if {$shelf_number != $s || $kind ne "pad"} continue
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
+        widen spans $net $x
     }
     # Stretch the tracks under a MIM to its stubs
     foreach place $mim_places {
@@ -1022,12 +1028,7 @@ dict for {s nets} $track_of {
         if {[dict exists $spines $net]} {
             set x [dict get $spines $net]
             via_at via3 $x $ty 0.32
-            if {[dict exists $spine_ends $net]} {
-                lassign [dict get $spine_ends $net] low high
-                dict set spine_ends $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
-            } else {
-                dict set spine_ends $net [list $ty $ty]
-            }
+            widen spine_ends $net $ty
         }
     }
 }

@@ -7,8 +7,10 @@ wakes without a runt pulse: a small qualifier holds its output low after
 enable and asserts clk_ok after four clean periods. The frequency is set by a
 subthreshold, self-biased, zero-temperature-coefficient current reference (a
 self-biased Wilson mirror with an added diode-connected device) that charges
-and discharges a 1.7 pF MIM capacitor between the two thresholds of a Schmitt
-inverter. The frequency is not trimmed.
+and discharges a 1.15 pF MIM capacitor between the two thresholds of a
+Schmitt inverter. The frequency is not trimmed. The core (reference, mirror
+bank, ramp and Schmitt) is drawn in Magic from the kit's device generators,
+and every transistor row runs on its extracted netlist.
 
 ## Block diagram
 
@@ -16,9 +18,10 @@ inverter. The frequency is not trimmed.
               slato_core
    en ──┬──► slato_iref ──iout──► slato_bank ──ichg, idis──► slato_ramp ──ramp──► slato_schmitt
         │    (reference,          (cascoded    ──ilimp, ilimn, vfbn, vfbp───────► (6T, current
-        │     start-up,  ──enb──►  mirrors,    ──vbp, vbn──► (loop inverter)       limited)
-        │     power-down)          bias rails)               ◄──────── sch ────────
-        │                                                     │ osc
+        │     start-up,  ──enb──►  mirrors,    ──vbp, vbn──► (loop inverter,       limited)
+        │     power-down)          boosted     ◄── oscb ───   arming latch)
+        │                          limits,                   ◄──────── sch ────────
+        │                          rails)                     │ osc, armb
         │                                                     ▼
         │                                                slato_buf ──clk──► four hd inputs
         │                                                                   and slato_qual
@@ -26,6 +29,8 @@ inverter. The frequency is not trimmed.
 ```
 
 The qualifier drives the macro's enable (osc_en), so `en` above is osc_en.
+The arming latch holds clk low until the ramp's first real charge, so no
+pulse leaves the macro while the bias is still settling.
 `slato_analog` (analog/slato_analog.sp) holds slato_core and slato_buf; the
 benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 
@@ -70,26 +75,39 @@ in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Running it
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Python 3.11
-and the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`,
-which runs every bench at the corners of `signoff/slato.limits.toml` and
-judges the figures. Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3, Netgen,
+KLayout, GNU make, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`, and the
+sign-off command `signoff`, which the project needs but does not contain. It
+runs every bench at the corners of each configuration and judges the
+figures; for the drawn core it also runs DRC, LVS and extraction. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is listed in `signoff/pending`.
 
-On a fresh machine, the main job (the whole macro at the typical corner,
-printing frequency, power and wake time):
+On a fresh machine, the main job (the whole macro on the extracted core at the
+typical corner, printing frequency, power and wake time):
 
     make typical
 
 and the tests (the unit tests of the measurement code, then `signoff run`,
-whole, on `signoff/slato.toml`, then the list of open items):
+whole, on each configuration in `signoff/`, then the list of open items):
 
     make test
 
 Both commands make the Python environment under `build/venv` from
-`requirements.txt` first and build the qualifier for d_cosim with Icarus.
+`requirements.txt`, build the qualifier and the wake bench's sequence for
+d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
 `.ci/run` checks the tools and runs `make test`.
-`make schmitt` sweeps the Schmitt inverter alone over the supply.
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| `signoff/slato.toml` | models | The specification's locked rows (`signoff/slato.limits.toml`) at the five locked corners |
+| `signoff/crossings.toml` | models | The project's own rows: the worst crossings of process, MIM corner, supply and temperature, the supply span, the brown-out and the clk pulses before clk_ok in a supply ramp |
+| `signoff/slato_core.toml` | analog | The drawn core: DRC, LVS, extraction and its frequency alone at the five corners, with the planted layout fault |
+
+Longer runs are make targets whose results are recorded in
+`doc/design_notes.md`: `make crossings` runs the block benches and the
+oscillator at all 24 crossings, `make schmitt` sweeps the Schmitt inverter
+over the supply, and `make layout-png` draws `doc/slato_core_layout.png`.
 
 ## Layout of the repository
 
@@ -97,8 +115,9 @@ Both commands make the Python environment under `build/venv` from
 |---|---|
 | analog/ | One SPICE subcircuit per block, with the reason for each size |
 | digital/ | The qualifier and its d_cosim wrapper |
-| benches/ | ngspice decks: osc, drift, pd, wake, ramp, schmitt, iref |
+| layout/ | The Magic script that draws slato_core, its guide and the picture's generator |
+| benches/ | ngspice decks: osc, drift, pd, wake (with its Icarus sequence), ramp, supply, brownout, core, schmitt, iref |
 | slato/measure.py | Computes every bench figure from the decks' records |
-| tests/ | Tests of the measurement code on generated records |
-| signoff/ | The locked limits, the configuration and the open items |
-| doc/ | Reference sizing, design notes and the design review table |
+| tests/ | Tests of the measurement code on generated records, and the planted faults |
+| signoff/ | The locked limits, the configurations and the open items |
+| doc/ | Reference sizing, design notes, the design review table and the layout picture |
