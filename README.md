@@ -36,32 +36,35 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from the sign-off run of `make test`
-(`signoff run signoff/slato.toml`, 2026-12-22), with every analog block as
-transistors on its schematic and marked wire-load estimates, since the core is
-not drawn yet. None is from an extracted layout or from the model.
+The figures below come from `signoff sim` runs of single benches on
+2026-12-22, with slato_core as its extracted layout (capacitance only) and
+slato_buf and the qualifier on their schematic and RTL, except where the
+Source column says schematic. The whole `signoff run` of the three
+configurations was started on a clean clone but stopped before it ended, so
+no verdict line is quoted here. The full crossing sweep is in
+`doc/design_notes.md` (Crossings).
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| f_typ, frequency | 8.5 to 11.5 kHz | 10.31 kHz | tt | schematic | met |
-| f_corners, frequency | 6 to 16 kHz | 6.78 to 15.78 kHz | ss_2v0_70c, ff_1v6_0c | schematic | met |
-| f_drift, 0 to 70 C | at most 8% | 2.23% | tt | schematic | met |
-| f_sigma, 30 mismatch samples | at most 1 kHz | 0.956 kHz | tt | schematic | met |
-| power, running | at most 250 nW | 100.8 nW | tt | schematic | met |
-| power_stretch | at most 120 nW | 100.8 nW | tt | schematic | met (stretch) |
-| i_pd, power-down current | at most 20 nA | 0.13 nA | ff_2v0_70c | schematic | met |
-| wake, enable to clk_ok | at most 1.2 ms | 0.50 ms | ss_2v0_70c | schematic and qualifier | met |
-| early_edges | 0 | 0 | every corner | schematic and qualifier | met |
-| runts | 0 | 0 | every corner | schematic and qualifier | met |
-| ramp_start, supply ramp to settled | at most 2.2 ms | 1.06 ms | ss_1v6_0c | schematic and qualifier | met |
-| model_error | at most 5% | none | | model | pending: no model yet |
+| f_typ, frequency | 8.5 to 11.5 kHz | 10.16 kHz | tt | extracted | met |
+| f_corners, frequency | 6 to 16 kHz | 7.80 kHz, 12.42 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
+| f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
+| power, running | at most 250 nW | 105.7 nW | tt | extracted | met |
+| power_stretch | at most 120 nW | 105.7 nW | tt | extracted | met (stretch) |
+| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings | extracted | met |
+| supply_span | at most 5% | 12.2% | tt | extracted | open |
+| brownout_dip, brownout_pull | at most 1.2 ms | 1.04 and 0.35 ms, 0.61 and 0.43 ms; no figure | tt, ff_2v0_70c; ss_1v6_0c | extracted | open at ss_1v6_0c |
+| ramp_runts | 0 | 5 at tt, 2 at ss_1v6_0c | tt, ss_1v6_0c | extracted | open |
+| f_core, core alone | 6 to 16 kHz | 6.42 to 9.56 kHz | five corners | extracted, with the earlier 29 um capacitor | met in the SIGNOFF PASS of `signoff/slato_core.toml` before the capacitor was resized; not run since |
+| core DRC, LVS | 0 errors, match | 0, match; area 33,175 um² | | layout (`signoff run signoff/slato_core.toml --only drc,lvs`) | met |
+| model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
-| qual_bench, qual_reset | 0 | none | | Icarus | pending: no cocotb bench yet |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | pending: no flow script yet |
+| qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | open: no flow script yet |
 
-The worst corner is given for each row that runs at every corner. The open
-items, with their reasons, are listed in `signoff/pending`, so the run ends
-in SIGNOFF OPEN, not SIGNOFF PASS.
+The core measures 135 um x 246 um, over the 100 um x 100 um that the plan
+aims at. The open items, with their reasons and best figures, are listed in
+`signoff/pending`.
 
 ## Ports
 
