@@ -99,7 +99,10 @@ whole, on each configuration in `signoff/`, then the list of open items):
 Both commands make the Python environment under `build/venv` from
 `requirements.txt`, build the qualifier and the wake bench's sequence for
 d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
-`.ci/run` checks the tools and runs `make test`.
+`.ci/run` checks the tools and runs `make test`. With the extracted core the
+whole run takes about an hour on 8 cores, over the 30 minutes that CI aims
+at: one wake or drift run of the extracted core alone takes 15 to 20 minutes,
+so those benches allow 75 minutes a run.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
