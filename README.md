@@ -51,6 +51,7 @@ no verdict line is quoted here. The full crossing sweep is in
 | f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
 | power, running | at most 250 nW | 105.7 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 105.7 nW | tt | extracted | met (stretch) |
+| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.79 ms, 0, 0 | worst of tt, ss_1v6_0c, ss_2v0_70c, ff_2v0_70c | extracted and qualifier | met where run |
 | cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings | extracted | met |
 | supply_span | at most 5% | 12.2% | tt | extracted | open |
 | brownout_dip, brownout_pull | at most 1.2 ms | 1.04 and 0.35 ms, 0.61 and 0.43 ms; no figure | tt, ff_2v0_70c; ss_1v6_0c | extracted | open at ss_1v6_0c |
