@@ -144,21 +144,25 @@ def microseconds(seconds):
 
 # Steady oscillation
 
+def settled_period(rise, name, where=""):
+    # Mean of the last four periods, which must agree within 5%
+    if len(rise) < 6:
+        raise MeasureError(f"{name}: clk shows {len(rise)} rising edges{where}, at least 6 are needed")
+    periods = np.diff(rise[-5:])
+    mean = periods.mean()
+    if np.abs(periods - mean).max() > 0.05 * mean:
+        spread = ", ".join(microseconds(period) for period in periods)
+        raise MeasureError(f"{name}: clk has not settled{where}, its last periods are {spread}")
+    return mean
+
+
 def steady_window(record, name):
     t = record["time"]
     rise = rising(t, record["clk"], record["vdd"])
-    if len(rise) < 6:
-        raise MeasureError(f"{name}: clk shows {len(rise)} rising edges, at least 6 are needed")
-
-    window = rise[-5:]
-    periods = np.diff(window)
-    mean = periods.mean()
+    mean = settled_period(rise, name)
     if t[-1] - rise[-1] > 1.5 * mean:
         raise MeasureError(f"{name}: clk stalled, its last rising edge is {microseconds(t[-1] - rise[-1])} before the end")
-    if np.abs(periods - mean).max() > 0.05 * mean:
-        spread = ", ".join(microseconds(period) for period in periods)
-        raise MeasureError(f"{name}: clk has not settled, its last periods are {spread}")
-    return window
+    return rise[-5:]
 
 
 def frequency(record, name):
@@ -197,6 +201,12 @@ def osc(folder):
     }
 
 
+def span_pct(khz, nominal):
+    # Spread of the frequencies against the one at the nominal point
+    values = list(khz.values())
+    return (max(values) - min(values)) / khz[nominal] * 100
+
+
 def drift(folder):
     khz = {}
     for temperature in TEMPERATURES:
@@ -204,8 +214,7 @@ def drift(folder):
         record = read_record(folder / name, ("vdd", "clk"))
         khz[temperature] = frequency(record, name) / 1e3
 
-    values = list(khz.values())
-    figures = {"drift_pct": (max(values) - min(values)) / khz[27] * 100}
+    figures = {"drift_pct": span_pct(khz, 27)}
     figures.update({f"f_{temperature}c_khz": khz[temperature] for temperature in TEMPERATURES})
     return figures
 
@@ -363,7 +372,11 @@ def ramp(folder):
     t_ok = first_after(rising(t, record["clk_ok"], vdd), release, "clk_ok never rises after rst_n is released")
     times, levels = edges(t, record["clk"], vdd)
     lengths, kinds = np.diff(times), levels[:-1]
-    whole = {kind: lengths[kinds == kind][-1] for kind in (1, -1)}
+    whole = {}
+    for kind, label in ((1, "high"), (-1, "low")):
+        if not np.any(kinds == kind):
+            raise MeasureError(f"clk shows no whole {label} pulse")
+        whole[kind] = lengths[kinds == kind][-1]
     counted = (times[:-1] > release) & (times[1:] <= t_ok)
     short = sum(np.count_nonzero(counted & (kinds == kind) & (lengths < 0.8 * whole[kind])) for kind in (1, -1))
     figures["ok_periods"] = int(np.count_nonzero((times > release) & (times <= t_ok) & (levels > 0))) - 1
@@ -384,8 +397,7 @@ def supply(folder):
             raise MeasureError(f"{name} runs at {level:.3f} V, not {volts} V")
         khz[label] = frequency(record, name) / 1e3
 
-    values = list(khz.values())
-    figures = {"span_pct": (max(values) - min(values)) / khz["1v8"] * 100}
+    figures = {"span_pct": span_pct(khz, "1v8")}
     figures.update({f"f_{label}_khz": khz[label] for label, _ in SUPPLIES})
     return figures
 
@@ -428,13 +440,7 @@ def brownout(folder):
     # Take each reference period from the settled clock before the event
     figures = {}
     for label, start, end, stop in (("dip", dip_start, dip_end, pull_start), ("pull", pull_start, pull_end, t[-1])):
-        before = rise[rise < start]
-        if len(before) < 6:
-            raise MeasureError(f"{label}: clk shows {len(before)} rising edges before it, at least 6 are needed")
-        periods = np.diff(before[-5:])
-        reference = periods.mean()
-        if np.abs(periods - reference).max() > 0.05 * reference:
-            raise MeasureError(f"{label}: clk has not settled before it")
+        reference = settled_period(rise[rise < start], label, " before it")
         figures[f"{label}_recover_ms"] = recovery(t, rise, end, stop, reference, label) * 1e3
     return figures
 
