@@ -392,6 +392,16 @@ run reported a recovery of 0.05 ms. The deck now also pulls `xiref_b`, the
 line's label in the top cell, and `slato.measure brownout` fails a run whose
 clk period across the event stays within 5% of the settled one.
 
+## Power-down fault missed on the extracted core
+
+Once the macro's rows ran on the extracted core, the planted power-down fault
+(the start-up's cut-off gate on vdd) was no longer caught: the sign-off run
+reported no i_pd item going from pass to fail. The patch changes
+analog/slato_iref.sp, but the rows simulate the layout drawn before the patch,
+so the fault never reached them. The fault now rebuilds the layout from the
+patched netlists (`build = "make layout"`), and its i_pd run gives 98 to
+177 nA over the five corners against the 10 nA limit.
+
 ## Crossings (make crossings)
 
 `make crossings` ran the osc bench on the extracted core at the 24 crossing
