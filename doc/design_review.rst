@@ -73,15 +73,15 @@ the blocks before it was fixed.
      - serious
      - At least 31 um² per exponent device, 36 um² per bank pfet unit and
        1 um² per Schmitt device, as repeated unit instances.
-     - Row f_sigma (30 samples): met, 0.956 kHz against 1 kHz, a thin
-       margin.
+     - Row f_sigma (30 samples, extracted core): met, 0.634 kHz against
+       1 kHz (the first cut gave 0.956 kHz).
    * - R7
      - Slow edges into unstarved stages and the Schmitt's constant current
        were missing from the power budget.
      - serious for the stretch row
      - The loop inverter and the buffer's first two stages are starved from
        the bank.
-     - Rows power and power_stretch: met, 100.8 nW.
+     - Rows power and power_stretch: met, 105.7 nW (extracted core, tt).
    * - R8
      - A supply ramp with en high leaves the qualifier's flops random.
      - minor
@@ -144,8 +144,8 @@ the blocks before it was fixed.
      - serious
      - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
        reference's sigma is now 4.1 to 5.1% in block runs.
-     - Row f_sigma (30 samples) and a second draw with ``--seed 1000``; the
-       figures are in the README.
+     - Row f_sigma (30 samples) and a second draw with ``--seed 1000``, on
+       the extracted core: 0.634 and 0.616 kHz, within the 0.7 kHz aim.
    * - F6
      - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
        9.8 us pulse before the bias was valid, and a reset released there

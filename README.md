@@ -49,6 +49,7 @@ no verdict line is quoted here. The full crossing sweep is in
 | f_typ, frequency | 8.5 to 11.5 kHz | 10.16 kHz | tt | extracted | met |
 | f_corners, frequency | 6 to 16 kHz | 7.80 kHz, 12.42 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
 | f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.634 kHz; 0.616 kHz with `--seed 1000` | tt | extracted | met |
 | power, running | at most 250 nW | 105.7 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 105.7 nW | tt | extracted | met (stretch) |
 | wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.79 ms, 0, 0 | worst of tt, ss_1v6_0c, ss_2v0_70c, ff_2v0_70c | extracted and qualifier | met where run |

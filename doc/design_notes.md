@@ -400,7 +400,29 @@ reported no i_pd item going from pass to fail. The patch changes
 analog/slato_iref.sp, but the rows simulate the layout drawn before the patch,
 so the fault never reached them. The fault now rebuilds the layout from the
 patched netlists (`build = "make layout"`), and its i_pd run gives 98 to
-177 nA over the five corners against the 10 nA limit.
+177 nA over the five corners against the 20 nA limit.
+
+## Mismatch on the extracted core
+
+The mismatch runs of the macro on the extracted core (`signoff sim
+signoff/slato.toml osc --corner tt --samples 30`, and again with `--seed
+1000`, capacitor 24 um x 24 um) gave:
+
+| Draw | f range (kHz) | f sigma (kHz) | sigma/nominal |
+|---|---|---|---|
+| project seeds | 8.83 to 11.79 | 0.634 | 6.2% |
+| `--seed 1000` | 9.30 to 11.64 | 0.616 | 6.1% |
+
+Both are within the 0.7 kHz aim (the first cut gave 0.956 and 0.798 kHz).
+The share of each block is estimated from block runs, not from macro runs
+with mismatch on one block at a time, which the sign-off command does not
+offer. The reference's own sigma in its block runs is 5.06% and 4.12% on the
+two draws (`doc/reference_sizing.md`, Offset sensitivities and mismatch),
+and the frequency follows I_ref one to one, so the reference gives about 66%
+and 46% of the frequency's variance. The rest, about a third to a half,
+comes from the bank's mirrors (the charge and discharge copies and the
+Schmitt's limit units) and the Schmitt's window. Within the reference, Q2,
+Q10 and Q11 give 62% of its variance, and MP1 and MP2 20%.
 
 ## Crossings (make crossings)
 
