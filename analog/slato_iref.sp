@@ -87,9 +87,9 @@ XMQ2_4_13 mq2_4_12 a mq2_4_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0
 XMQ2_4_14 mq2_4_13 a mq2_4_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
 XMQ2_4_15 mq2_4_14 a mq2_4_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
 XMQ2_4_16 mq2_4_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
-XMQ11_1_1 vdd b mq11_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ output device, 8 strings of 2 S units (0.5 um x 20 um), 160 um2; Q3's unit, so their corner shifts cancel
+XMQ11_1_1 d b mq11_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ output device, 8 strings of 2 S units (0.5 um x 20 um), 160 um2; Q3's unit, so their corner shifts cancel; strings 1 and 2 take their current from MSUD, so it can be sensed
 XMQ11_1_2 mq11_1_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
-XMQ11_2_1 vdd b mq11_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_2_1 d b mq11_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_2_2 mq11_2_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_3_1 vdd b mq11_3_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_3_2 mq11_3_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
@@ -235,7 +235,8 @@ XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.
 
 * kick the loop while its current is missing
 * MSUT lifts k while b sits low under p. MSUP then holds k and MSUI pulls p down
-* until the sensed Wilson current outweighs MSUP's share of the kick.
+* until the sensed Wilson current outweighs MSUP's share of the kick. MSUT misses
+* a loop left half charged, so the restart below compares currents instead.
 XMSUT_1 k b msut_1_1 p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well tied to p, which lowers that threshold
 XMSUT_2 msut_1_1 b p p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUT unit
 XMSUB_1 k b kc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ opens the sense only with b up, because a keeps its charge after a disturbance
@@ -271,6 +272,30 @@ XMSUL_22 msul_1_21 vdd msul_1_22 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145
 XMSUL_23 msul_1_22 vdd msul_1_23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUL_24 msul_1_23 vdd su vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUS su en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cuts the kick in power-down
+
+* restart a loop whose Wilson current falls behind node a
+* After a supply dip or a short disable, a and g keep their charge while b and p
+* settle lower, so the loop creeps for milliseconds with every current at a few
+* percent. The Wilson current then carries 0.2 to 0.6 of Q10's, which never
+* happens while the loop starts or runs, and MSUJ kicks through the same limiter.
+XMSUD_1 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ diode for a quarter of the Wilson current; wide, so Q11's strings keep their headroom at 1.6 V
+XMSUD_2 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUD unit
+XMSUE_1 s d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copies MSUD's current onto s
+XMSUE_2 s d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUE unit
+XMSUR_1_1 s a msur_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of Q10 at about 1/6, so s falls once the Wilson current drops under about 0.7 of Q10's
+XMSUR_1_2 msur_1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
+XMSUR_2_1 s a msur_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
+XMSUR_2_2 msur_2 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
+XMSUR_3_1 s a msur_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
+XMSUR_3_2 msur_3 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
+XMSUG r1 g vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ copy of Q9 at about 1/4 in series: a high state with g low and the kick on cannot hold s down
+XMSUH s en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ holds s high in power-down, where both copies are off
+XMSUV k2 s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ inverts s; stronger than MSUW, so k2 rises before s falls to mid-supply
+XMSUW k2 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ inverts s
+XMSUX s k2 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ while the kick runs, adds MSUY to the pull on s, so the kick lasts until the Wilson current is well above Q10's
+XMSUY_1 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of Q10 at about 1/4
+XMSUY_2 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUY unit
+XMSUJ p k2 sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k2 is high, through MSUL and MSUS
 
 * clamp the bias gates in power-down
 XMCLP p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long: little leakage onto p when running

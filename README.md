@@ -46,24 +46,24 @@ no verdict line is quoted here. The full crossing sweep is in
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| f_typ, frequency | 8.5 to 11.5 kHz | 10.16 kHz | tt | extracted | met |
+| f_typ, frequency | 8.5 to 11.5 kHz | 10.17 kHz | tt | extracted | met |
 | f_corners, frequency | 6 to 16 kHz | 7.80 kHz, 12.42 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
 | f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
-| power, running | at most 250 nW | 105.7 nW | tt | extracted | met |
-| power_stretch | at most 120 nW | 105.7 nW | tt | extracted | met (stretch) |
+| power, running | at most 250 nW | 107.0 nW | tt | extracted | met |
+| power_stretch | at most 120 nW | 107.0 nW | tt | extracted | met (stretch) |
 | wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.79 ms, 0, 0 | worst of tt, ss_1v6_0c, ss_2v0_70c, ff_2v0_70c | extracted and qualifier | met where run |
 | cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings | extracted | met |
 | supply_span | at most 5% | 12.2% | tt | extracted | open |
-| brownout_dip, brownout_pull | at most 1.2 ms | 1.04 and 0.35 ms, 0.61 and 0.43 ms; no figure | tt, ff_2v0_70c; ss_1v6_0c | extracted | open at ss_1v6_0c |
-| ramp_runts | 0 | 5 at tt, 2 at ss_1v6_0c | tt, ss_1v6_0c | extracted | open |
+| brownout_dip, brownout_pull | at most 1.2 ms | 0.94 and 0.48 ms, 0.98 and 0.38 ms, 0.52 and 0.45 ms | tt, ss_1v6_0c, ff_2v0_70c | extracted | met |
+| ramp_runts | 0 | 6 at tt, 3 at ss_1v6_0c | tt, ss_1v6_0c | extracted | open |
 | f_core, core alone | 6 to 16 kHz | 6.42 to 9.56 kHz | five corners | extracted, with the earlier 29 um capacitor | met in the SIGNOFF PASS of `signoff/slato_core.toml` before the capacitor was resized; not run since |
-| core DRC, LVS | 0 errors, match | 0, match; area 33,175 um² | | layout (`signoff run signoff/slato_core.toml --only drc,lvs`) | met |
+| core DRC, LVS | 0 errors, match | 0, match; area 35,458 um² | | layout (`signoff run signoff/slato_core.toml --only drc,lvs`) | met |
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
 | qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | open: no flow script yet |
 
-The core measures 135 um x 246 um, over the 100 um x 100 um that the plan
+The core measures 135 um x 263 um, over the 100 um x 100 um that the plan
 aims at. The open items, with their reasons and best figures, are listed in
 `signoff/pending`.
 

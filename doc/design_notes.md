@@ -432,3 +432,90 @@ that leaves 5% to either limit (the first cut gave 17.9 kHz at sf, 1.6 V,
 0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM). The configuration
 keeps the two lowest (sf, 2.0 V, high MIM, at 70 C and 0 C) and the three
 highest (fs, 1.6 V, low MIM, at 0 C and 70 C; ff, 1.6 V, 70 C, low MIM).
+
+## Restart after a supply dip
+
+The starting point, run again for this entry, was the reference of "Reference
+rework". Its iref bench (schematic) left the current at -85.7% (tt) and
+-95.8% (ss, 1.6 V, 0 C) of its final value 1 ms after the 50 us dip, and at
+-84.3% and -96.6% after the 10 ns re-enable. The brownout bench at
+ss_1v6_0c gave a dip recovery of 1.81 ms on the schematic. Probes on every
+loop branch showed the cause. After the dip, a and g keep their charge while b
+and p settle lower, so every branch carries 2 to 8% of its final current and
+the loop creeps upwards with a time constant of milliseconds. In that state
+the Wilson current is 0.2 to 0.6 of the current in Q10, because a is
+discharging through its own diode. During a start from zero, and while
+running, the Wilson current is never below Q10's.
+
+The start-up therefore gained a second trigger. Two of Q11's eight strings
+now take their drain current from a pfet diode (MSUD), and its mirror (MSUE)
+pulls node s up with a quarter of the Wilson current. Three strings of two S
+units on a (MSUR, about 1/6 of Q10) pull s down, so s falls when the Wilson
+current drops under about 0.7 of Q10's. An inverter (MSUV, MSUW) then drives
+k2, and MSUJ pulls p down through the existing limiter and cut-off. While
+the kick runs, MSUX adds a further copy of Q10 (MSUY) to the pull on s, so
+the kick lasts until the Wilson current is well above Q10's. MSUG, a copy of
+Q9 in series with both copies, keeps a state with g low and the kick on from
+holding s down. MSUH holds s at vdd in power-down.
+
+What was tried on the way (scratch copies of `benches/iref.sp`, schematic,
+unless stated):
+
+| Try | Result | Cause |
+|---|---|---|
+| Copy of I_9 from p against a copy of Q10, kick into g | s low while running, I_ref +7% at ss; no trigger after the dip | After the dip I_9 is not below Q10's current; the 0.5 um copy of Q10 has its own threshold |
+| Wilson current against Q10, trigger pfet from vdd onto k | No kick | With k at vdd, MSUT conducted from k back into p and held p up |
+| Same, S unit pfets for MSUD and MSUE | Latched at 38 nA (+731%) in the ramp copy at ss | The S unit copy of Q10 enters moderate inversion long before Q10 and outweighs the Wilson copy at high current; MSUG now blocks that state |
+| Wilson current against I_9 (Q9 unit) | s stayed near mid-supply after the dip | The ratio in the stuck state is too close to the running one |
+| MSUL at 48 units | Overshoot 47% (tt) and 14% (ss), but t_start 383 and 451 us, and the b pull left -83% at tt | The kick ends in a balanced low state that creeps like the dip |
+| Copy of MP1 into a while k is high | Reference did not start (0.09 nA at 1.19 ms, tt) | Q2 held g down for the whole kick |
+| Kick ended by a copy of the Wilson current | Overshoot 149% (tt), 9% (ss), 314% (ff, 2.0 V, 70 C) | The kick current, and with it the stop point, grows with VDD |
+
+On the extracted core the first sizing (two MSUR strings, 0.5/4 um inverter)
+never tripped at ss_1v6_0c. s bottomed at 0.67 V against a trip point near
+0.6 V, and the brownout bench gave 1.59 ms. A long MSUW (1.61 ms) did not
+help, because k2 then rose too slowly. A third MSUR string gave 1.01 ms at
+ss_1v6_0c but 1.24 ms at tt, where s reached only 0.78 V. MSUV at 1 um x
+2 um lifts the trip point, and the brownout bench on the extracted core then
+gives:
+
+| Corner | dip_recover_ms | pull_recover_ms |
+|---|---|---|
+| tt | 0.94 | 0.48 |
+| ss_1v6_0c | 0.98 | 0.38 |
+| ff_2v0_70c | 0.52 | 0.45 |
+
+The iref bench (schematic) of the final block:
+
+| Figure | tt | ss_1v6_0c |
+|---|---|---|
+| I_ref | 5.03 nA | 4.59 nA |
+| Block current without iout | 8.68 nA (8.27 nA before) | 8.14 nA |
+| t_start (within 10%) | 279 us (259 us before) | 352 us (322 us before) |
+| Kick overshoot | 176% (208% before) | 96% (114% before) |
+| Current 1 ms after the dip | +0.7%, within 10% after 607 us | +0.6%, within 10% after 639 us |
+| Current 1 ms after the 10 ns re-enable | +1.3% | +0.4% |
+| Power-down current | 0.095 nA | 0.080 nA |
+
+At ss_2v0_70c, ff_1v6_0c and ff_2v0_70c the same bench gives I_ref 4.43,
+5.36 and 5.37 nA, t_start 337, 271 and 252 us and overshoot 272%, 137% and
+313%, and every disturbance (pull, dip, the three re-enables, the supply
+ramp) ends within 4% of I_ref 1 ms later. I_ref rose by about 0.9% at every
+corner, because two of Q11's strings now see a lower drain voltage.
+
+Other rows on the extracted core with the final layout: power-down current
+0.19, 0.15 and 1.51 nA at tt, ss_1v6_0c and ff_2v0_70c; osc at tt 10.17 kHz
+and 107.0 nW (10.16 kHz and 105.7 nW before); wake at tt 0.613 ms with no
+early edge and no runt. The core passes DRC and LVS at 135 um x 262.7 um
+(35,458 um², from 33,175 um²), one shelf more for the new rows.
+
+The kick overshoot is not fixed. The ramp bench on the extracted core at tt
+still gives 6 runts (5 before). The first clk high phases are 25.9, 28.0,
+33.4 and 40.0 us against a settled 48.5 us. In the supply ramp the kick ends
+at about 1.3 V with the current below its final value. The current then
+rises to 1.3 times its final value while VDD climbs, because g overshoots
+while a, with 3.4 pF on it, lags, and the loop settles back over about
+150 us. Ending the kick earlier or making it smaller leaves a balanced low
+state that only creeps, as the table shows, so the overshoot needs a stop
+condition tied to the final current rather than a ratio of two loop
+currents.

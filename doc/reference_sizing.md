@@ -178,7 +178,7 @@ start-up (see Start-up).
 
 1. Currents. N = 2 sets I_W = 2.5 nA for I_ref = 5 nA. K2 = K10 sends 2.5 nA
    through Q3, and m = 1 gives I_9 = 2.5 nA. The loop draws I_W + I_3 + I_9,
-   7.5 nA, and the start-up about 0.8 nA more (see Start-up).
+   7.5 nA, and the start-up about 1.2 nA more (see Start-up).
 2. Q3. At 2.5 nA it must be out of weak inversion. 12 S units in series give
    K3 = 1/480 (120 um²). The width is 0.5 um because the kit's ss nfet model
    fails at w = 0.42 um near zero V_DS.
@@ -292,12 +292,20 @@ kick lowers the peak but delays the start, because the kick first has to
 discharge the 288 um² of MP1 and MP2 on p.
 
 After a brown-out (VDD at 0.4 V for 50 us) the loop is left half charged:
-b near 0.7 V, a near 0.37 V and p near 1.2 V, with the current decaying.
-p − b is then below a pfet threshold, so MSUT does not fire, and the gated
-sense still reads the charge on a as current. That state is not restarted
-within 1 ms at most corners (see Results). A fix needs a detector that sees
-the missing current itself rather than the voltages left on b and p, and it
-was not found in this round.
+b near 0.7 V, a near 0.37 V and p near 1.2 V, with every branch at a few
+percent of its current. p − b is then below a pfet threshold, so MSUT does
+not fire, and the gated sense still reads the charge on a as current. A
+second trigger catches that state. Two of Q11's strings feed a pfet diode
+(MSUD), whose mirror (MSUE) pulls s up with a quarter of the Wilson current,
+while MSUR, about 1/6 of Q10 on a, pulls s down. s falls when the Wilson
+current drops under about 0.7 of Q10's, which happens only while a
+discharges through its own diode. The inverter MSUV and MSUW then drives k2,
+and MSUJ kicks through MSUL and MSUS. MSUX and MSUY hold the kick until the
+Wilson current is well above Q10's, MSUG (a copy of Q9 in series) stops a
+high state with g low from holding s down, and MSUH holds s at vdd in
+power-down. With it the block draws 8.68 nA at tt, about 1.2 nA above the
+three loop branches. The sizing runs are in the design notes (Restart after
+a supply dip).
 
 ## Results
 
@@ -310,6 +318,9 @@ and the own current (iout excluded) at 1.19 ms, the power-down current at
 9 us, t_start as the last time iout is outside 10% of I_ref, and the
 overshoot as the peak of iout after the enable over I_ref. The MIM corner
 does not reach this block, so each mimlow and mimhigh pair is the same run.
+The table predates the restart trigger (see Start-up). Only tt and
+ss_1v6_0c were run again with it, and their figures are in the design notes
+(Restart after a supply dip).
 
 | Corner | I_ref (nA) | vs tt | Own (nA) | Power-down (nA) | t_start (us) | Overshoot |
 |---|---|---|---|---|---|---|
