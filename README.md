@@ -47,7 +47,7 @@ no verdict line is quoted here. The full crossing sweep is in
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | f_typ, frequency | 8.5 to 11.5 kHz | 10.17 kHz | tt | extracted | met |
-| f_corners, frequency | 6 to 16 kHz | 7.80 kHz, 12.42 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
+| f_corners, frequency | 6 to 16 kHz | 7.77 kHz, 12.46 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
 | f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
 | power, running | at most 250 nW | 107.0 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 107.0 nW | tt | extracted | met (stretch) |

@@ -505,12 +505,14 @@ corner, because two of Q11's strings now see a lower drain voltage.
 
 Other rows on the extracted core with the final layout: power-down current
 0.19, 0.15 and 1.51 nA at tt, ss_1v6_0c and ff_2v0_70c; osc at tt 10.17 kHz
-and 107.0 nW (10.16 kHz and 105.7 nW before); wake at tt 0.613 ms with no
+and 107.0 nW (10.16 kHz and 105.7 nW before), at ss_2v0_70c 7.77 kHz and
+113.2 nW, and at ff_1v6_0c 12.46 kHz and 97.1 nW (7.80 and 12.42 kHz before); wake at tt 0.613 ms with no
 early edge and no runt. The core passes DRC and LVS at 135 um x 262.7 um
 (35,458 um², from 33,175 um²), one shelf more for the new rows.
 
-The kick overshoot is not fixed. The ramp bench on the extracted core at tt
-still gives 6 runts (5 before). The first clk high phases are 25.9, 28.0,
+The kick overshoot is not fixed. The ramp bench on the extracted core gives
+6 runts at tt (5 before) and 3 at ss_1v6_0c (2 before), and its other three
+corners were not run. The first clk high phases are 25.9, 28.0,
 33.4 and 40.0 us against a settled 48.5 us. In the supply ramp the kick ends
 at about 1.3 V with the current below its final value. The current then
 rises to 1.3 times its final value while VDD climbs, because g overshoots
