@@ -424,6 +424,119 @@ comes from the bank's mirrors (the charge and discharge copies and the
 Schmitt's limit units) and the Schmitt's window. Within the reference, Q2,
 Q10 and Q11 give 62% of its variance, and MP1 and MP2 20%.
 
+## Schmitt output clamped below the supply
+
+This attempt is not in the design; the last paragraph says why.
+
+The cause recorded above (the Schmitt output and ptop droop from VDD before
+the Schmitt regenerates at V_H) was taken on by holding ptop, and with it the
+high level of sch, below the supply. The figures in this entry come from
+single-bench `signoff sim` runs on the extracted core unless marked
+schematic. Spans are from the supply bench at tt (1.6, 1.8 and 2.0 V, 27 C).
+Figures at 0 and 70 C alone come from scratch runs of the osc deck at tt,
+1.8 V, with the loop's nodes saved, not from the drift bench.
+
+The first clamp was a 1/0.5 um pfet from ptop to vss with its gate on vfbp, so
+that ptop stayed near vfbp plus a pfet V_SG. The Schmitt's rows, the rail
+followers and the top limit array were also reordered in shelf 9 to sit next
+to the loop inverter. With the 24 um capacitor the span fell from 12.2% to
+3.41% (12.37, 12.15 and 11.96 kHz), and to 1.41% on the schematic. The shorter
+delays raised the frequency, so the capacitor was enlarged: 26 um gave 2.92%
+at 10.85 kHz and 27 um gave 2.71% (10.43, 10.27 and 10.15 kHz; 1.00% on the
+schematic). The same clamp on the old placement gave 5.60% (9.64, 9.38 and
+9.11 kHz), so the reordering is kept. It cut the extracted wiring of sch from
+31 to 22 fF, osc from 36 to 21 fF, ilimn from 29 to 16 fF and vfbn from 35 to
+21 fF. The drift bench then gave 11.86% (9.71 kHz at 0 C, 10.93 kHz at 70 C),
+against 4.24% before. vfbp falls with temperature faster than the stack's
+headroom does. On the schematic at 70 C ptop peaked at only 1.32 V, the
+starved pull-up let the Schmitt trip early, and the ramp turned at 0.70 V
+against 0.85 V at 0 C. The gate on vfbp also left a path in power-down, where
+vfbp is low and XPoffl holds ptop at vdd. That path was found by reading the
+netlist and was not simulated.
+
+The clamp's gate was then moved to a node that follows the trip. Scratch runs
+on the schematic with the 27 um capacitor, with the clamp's drain on vss (the
+fbh clamps stood in the bank), gave:
+
+| Clamp gate, size | f at 1.6, 1.8, 2.0 V (kHz) | Span | f at 0 and 70 C (kHz) | Change, 0 to 70 C |
+|---|---|---|---|---|
+| none | | | 11.43, 11.36 | -0.6% |
+| vfbp, 1/0.5 um | 13.17, 13.09, 13.03 (supply bench) | 1.00% | 12.18, 14.24 | +15.8% |
+| fbh, 1/0.5 um | 13.12, 13.05, 13.00 | 0.96% | 12.49, 13.52 | +7.9% |
+| fbh, 0.42/2 um | 12.49, 12.41, 12.38 | 0.89% | 12.01, 12.64 | +5.1% |
+| ramp, 1/0.5 um | 12.66, 12.59, 12.54 | 0.99% | 12.06, 13.00 | +7.4% |
+| ramp, 0.42/2 um | 12.31, 12.23, 12.18 | 1.02% | 11.82, 12.40 | +4.7% |
+
+With its gate on the ramp, XPclamp holds ptop one weak pfet V_SG above the
+ramp. The clamp and the stack see nearly the same V_SG, and the 0.42/2 um
+clamp is about 1/46 as strong as the 12/0.5 um and 8/0.5 um stack. It
+therefore hands its current to the stack as the nfet stack starts to pull, and
+the trip still comes at about one unit. Its drain is on enb rather than vss,
+because enb is high in power-down, where ramp is clamped low and ptop is at
+vdd. On the extracted core with the 27 um capacitor, the 0.42/2 um clamp gave
+2.48% (9.88, 9.74 and 9.63 kHz) and 9.44 and 9.82 kHz at 0 and 70 C, and a
+0.42/4 um clamp gave 2.75% (9.82, 9.65 and 9.55 kHz) and 9.39 and 9.70 kHz.
+The 0.42/2 um clamp is kept, and the capacitor is 26.5 um x 26.5 um (1.40 pF,
+1.15 pF before) to bring tt back to 10 kHz. The bank is unchanged.
+
+| Bench | Corner | Figure | Row |
+|---|---|---|---|
+| supply | tt | 2.56% (10.16, 10.01 and 9.90 kHz) | supply_span, at most 5%: met |
+| supply, schematic | tt | 1.07% (12.72, 12.64 and 12.59 kHz) | supply_span: met |
+| osc | tt | 10.01 kHz, 111.0 nW | f_typ, power, power_stretch: met |
+| osc | ss_2v0_70c | 8.22 kHz | f_corners, 6 to 16 kHz: met, inside 6.3 to 15.2 kHz |
+| osc | ff_1v6_0c | 11.60 kHz | f_corners: met, inside 6.3 to 15.2 kHz |
+| osc | the 24 crossings of `signoff/crossings.toml` (see Crossings) | 7.90 kHz (sf_2v0_0c_mimhigh) to 12.81 kHz (fs_1v6_70c_mimlow) | cross_f, 6 to 16 kHz: met |
+| drift | tt | 4.14% (9.70, 9.90, 10.01, 10.12 and 10.10 kHz at 0, 15, 27, 45 and 70 C) | f_drift, at most 8%: met |
+| pd | ff_2v0_70c | 1.49 nA | i_pd, at most 20 nA: met |
+
+The clamp draws the top limit's unit while the output is high and the unit and
+its boost while it is low, so the macro draws 111.0 nW at tt against 105.7 nW
+before. The core passes DRC and LVS (`signoff run signoff/slato_core.toml
+--only drc,lvs`) at 32,986 um².
+
+The other rows were rerun on the extracted core with the clamp:
+
+| Bench | Corner | Figure | Row |
+|---|---|---|---|
+| osc | ss_1v6_0c, ff_2v0_70c | 8.69 kHz, 12.04 kHz | f_corners: met |
+| wake | tt, ss_1v6_0c, ss_2v0_70c, ff_1v6_0c | 0.69, 0.91, 0.65 and 0.67 ms, no early edge, no runt | wake, early_edges, runts: met |
+| wake | ff_2v0_70c | no figure | wake, early_edges, runts: not measured |
+| wake | sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | 0.60 and 0.73 ms, no early edge, no runt | cross_wake, cross_early_edges, cross_runts: met |
+| brownout | tt, ff_2v0_70c | dip 1.04 and 0.66 ms, pull 0.40 and 0.37 ms | brownout_dip, brownout_pull: met |
+| brownout | ss_1v6_0c | no figure (clock back within 5% 1.75 ms after the dip) | still open |
+| ramp | tt, ss_1v6_0c | runts 4 and 1 (5 and 2 before) | ramp_runts: still open |
+| ramp | ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | runts 8, 6 and 2 (no earlier figure recorded) | ramp_runts: still open |
+
+The wake run at ff_2v0_70c fails its own check on the second enable, which
+comes 30 us after the disable. The reference restarts with little current, so
+clk runs at 96, 115, 105, 97, 91, 87, 85, 84 and 83 us, and clk_ok rises while
+the periods still fall. The first period after it (91.1 us) lies 7% from the
+median (85.1 us), over the bench's 5%. The design before the clamp, run on the
+same bench and corner, showed the same slow recovery (126 down to 91 us) and
+passed at 4.3%, just inside the 5%. With the clamp's drain on vss instead of
+enb the same run also fails (88.8 us against 84.4 us), so the drain is not the
+cause. This is the reference's restart after a short power-down, the same
+cause as the brown-out at ss_1v6_0c, and it is not fixed here. The iref and
+schmitt benches and the whole sign-off were not run with the clamp.
+
+The clamp was then run together with the reference's restart (see Restart
+after a supply dip), on the extracted core: supply span 2.47% (10.16, 10.02
+and 9.91 kHz), osc 10.02 kHz and 112.7 nW at tt, brown-out at ss_1v6_0c
+0.99 ms (dip) and 0.40 ms (pull). The wake bench at ff_2v0_70c still failed
+on the re-enable 10 ns after osc_en fell, with a clk_out period of 91.7 us
+against 84.9 us of clk (8.0%). On the schematic the same run passed, but that
+wake took 0.91 ms, against 0.45 ms for the restart alone on the extracted
+core. The clamp is therefore not in the design: the wake row at ff_2v0_70c is
+met without it, and a met row may not be given up for another. The supply
+span stays at its figure without the clamp and is listed in
+`signoff/pending`. This was the third recorded attempt at the span (the
+first cut gave 24.0%, the boosted Schmitt 6.5% on the schematic and 12.2%
+extracted). The likely cause of the wake failure is the reference's slow
+settling after a short power-down, which both designs show. With the shorter
+loop delay the period follows the reference current more closely, so the
+same settling moves the period further.
+
 ## Crossings (make crossings)
 
 `make crossings` ran the osc bench on the extracted core at the 24 crossing
