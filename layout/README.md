@@ -30,7 +30,7 @@ ring for pfets. A pfet block holds devices of one body net only, so the
 Schmitt's pfets, the rail follower XPfp and the reference's MSUT, whose wells
 sit on their sources, get wells of their own. Blocks are packed left to right
 into shelves 135 um wide, and every block hangs from the top of its shelf.
-The core is 135 um x 222 um.
+The core is 135 um x 262.7 um.
 
 | Shelf | Blocks |
 |---|---|
@@ -39,10 +39,12 @@ The core is 135 um x 222 um.
 | 5 | Q9 array, three rows |
 | 6 | Start-up limiter MSUL, four rows |
 | 7 | MP1 and MP2 array, the bank's pfet units |
-| 8 | Bank bias pfets, start-up pfets, arming latch, MSUT in its own well |
-| 9 | Top limit array (XPl, XPlb), Schmitt, rail followers, loop inverter, switches, boost select |
-| 10 | Loop nfets, bottom limit array (XNl, XNlb); the MIM stands beside shelves 10 and 11 |
-| 11 | Start-up and clamp nfets with the damping capacitors, bank nfet bias |
+| 8 | Bank bias pfets, start-up pfets, arming latch |
+| 9 to 10 | MSUT in its own well, the restart's mirrors (MSUD, MSUE) and sense strings (MSUR, MSUY) |
+| 11 | Top limit array (XPl, XPlb), Schmitt, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
+| 12 | Loop nfets, bottom limit array (XNl, XNlb) |
+| 13 | Start-up, restart and clamp nfets with the damping capacitors |
+| 14 | Bank nfet bias |
 
 The matched sets are common-centroid arrays. Their series strings are cut
 into segments, and segments are taken in pairs from each set in turn. Each
