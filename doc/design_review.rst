@@ -73,7 +73,7 @@ the blocks before it was fixed.
      - serious
      - At least 31 um² per exponent device, 36 um² per bank pfet unit and
        1 um² per Schmitt device, as repeated unit instances.
-     - Row f_sigma (30 samples, extracted core): met, 0.634 kHz against
+     - Row f_sigma (30 samples, extracted core): met, 0.580 kHz against
        1 kHz (the first cut gave 0.956 kHz).
    * - R7
      - Slow edges into unstarved stages and the Schmitt's constant current
@@ -104,12 +104,12 @@ the blocks before it was fixed.
      - serious
      - MSUT lifts k while p - b exceeds a pfet threshold, that is while the
        loop carries no current, and MSUB lets the sense act only once b is
-       up. A dip that leaves the loop half charged is still missed at
-       ss, 1.6 V, 0 C.
+       up. A second trigger kicks the loop when the Wilson current falls
+       under about 0.7 of Q10's, which happens only in a loop left half
+       charged by a dip or a short disable.
      - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core):
-       pull met at tt, ss_1v6_0c and ff_2v0_70c; dip met at tt (1.04 ms) and
-       ff_2v0_70c (0.61 ms), open at ss_1v6_0c (listed in
-       ``signoff/pending``).
+       met at tt, ss_1v6_0c and ff_2v0_70c, dip 0.52 to 0.98 ms and pull
+       0.38 to 0.48 ms.
    * - F2
      - With clk_raw stopped, en low never reaches the gate flop, so the macro
        is never powered down and clk_ok stays high over a dead clock.
@@ -123,10 +123,13 @@ the blocks before it was fixed.
      - The Schmitt's winning side gets a three-unit boost switched by oscb,
        the feedback pair and loop inverter are switch size, the rails are
        followers, and the loop inverter is ratioed. The span fell to 6.8% on
-       the schematic but is 12.2% on the extracted core, where the wiring of
-       the loop's nodes adds delay.
-     - Bench ``supply`` (row supply_span, 5%): open, listed with its best
-       figure.
+       the schematic but is 12.3% on the extracted core, where the wiring of
+       the loop's nodes adds delay. A third attempt, a clamp that holds the
+       Schmitt's top node one weak V_SG above the ramp, gave 2.47% but left
+       the clock unsettled after a 10 ns re-enable at ff_2v0_70c, a met
+       row, so it is not in the design.
+     - Bench ``supply`` (row supply_span, 5%): open after three recorded
+       attempts, listed with its best figure.
    * - F4
      - Skewed corners pushed I_ref and ΔV the same way: 17.9 kHz at sf, 1.6 V,
        0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM.
@@ -145,7 +148,7 @@ the blocks before it was fixed.
      - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
        reference's sigma is now 4.1 to 5.1% in block runs.
      - Row f_sigma (30 samples) and a second draw with ``--seed 1000``, on
-       the extracted core: 0.634 and 0.616 kHz, within the 0.7 kHz aim.
+       the extracted core: 0.580 and 0.604 kHz, within the 0.7 kHz aim.
    * - F6
      - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
        9.8 us pulse before the bias was valid, and a reset released there
@@ -160,10 +163,12 @@ the blocks before it was fixed.
        as fast.
      - minor
      - The kick is limited by a 24-unit limiter and stopped by the sensed
-       loop current; it still peaks at 1.7 to 4.8 times the final current in
-       block runs, against the plan's 20%.
-     - Bench ``wake`` with re-enables and row ramp_runts (short pulses
-       before clk_ok count there).
+       loop current; it still overshoots by 176% at tt and 96% at ss, 1.6 V,
+       0 C in block runs, against the plan's 20%. A smaller kick cut the
+       overshoot but left a pulled reference creeping.
+     - Row ramp_runts in ``signoff/crossings.toml``: open, 3 to 8 runts
+       over its five corners (extracted core), listed in
+       ``signoff/pending``. Bench ``wake`` with re-enables: met.
    * - P1
      - The ramp bench enabled the macro with an edge through d_cosim once
        VDD was half up, so a start-up armed by the enable edge passed.
@@ -184,7 +189,10 @@ the blocks before it was fixed.
      - No bench enabled the macro again after a short disable, which the
        qualifier allows to be arbitrarily short.
      - serious
-     - The start-up answers the missing current, not stored state. The wake
-       bench enables four times, the re-enables 10 ns, 1 us and 100 us after
-       osc_en falls, each held to the wake, early_edges and runts rows.
-     - Bench ``wake`` at every corner and at the skewed crossings.
+     - The start-up answers the missing current, not stored state, and the
+       restart trigger catches a loop left half charged. The wake bench
+       enables four times, the re-enables 10 ns, 1 us and 100 us after
+       osc_en falls, each held to the wake, early_edges and runts rows, and
+       to clk_out periods within 5% of clk's after clk_ok.
+     - Bench ``wake`` at the five locked corners and the two skewed
+       crossings (extracted core): met, at most 0.77 ms.

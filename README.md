@@ -37,35 +37,44 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 ## Results
 
 The figures below come from `signoff sim` runs of single benches on
-2026-12-22, with slato_core as its extracted layout (capacitance only) and
-slato_buf and the qualifier on their schematic and RTL, except where the
-Source column says schematic. The whole `signoff run` of the three
-configurations was started on a clean clone but stopped before it ended, so
-no verdict line is quoted here. The full crossing sweep is in
-`doc/design_notes.md` (Crossings).
+2026-12-22 and 2026-12-23 of the design as it stands, with slato_core as its
+extracted layout (capacitance only) and slato_buf and the qualifier on their
+schematic and RTL. Where a row was not run at every corner, the Corner column
+names the corners that were run, and the rest are left to the whole sign-off
+(`make test`). The full 24-corner crossing sweep is in `doc/design_notes.md`
+(Crossings); it was run before the reference's restart trigger, which raised
+I_ref by about 0.9%.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | f_typ, frequency | 8.5 to 11.5 kHz | 10.17 kHz | tt | extracted | met |
-| f_corners, frequency | 6 to 16 kHz | 7.77 kHz, 12.46 kHz | ss_2v0_70c, ff_1v6_0c | extracted | met where run |
-| f_drift, 0 to 70 C | at most 8% | 4.24% | tt | extracted | met |
+| f_corners, frequency | 6 to 16 kHz | 7.77 kHz, 12.46 kHz | ss_2v0_70c, ff_1v6_0c (slowest and fastest) | extracted | met where run |
+| f_drift, 0 to 70 C | at most 8% | 4.06% (10.15 kHz at 0 C, 9.77 kHz at 70 C) | tt | extracted | met |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.580 kHz; 0.604 kHz with `--seed 1000` | tt | extracted | met, and within the 0.7 kHz aim on both draws |
 | power, running | at most 250 nW | 107.0 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 107.0 nW | tt | extracted | met (stretch) |
-| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.79 ms, 0, 0 | worst of tt, ss_1v6_0c, ss_2v0_70c, ff_2v0_70c | extracted and qualifier | met where run |
-| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings | extracted | met |
-| supply_span | at most 5% | 12.2% | tt | extracted | open |
+| i_pd, power-down | at most 20 nA | 0.19, 0.15 and 1.51 nA | tt, ss_1v6_0c, ff_2v0_70c | extracted | met where run |
+| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.45 to 0.77 ms, 0, 0 | all five locked corners | extracted and qualifier | met |
+| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.29 ms | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | met where run |
+| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings, before the restart trigger | extracted | met |
+| cross_wake, cross_early_edges, cross_runts | at most 1.2 ms, 0, 0 | 0.55 and 0.63 ms, 0, 0 | sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | met |
+| supply_span | at most 5% | 12.3% (10.85, 10.17 and 9.60 kHz) | tt | extracted | open, three recorded attempts |
 | brownout_dip, brownout_pull | at most 1.2 ms | 0.94 and 0.48 ms, 0.98 and 0.38 ms, 0.52 and 0.45 ms | tt, ss_1v6_0c, ff_2v0_70c | extracted | met |
-| ramp_runts | 0 | 6 at tt, 3 at ss_1v6_0c | tt, ss_1v6_0c | extracted | open |
-| f_core, core alone | 6 to 16 kHz | 6.42 to 9.56 kHz | five corners | extracted, with the earlier 29 um capacitor | met in the SIGNOFF PASS of `signoff/slato_core.toml` before the capacitor was resized; not run since |
+| ramp_runts | 0 | 6, 3, 8, 8 and 5 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
+| f_core, core alone | 6 to 16 kHz | 7.79 to 12.42 kHz | five locked corners | extracted, before the restart trigger | met in a SIGNOFF PASS of `signoff run signoff/slato_core.toml`; not run since |
 | core DRC, LVS | 0 errors, match | 0, match; area 35,458 um² | | layout (`signoff run signoff/slato_core.toml --only drc,lvs`) | met |
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
 | qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | open: no flow script yet |
 
-The core measures 135 um x 263 um, over the 100 um x 100 um that the plan
-aims at. The open items, with their reasons and best figures, are listed in
-`signoff/pending`.
+The core measures 135 um x 262.7 um, over the 100 um x 100 um that the plan
+aims at, because the matched arrays of the reference (Q2, Q9, Q10, Q11 and
+MP1/MP2, sized for mismatch) and the bank's units fill its lower half. The open items, with their
+reasons and best figures, are listed in `signoff/pending`. A Schmitt clamp
+that brought the supply span to 2.47% is recorded in `doc/design_notes.md`
+but is not in the design, because it left the clock unsettled after a short
+re-enable at ff_2v0_70c.
 
 ## Ports
 

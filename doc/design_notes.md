@@ -413,7 +413,10 @@ signoff/slato.toml osc --corner tt --samples 30`, and again with `--seed
 | project seeds | 8.83 to 11.79 | 0.634 | 6.2% |
 | `--seed 1000` | 9.30 to 11.64 | 0.616 | 6.1% |
 
-Both are within the 0.7 kHz aim (the first cut gave 0.956 and 0.798 kHz).
+With the reference's restart trigger (see Restart after a supply dip) the
+same runs gave 0.580 kHz (9.27 to 11.67 kHz) and 0.604 kHz (8.98 to
+11.49 kHz) around 10.17 kHz. All four are within the 0.7 kHz aim (the first
+cut gave 0.956 and 0.798 kHz).
 The share of each block is estimated from block runs, not from macro runs
 with mismatch on one block at a time, which the sign-off command does not
 offer. The reference's own sigma in its block runs is 5.06% and 4.12% on the
