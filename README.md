@@ -36,33 +36,36 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches on
-2026-12-22 and 2026-12-23 of the design as it stands, with slato_core as its
-extracted layout (capacitance only) and slato_buf and the qualifier on their
-schematic and RTL. Where a row was not run at every corner, the Corner column
-names the corners that were run, and the rest are left to the whole sign-off
-(`make test`). The full 24-corner crossing sweep is in `doc/design_notes.md`
-(Crossings); it was run before the reference's restart trigger, which raised
-I_ref by about 0.9%.
+The figures below come from the whole sign-off (`make test` through
+`.ci/run`) on a clean clone of commit 6a2faa6, run on 2026-12-23, with
+slato_core as its extracted layout (capacitance only) and slato_buf and the
+qualifier on their schematic and RTL. Its verdicts were SIGNOFF OPEN for
+`signoff/crossings.toml` and `signoff/slato.toml`, every failure being listed
+in `signoff/pending`, and SIGNOFF PASS for `signoff/slato_core.toml`. The
+second mismatch draw and the span of the full 24-corner crossing sweep come
+from single `signoff sim` runs, named in the table. The crossing sweep
+(`doc/design_notes.md`, Crossings) was run before the reference's restart
+trigger, which raised I_ref by about 0.9%.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | f_typ, frequency | 8.5 to 11.5 kHz | 10.17 kHz | tt | extracted | met |
-| f_corners, frequency | 6 to 16 kHz | 7.77 kHz, 12.46 kHz | ss_2v0_70c, ff_1v6_0c (slowest and fastest) | extracted | met where run |
-| f_drift, 0 to 70 C | at most 8% | 4.06% (10.15 kHz at 0 C, 9.77 kHz at 70 C) | tt | extracted | met |
-| f_sigma, 30 mismatch samples | at most 1 kHz | 0.580 kHz; 0.604 kHz with `--seed 1000` | tt | extracted | met, and within the 0.7 kHz aim on both draws |
+| f_corners, frequency | 6 to 16 kHz | 7.77 to 12.46 kHz | five locked corners | extracted | met |
+| f_drift, 0 to 70 C | at most 8% | 4.06% | tt | extracted | met |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.580 kHz; 0.604 kHz with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
 | power, running | at most 250 nW | 107.0 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 107.0 nW | tt | extracted | met (stretch) |
-| i_pd, power-down | at most 20 nA | 0.19, 0.15 and 1.51 nA | tt, ss_1v6_0c, ff_2v0_70c | extracted | met where run |
-| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.45 to 0.77 ms, 0, 0 | all five locked corners | extracted and qualifier | met |
-| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.29 ms | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | met where run |
-| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.74 kHz | 24 crossings, before the restart trigger | extracted | met |
+| i_pd, power-down | at most 20 nA | 0.15 to 1.51 nA | five locked corners | extracted | met |
+| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.45 to 0.77 ms, 0, 0 | five locked corners | extracted and qualifier | met |
+| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.33 ms | five locked corners | extracted and qualifier | met |
+| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.79 kHz; 8.07 to 12.74 kHz over all 24 (`make crossings`, before the restart trigger) | the five kept crossings | extracted | met |
 | cross_wake, cross_early_edges, cross_runts | at most 1.2 ms, 0, 0 | 0.55 and 0.63 ms, 0, 0 | sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | met |
 | supply_span | at most 5% | 12.3% (10.85, 10.17 and 9.60 kHz) | tt | extracted | open, three recorded attempts |
-| brownout_dip, brownout_pull | at most 1.2 ms | 0.94 and 0.48 ms, 0.98 and 0.38 ms, 0.52 and 0.45 ms | tt, ss_1v6_0c, ff_2v0_70c | extracted | met |
-| ramp_runts | 0 | 6, 3, 8, 8 and 5 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
-| f_core, core alone | 6 to 16 kHz | 7.79 to 12.42 kHz | five locked corners | extracted, before the restart trigger | met in a SIGNOFF PASS of `signoff run signoff/slato_core.toml`; not run since |
-| core DRC, LVS | 0 errors, match | 0, match; area 35,458 um² | | layout (`signoff run signoff/slato_core.toml --only drc,lvs`) | met |
+| brownout_dip, brownout_pull | at most 1.2 ms | 0.52 to 0.98 ms, 0.38 to 0.48 ms | tt, ss_1v6_0c, ff_2v0_70c | extracted | met |
+| ramp_runts | 0 | 3 to 8 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
+| f_core, core alone | 6 to 16 kHz | 7.77 to 12.46 kHz | five locked corners | extracted | met |
+| core DRC, LVS | 0 errors, match | 0, match (348 devices, 8 ports); area 35,458 um² | | layout | met |
+| planted faults | caught | power-down fault by i_pd (97.7 to 177 nA); layout fault by LVS | | extracted | caught |
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
 | qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
@@ -110,8 +113,8 @@ Both commands make the Python environment under `build/venv` from
 `requirements.txt`, build the qualifier and the wake bench's sequence for
 d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
 `.ci/run` checks the tools and runs `make test`. With the extracted core the
-whole run takes about an hour on 8 cores, over the 30 minutes that CI aims
-at: one wake or drift run of the extracted core alone takes 15 to 20 minutes,
+whole run took about 35 minutes on 8 cores, over the 30 minutes that CI aims
+at: one wake or drift run of the extracted core alone takes 10 to 20 minutes,
 so those benches allow 75 minutes a run.
 
 | Configuration | Kind | What it holds |
