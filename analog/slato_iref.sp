@@ -2,9 +2,18 @@
 
 .subckt slato_iref vdd vss en enb iout
 
-* make enb from en
-XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long and narrow: little crowbar on en edges
-XMINVN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long and narrow: little leakage
+* make enb from en, stretched, and ens from enb
+* Every power-down clamp follows enb or ens, and any low pulse on en, even a
+* few ns long, holds them on for a few hundred ns. A short pulse on a fast
+* inverter only dented the bias lines, and the loop then crept back from a
+* fifth of its current for a millisecond; a whole power-down restarts cleanly.
+XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1 $ strong: lifts enb within a 10 ns pulse at ss, 1.6 V
+XMINVN_1 enb en minvn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 S units in series: weak, so enb falls over 0.1 to 1 us and the clamps finish
+XMINVN_2 minvn_1 en minvn_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit
+XMINVN_3 minvn_2 en minvn_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit
+XMINVN_4 minvn_3 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit
+XMENSP ens enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long for leakage in power-down
+XMENSN ens enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ follows enb's fast rise
 
 * mirror the Wilson current
 XMQ10_1_1 a a mq10_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ diode, 2 strings of 8 N units (2 um x 2.4 um), 77 um2; the unit length tilts I_ref over temperature
@@ -271,10 +280,10 @@ XMSUL_21 msul_1_20 vdd msul_1_21 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145
 XMSUL_22 msul_1_21 vdd msul_1_22 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUL_23 msul_1_22 vdd msul_1_23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUL_24 msul_1_23 vdd su vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
-XMSUS su en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cuts the kick in power-down
+XMSUS su ens vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cuts the kick in power-down
 
 * restart a loop whose Wilson current falls behind node a
-* After a supply dip or a short disable, a and g keep their charge while b and p
+* After a supply dip or a pull on b, a and g keep their charge while b and p
 * settle lower, so the loop creeps for milliseconds with every current at a few
 * percent. The Wilson current then carries 0.2 to 0.6 of Q10's, which never
 * happens while the loop starts or runs, and MSUJ kicks through the same limiter.
@@ -289,7 +298,7 @@ XMSUR_2_2 msur_2 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 p
 XMSUR_3_1 s a msur_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
 XMSUR_3_2 msur_3 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
 XMSUG r1 g vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ copy of Q9 at about 1/4 in series: a high state with g low and the kick on cannot hold s down
-XMSUH s en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ holds s high in power-down, where both copies are off
+XMSUH s ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ holds s high in power-down, where both copies are off
 XMSUV k2 s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ inverts s; stronger than MSUW, so k2 rises before s falls to mid-supply
 XMSUW k2 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ inverts s
 XMSUX s k2 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ while the kick runs, adds MSUY to the pull on s, so the kick lasts until the Wilson current is well above Q10's
@@ -298,7 +307,7 @@ XMSUY_2 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58
 XMSUJ p k2 sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k2 is high, through MSUL and MSUS
 
 * clamp the bias gates in power-down
-XMCLP p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long: little leakage onto p when running
+XMCLP p ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long: little leakage onto p when running
 XMCLA a enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long, as MCLP
 XMCLB b enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long, as MCLP
 XMCLG g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long, as MCLP

@@ -22,7 +22,7 @@ XPsw ramp osc ichg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 
 XNsw ramp osc idis vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ low drop at 20 nA, small gate load
 
 * timing capacitor, top plate on ramp
-XCt ramp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, sized on the extracted core, whose wiring adds about 30% of the period to the loop delay
+XCt ramp vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.40 pF, sized for 10 kHz at tt on the extracted core
 
 * arming latch, holds the clock off until the first charge
 * Without it the clock pulsed while VDD ramped with the enable following it, because

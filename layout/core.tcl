@@ -43,32 +43,32 @@ set plan {
     {shelf}
     {centroid q9 {xiref/xmq9_*} 3}
     {shelf}
-    {row limiter {xiref/xmsul_*} 6 4}
+    {row limiter {xiref/xmsul_* xiref/xminvn_*} 6 5}
     {shelf}
     {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 2 2}
     {centroid bank_p {xbank/xpc[0-9] xbank/xpin xbank/xpn}}
     {shelf}
     {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpfh xbank/xpnc xbank/xpoffb}}
-    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp xiref/xmsuh xiref/xmsuv}}
+    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp xiref/xmensp xiref/xmsuh xiref/xmsuv}}
     {row arm_p {xramp/xparm xramp/xparmb xramp/xcarmb}}
     {row arm_n {xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
     {row startup_t {xiref/xmsut_*} 1 2}
     {row restart_p {xiref/xmsud_* xiref/xmsue_*}}
     {row restart_r {xiref/xmsur_* xiref/xmsuy_*} 3 2}
     {shelf}
-    {centroid limit_p {xbank/xpl xbank/xplb}}
-    {row limit_p_switch {xbank/xpls xbank/xpoffl}}
-    {row schmitt_top {xschmitt/xptop}}
-    {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
-    {row follower_p {xbank/xpfp}}
     {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpstarve xramp/xpbinv xramp/xpbstarve}}
     {row boost_n {xbank/xnls xramp/xnbinv xramp/xnoscb xramp/xnbstarve}}
+    {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
+    {row schmitt_top {xschmitt/xptop xschmitt/xpclamp}}
     {row follower_n {xbank/xnfn}}
+    {row follower_p {xbank/xpfp}}
+    {row limit_p_switch {xbank/xpls xbank/xpoffl}}
+    {centroid limit_p {xbank/xpl xbank/xplb}}
     {mim timing {xramp/xct} 2}
     {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnsw xramp/xnclamp xramp/xnosc xbank/xndc xramp/xnstarve xramp/xnset}}
     {centroid limit_n {xbank/xnl xbank/xnlb}}
     {shelf}
-    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xminvn xiref/xmsuw xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmsuw xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
     {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl}}
 }
 set dummies_each_end 1

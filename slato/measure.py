@@ -404,14 +404,19 @@ def supply(folder):
 
 def recovery(t, rise, start, stop, reference, name):
     # Time from the end of a disturbance until every later period before the
-    # next one lies within 5% of the period settled before it
+    # next one lies within 5% of the period settled before it. A clock whose
+    # period spans the event and whose later periods are all within 5% was
+    # never disturbed, and gives no figure.
     inside = rise[(rise > start) & (rise < stop)]
     spanning = rise[(rise < start)][-1:].tolist() + inside[:1].tolist()
-    if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference:
-        raise MeasureError(f"{name}: clk runs on undisturbed through it")
     if len(inside) < 2:
+        if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference:
+            raise MeasureError(f"{name}: clk runs on undisturbed through it")
         raise MeasureError(f"{name}: clk shows {len(inside)} rising edges after it")
     periods = np.diff(inside)
+    steady = np.all(np.abs(periods - reference) <= 0.05 * reference)
+    if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference and steady:
+        raise MeasureError(f"{name}: clk runs on undisturbed through it")
     if stop - inside[-1] > 1.5 * reference:
         raise MeasureError(f"{name}: clk stalled, its last rising edge is {microseconds(stop - inside[-1])} before the next event")
     settle = settle_index(periods, reference, name)

@@ -74,6 +74,9 @@ FIGURES = [
     # point is the third rise after 1.2 ms; the pull ends at 3.32 ms and the
     # settle point is 3.5 ms + 130 us
     ("brownout", "brownout_recovers", {"dip_recover_ms": 1.2 + 0.27 - (1.051 + 0.5 / 1.4e3), "pull_recover_ms": 3.63 - 3.32}),
+    # A period that spans the dip by chance is not an undisturbed clock when
+    # the periods after it are off; the settle point follows the 110 us period
+    ("brownout", "brownout_dip_edge_in_step", {"dip_recover_ms": 1.053 + 0.39 - (1.051 + 0.5 / 1.4e3), "pull_recover_ms": 3.63 - 3.32}),
 ]
 
 # Cases that must print no figure, with a part of the error

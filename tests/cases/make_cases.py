@@ -362,13 +362,13 @@ def supply_cases():
 
 # Brown-out records
 
-def brownout_record(case, after_dip, after_pull, pull=True, through=None):
-    # clk runs at 100 us from 0.1 ms. vdd dips to 0.4 V from 1.0 to 1.05 ms
-    # and the bias line is pulled from 3.3 to 3.32 ms; clk restarts at 1.2 ms
-    # and 3.5 ms with the periods given.
+def brownout_record(case, after_dip, after_pull, pull=True, through=None, first=0.1 * MS, restart=1.2 * MS):
+    # clk runs at 100 us from first (0.1 ms). vdd dips to 0.4 V from 1.0 to
+    # 1.05 ms and the bias line is pulled from 3.3 to 3.32 ms; clk restarts at
+    # restart (1.2 ms) and at 3.5 ms with the periods given.
     dip = [(0.0, VDD), (1.0 * MS, VDD), (1.001 * MS, 0.4), (1.051 * MS, 0.4), (1.052 * MS, VDD)]
-    rises = [rise for rise in rises_from(0.1 * MS, [100 * US] * 8) if rise < 1.0 * MS]
-    rises += [rise for rise in rises_from(1.2 * MS, after_dip) if rise < 3.3 * MS]
+    rises = [rise for rise in rises_from(first, [100 * US] * 8) if rise < 1.0 * MS]
+    rises += [rise for rise in rises_from(restart, after_dip) if rise < 3.3 * MS]
     rises += [rise for rise in rises_from(3.5 * MS, after_pull) if rise < 5.6 * MS]
     if through is not None:
         rises = [rise for rise in rises if rise < 3.3 * MS] + [rise for rise in through if 3.3 * MS <= rise < 5.6 * MS]
@@ -385,6 +385,11 @@ def brownout_cases():
     brownout_record("brownout_dead_after_pull", settling, [])
     brownout_record("brownout_slower_after_dip", [120 * US] * 30, [100 * US] * 30)
     brownout_record("brownout_no_pull", settling, [100 * US] * 30, pull=False)
+
+    # The first rise after the dip lands 98 us after the last one before it,
+    # as when clk comes back high with vdd, and fast periods follow
+    brownout_record("brownout_dip_edge_in_step", [45 * US, 45 * US, 50 * US, 60 * US, 80 * US, 110 * US, 104 * US] + [100 * US] * 30,
+                    [130 * US, 97 * US] + [100 * US] * 30, first=0.155 * MS, restart=1.053 * MS)
 
     # A pull that reaches no node leaves clk running through it
     brownout_record("brownout_pull_undisturbed", settling, [100 * US] * 30,
