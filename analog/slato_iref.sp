@@ -3,12 +3,13 @@
 .subckt slato_iref vdd vss en enb iout
 
 * make enb from en, stretched, and ens from enb
-* Every power-down clamp follows enb or ens, and any low pulse on en, even a
-* few ns long, holds them on for a few hundred ns. A short pulse on a fast
-* inverter only dented the bias lines, and the loop then crept back from a
-* fifth of its current for a millisecond; a whole power-down restarts cleanly.
-XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1 $ strong: lifts enb within a 10 ns pulse at ss, 1.6 V
-XMINVN_1 enb en minvn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 S units in series: weak, so enb falls over 0.1 to 1 us and the clamps finish
+* Every power-down clamp of this block follows enb or ens, and any low pulse on
+* en, even a few ns long, holds them on for about a microsecond. A short pulse
+* on a fast inverter only dented the bias lines, and the loop then crept back
+* from a fifth of its current for a millisecond; a whole power-down restarts.
+XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ strong: lifts enb and MCEN within a 10 ns pulse at ss, 1.6 V
+XMCEN vss enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on enb, so that MINVN holds the clamps on until p, a, b and g have reached their rails at 1.6 V, 0 C
+XMINVN_1 enb en minvn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 S units in series: weak, so enb falls slowly and the clamps finish
 XMINVN_2 minvn_1 en minvn_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit
 XMINVN_3 minvn_2 en minvn_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit
 XMINVN_4 minvn_3 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MINVN unit

@@ -29,7 +29,7 @@ XMpull_schematic xmacro.xcore.xiref.b pull 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.1
 
 .control
 save vdd clk pull
-tran 0.2u 5.6m
+tran 0.2u 6.2m
 
 * Write the record
 set wr_singlescale

@@ -106,7 +106,9 @@ the blocks before it was fixed.
        loop carries no current, and MSUB lets the sense act only once b is
        up. A second trigger kicks the loop when the Wilson current falls
        under about 0.7 of Q10's, which happens only in a loop left half
-       charged by a dip or a short disable.
+       charged by a dip or a pull. Any low pulse on en is stretched to a
+       whole power-down of about 0.6 us, so a short disable restarts the
+       loop from zero.
      - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core):
        met at tt, ss_1v6_0c and ff_2v0_70c, dip 0.52 to 0.98 ms and pull
        0.38 to 0.48 ms.
@@ -122,14 +124,14 @@ the blocks before it was fixed.
      - serious
      - The Schmitt's winning side gets a three-unit boost switched by oscb,
        the feedback pair and loop inverter are switch size, the rails are
-       followers, and the loop inverter is ratioed. The span fell to 6.8% on
-       the schematic but is 12.3% on the extracted core, where the wiring of
-       the loop's nodes adds delay. A third attempt, a clamp that holds the
-       Schmitt's top node one weak V_SG above the ramp, gave 2.47% but left
-       the clock unsettled after a 10 ns re-enable at ff_2v0_70c, a met
-       row, so it is not in the design.
-     - Bench ``supply`` (row supply_span, 5%): open after three recorded
-       attempts, listed with its best figure.
+       followers, and the loop inverter is ratioed. That gave 6.8% on the
+       schematic but 12.3% on the extracted core, where the wiring of the
+       loop's nodes adds delay. XPclamp now holds the Schmitt's top node one
+       weak V_SG above the ramp, so sch no longer droops from VDD before the
+       trip. It first left the clock unsettled after a 10 ns re-enable at
+       ff_2v0_70c, and went in once the reference's power-down clamps were
+       stretched (F1, P3).
+     - Bench ``supply`` (row supply_span, 5%): met, SUPPLY_FIGURE.
    * - F4
      - Skewed corners pushed I_ref and ΔV the same way: 17.9 kHz at sf, 1.6 V,
        0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM.
@@ -164,11 +166,12 @@ the blocks before it was fixed.
      - minor
      - The kick is limited by a 24-unit limiter and stopped by the sensed
        loop current; it still overshoots by 176% at tt and 96% at ss, 1.6 V,
-       0 C in block runs, against the plan's 20%. A smaller kick cut the
-       overshoot but left a pulled reference creeping.
-     - Row ramp_runts in ``signoff/crossings.toml``: open, 3 to 8 runts
-       over its five corners (extracted core), listed in
-       ``signoff/pending``. Bench ``wake`` with re-enables: met.
+       0 C in block runs, against the plan's 20%. Not fixed: a smaller kick,
+       a kick ended by a copy of the Wilson current, 2.2 pF on g, and a
+       halved first kick with 0.9 pF on g each left the ramp's short pulses
+       or made the wake settle too slowly (``doc/design_notes.md``).
+     - Row ramp_runts in ``signoff/crossings.toml``: open, RAMP_FIGURE,
+       listed in ``signoff/pending``. Bench ``wake`` with re-enables: met.
    * - P1
      - The ramp bench enabled the macro with an edge through d_cosim once
        VDD was half up, so a start-up armed by the enable edge passed.
@@ -190,7 +193,11 @@ the blocks before it was fixed.
        qualifier allows to be arbitrarily short.
      - serious
      - The start-up answers the missing current, not stored state, and the
-       restart trigger catches a loop left half charged. The wake bench
+       restart trigger catches a loop left half charged. Any low pulse on en
+       holds the reference's clamps on for about 0.6 us, so even a 10 ns
+       disable is a whole power-down and restart; with a fast inverter it
+       left the loop at a fifth of its current for a millisecond. The wake
+       bench
        enables four times, the re-enables 10 ns, 1 us and 100 us after
        osc_en falls, each held to the wake, early_edges and runts rows, and
        to clk_out periods within 5% of clk's after clk_ok.

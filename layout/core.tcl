@@ -68,7 +68,7 @@ set plan {
     {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnsw xramp/xnclamp xramp/xnosc xbank/xndc xramp/xnstarve xramp/xnset}}
     {centroid limit_n {xbank/xnl xbank/xnlb}}
     {shelf}
-    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmsuw xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmcen xiref/xmsuw xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
     {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl}}
 }
 set dummies_each_end 1

@@ -429,7 +429,9 @@ Q10 and Q11 give 62% of its variance, and MP1 and MP2 20%.
 
 ## Schmitt output clamped below the supply
 
-This attempt is not in the design; the last paragraph says why.
+The clamp is in the design. It was first kept out, as the last paragraph
+says, and went in once a short disable no longer left the reference creeping
+(see Short disable left the reference creeping).
 
 The cause recorded above (the Schmitt output and ptop droop from VDD before
 the Schmitt regenerates at V_H) was taken on by holding ptop, and with it the
@@ -530,8 +532,9 @@ and 9.91 kHz), osc 10.02 kHz and 112.7 nW at tt, brown-out at ss_1v6_0c
 on the re-enable 10 ns after osc_en fell, with a clk_out period of 91.7 us
 against 84.9 us of clk (8.0%). On the schematic the same run passed, but that
 wake took 0.91 ms, against 0.45 ms for the restart alone on the extracted
-core. The clamp is therefore not in the design: the wake row at ff_2v0_70c is
-met without it, and a met row may not be given up for another. The supply
+core. The clamp was therefore kept out of the design at that point: the wake row
+at ff_2v0_70c is met without it, and a met row may not be given up for
+another. The supply
 span stays at its figure without the clamp and is listed in
 `signoff/pending`. This was the third recorded attempt at the span (the
 first cut gave 24.0%, the boosted Schmitt 6.5% on the schematic and 12.2%
@@ -539,6 +542,131 @@ extracted). The likely cause of the wake failure is the reference's slow
 settling after a short power-down, which both designs show. With the shorter
 loop delay the period follows the reference current more closely, so the
 same settling moves the period further.
+
+The cause was then found and fixed in the reference's power-down clamps (next
+entry), and the clamp went in with that fix.
+
+## Short disable left the reference creeping
+
+The wake failure at ff_2v0_70c with the Schmitt clamp came from the re-enable
+10 ns after osc_en fell. A scratch copy of the osc deck (schematic,
+ff_2v0_70c, the blocks wired as in slato_core with a 0 V source in the
+reference's output, en from an ideal source, low for 10 ns at 1.2 ms) showed
+it without the clamp too:
+
+- MCLP, gated by en itself, lifted p by about 0.08 V within the pulse, and
+  enb, which the 0.5/2 um inverter swings fully in a few ns, let MCLA, MCLB
+  and MCLG pull a, b and g down by 0.07, 0.15 and 0.06 V. XPoffb lifted vbp
+  by 0.1 V, and the bank's clamps on enb dropped fbh from 0.68 to 0.08 V.
+- The loop was left with every current at about a fifth (I_ref 0.95 nA
+  against 5.36 nA), all nodes lower together. Neither start-up trigger
+  fires in that state: p - b stays under MSUT's threshold, and the Wilson
+  current is not behind Q10's. The loop crept back over about 1.2 ms, and
+  osc ran at 108, 195, 228, 169, 129, 103, 87, 77 and 70 us against 60 us.
+- Leaving a unclamped, so that the restart would see a charged a, made it
+  worse (107, 226 and 304 us): s fell only to 1.77 V, because g was low and
+  MSUG blocked the sense.
+
+The fix makes any low pulse on en a whole power-down. MINV now lifts enb
+through a strong pfet within a 10 ns pulse and lets it fall through four S
+units in series (0.5/20 um each), so every clamp on enb stays on long enough
+to finish. MENS inverts enb into ens, which now drives MCLP, MSUS and MSUH.
+With a 1.5/0.5 um pull-up and no added capacitance the same run showed the
+10 ns pulse as a restart from zero, with the same periods as the first
+enable (93, 38, 38, 45, 53, 59, 62, 64 and 63 us against 31, 26, 30, 39,
+47, 55, 60, 63 and 63 us). That stretch lasted only about 200 ns at 1.6 V,
+0 C, too short there (see Reference block bench at the crossings), so MCEN
+(8/8 um, about 0.55 pF) now loads enb and MINVP is 4/0.5 um: the stretch is
+about 630 ns at tt after a 10 ns pulse.
+
+The first version also moved the bank's XPoffb and XPoffl to ens. With the
+Schmitt clamp in, the reference then never started (0.03 nA): XPclamp drains
+into enb, XPoffl still held ptop at vdd, and the clamp's current held enb
+high against the weak pull-down. XPoffb and XPoffl stay on en. A short pulse
+there lifts vbp and ilimp for the pulse's length while the reference
+restarts anyway.
+
+In the layout, the four new units first stood in the start-up nfet row,
+which was split over two shelves, and the extraction reported enb and vss
+shorted. The cause inside the drawing script was not found. In the
+limiter's rows the core passes LVS, at 135 um x 263.7 um.
+
+Single-bench runs on the extracted core with the first stretch (1.5/0.5 um
+pull-up, no MCEN) and the Schmitt clamp (`signoff sim ... --out build/run_s_*`):
+
+| Bench | Corner | Figure | Row |
+|---|---|---|---|
+| wake | tt | 0.69 ms (0.57, 0.50, 0.69, 0.67), no early edge, no runt | wake: met |
+| wake | ss_1v6_0c | 0.90 ms (0.77, 0.53, 0.90, 0.90), no early edge, no runt | wake: met |
+| wake | ff_2v0_70c | 0.42 ms (0.34, 0.29, 0.42, 0.39), no early edge, no runt | wake: met |
+| supply | tt | 2.53% (10.19, 10.05 and 9.94 kHz) | supply_span, at most 5%: met |
+| osc | tt | 10.05 kHz, 112.3 nW | f_typ, power, power_stretch: met |
+| osc | ss_1v6_0c, ss_2v0_70c, ff_1v6_0c, ff_2v0_70c | 8.72, 8.22, 11.66 and 12.08 kHz | f_corners: met |
+| brownout | ff_2v0_70c | dip 0.75 ms, pull 0.40 ms (with the measurement fixed, next entry) | brownout_dip, brownout_pull: met |
+
+## Brown-out dip read as undisturbed
+
+The brownout bench at ff_2v0_70c on the core above gave no figure: "dip: clk
+runs on undisturbed through it". The dip started 36 us after a rising edge
+of clk, and clk, high when the supply came back, rose with it 87 us after
+that edge, within 5% of the settled 84 us. The measurement took that one
+period as proof of an undisturbed clock, though the periods after it were 18,
+4, 5, 5, 7, 10, 17, 31 and 57 us. `slato/measure.py` now reports an
+undisturbed clock only when the spanning period and every later period lie
+within 5%, and a generated case (`brownout_dip_edge_in_step`) keeps that
+record shape in the tests. The same record then gives a dip recovery of
+0.75 ms.
+
+## Fast first periods after the supply ramp (finding F7), further attempts
+
+The ramp bench counts clk pulses shorter than 80% of the settled one between
+the reset's release at 1.2 V and clk_ok. With the stretch and the Schmitt
+clamp in, on the extracted core, the first pulses at ff_2v0_70c were 25 to
+31 us high against a settled 39 us. A probe of the extracted core in a
+scratch deck (ff_2v0_70c, VDD ramped to 2.0 V in 1 ms, en following it)
+shows the cause in the loop. The kicks end at about 1.24 V with every node
+slightly below its final value. g then overshoots first, and b follows, 30 mV
+over its final 0.822 V at 0.95 ms, and the excess decays over about 500 us.
+The same deck with VDD held at 1.4 V from 0.7 ms shows the same overshoot
+(b 55 mV over), so it is the loop's own response after the kick, not the
+climbing supply. Node a, with about 3.7 pF on it, lags b, so right after the
+kick the negative path through a and Q2 has not caught up.
+
+| Attempt | Ramp runts, extracted (tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow) | Other effect | Kept |
+|---|---|---|---|
+| None (stretch and clamp) | 4, 1, 8, 6, 2 (single runs of the clamp alone, above) | | |
+| MCG 16/16 um (about 2.2 pF on g) | 2, 0, 7, 6, 0 | wake at tt and ff_2v0_70c gave no figure: the second enable settled from slow periods (89, 123, 130, 122, 113, 106 us at tt), and clk_out's period after clk_ok lay 6% off; wake at ss_1v6_0c 1.03 ms | no |
+| MCG 10/10 um and the first kick through its own 24-unit string ahead of MSUL (half the kick current) | 2, 0, 8, 7, 0 | wake at ss_1v6_0c 1.11 ms, at tt 0.84 ms | no |
+| Capacitors added to scratch copies of the extracted netlist (ff_2v0_70c ramp) | g + 1 pF: first pulses 114, 109, 107% (none short); b + 2 pF: 87 to 96%; b + 4 pF: 91 to 97% | at tt, with the enable stepped at constant VDD, g + 1 pF gave periods up to 186% of the settled one and b + 2 pF or 4 pF down to 69 to 73%; b + 2 pF still gave 74% at sf_2v0_70c_mimhigh in the ramp | no |
+
+On the schematic the same changes looked better than on the extracted core:
+MCG 16 gave no short pulse at any of the five ramp corners, and the split
+kick with MCG 10 gave 91 to 96% at ff_2v0_70c and sf_2v0_70c_mimhigh. Each
+change that slows g or b enough to stop the overshoot in the ramp leaves
+the loop settling from the other side after a constant-supply enable, where
+the wake rows need clk_out's periods within 5% four periods after clk_ok.
+The loop settles over 0.5 to 1 ms in both cases, with its currents at nA on
+several pF. The ramp_runts row stays open with these attempts; a kick whose
+end is tied to the loop's final current, or a faster loop, is the next step.
+
+## Reference block bench at the crossings
+
+`make crossings` ran the iref bench (schematic, the block alone) at the 22
+MIM crossings. With the first stretch (MCEN absent, MINVP 1.5/0.5 um), the
+10 ns re-enable left the current at -99% 1 ms later at every 1.6 V, 0 C
+crossing. At sf_1v6_0c_mimlow the stretch lasted about 200 ns, and MCLB and
+MCLP left b at 0.54 V and p at 1.23 V, so p - b (0.68 V) stayed under
+MSUT's threshold, g stayed low, and neither trigger fired. MCEN (8/8 um,
+about 0.55 pF on enb) with a 4/0.5 um MINVP makes the stretch about 630 ns
+at tt (p then reaches 1.77 V and b 0 V), and the same bench then recovers
+in 156 to 449 us at those four crossings (current within 0.3%).
+
+The same run shows the b pull at 1.6 V, 70 C still recovering after 1 ms
+in the block alone: -24% at sf_1v6_70c, -53% at fs_1v6_70c, -64% at
+ss_1v6_70c and -11% at ff_1v6_70c (current 1 ms after the pull against its
+final value). This is the block without the bank and its load; the
+brownout rows in `signoff/crossings.toml` run the macro at tt, ss_1v6_0c
+and ff_2v0_70c.
 
 ## Crossings (make crossings)
 

@@ -10,7 +10,7 @@ chosen, and what the block runs gave.
 |---|---|---|
 | vdd, vss | supply | 1.6 to 2.0 V |
 | en | in | High to run, low for power-down |
-| enb | out | en inverted, for the other blocks' clamps |
+| enb | out | en inverted and stretched: it rises within a few ns of en falling and falls about 0.6 us after en rises (tt), for the other blocks' clamps |
 | iout | out | Sinks I_ref, 5.0 nA at tt, 1.8 V, 27 C |
 
 ## Origin
@@ -270,7 +270,17 @@ the larger part. MSUP at 1/100 meets it but stops the kick later (larger
 overshoot, slower pull-down recovery), and was not carried through.
 In power-down MCLP holds p at vdd and MCLA, MCLB and MCLG hold a, b and g at
 vss, so MSUT holds k at vdd with no path for current, and MSUS cuts the
-kick. The inverter that makes `enb` is 0.5 um × 2 um on both sides.
+kick. The inverter that makes `enb` lifts it through a 4/0.5 um pfet and
+lets it fall through four S units in series, with MCEN (8/8 um, about
+0.55 pF) on enb, so any low pulse on `en`, even a few ns long, holds every
+clamp on enb on for about 0.6 us at tt, long enough for p, a, b and g to
+reach their rails, and the reference goes through a whole power-down and
+restart. MENS inverts enb into
+ens, which gates MCLP, MSUS and MSUH, so the pfet clamp and the kick's cut
+follow the same stretched signal. With the 0.5/2 um inverter of the first
+cut and MCLP on en, a 10 ns pulse left the loop at about a fifth of its
+current, from which it crept back over a millisecond (design notes, Short
+disable left the reference creeping).
 
 What was tried and dropped:
 

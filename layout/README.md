@@ -30,20 +30,20 @@ ring for pfets. A pfet block holds devices of one body net only, so the
 Schmitt's pfets, the rail follower XPfp and the reference's MSUT, whose wells
 sit on their sources, get wells of their own. Blocks are packed left to right
 into shelves 135 um wide, and every block hangs from the top of its shelf.
-The core is 135 um x 262.7 um.
+The core is 135 um x 264.0 um.
 
 | Shelf | Blocks |
 |---|---|
 | 0 to 1 | S-unit arrays (Q11, Q3, Q11O, MSUB), eight rows each |
 | 2 to 4 | N-unit arrays (Q10, Q2, Q10O, MSUC) in five rows, the bank's nfet units |
 | 5 | Q9 array, three rows |
-| 6 | Start-up limiter MSUL, four rows |
+| 6 | Start-up limiter MSUL and the enable stretch's MINVN, five rows |
 | 7 | MP1 and MP2 array, the bank's pfet units |
 | 8 | Bank bias pfets, start-up pfets, arming latch |
 | 9 to 10 | MSUT in its own well, the restart's mirrors (MSUD, MSUE) and sense strings (MSUR, MSUY) |
-| 11 | Top limit array (XPl, XPlb), Schmitt, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
+| 11 | Top limit array (XPl, XPlb), Schmitt with its clamp XPclamp, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
 | 12 | Loop nfets, bottom limit array (XNl, XNlb) |
-| 13 | Start-up, restart and clamp nfets with the damping capacitors |
+| 13 | Start-up, restart and clamp nfets with the damping capacitors and the enable stretch's MCEN |
 | 14 | Bank nfet bias |
 
 The matched sets are common-centroid arrays. Their series strings are cut
