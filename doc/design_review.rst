@@ -25,10 +25,10 @@ the blocks before it was fixed.
      - The feedback drains go to vfbn and vfbp, made from vss-referred diodes
        in slato_bank. The pfet wells of the Schmitt are tied to their sources
        so that body effect does not bring VDD back in.
-     - ``make schmitt`` (quasi-static sweep at tt): ΔV is 0.441, 0.448 and
-       0.454 V at 1.6, 1.8 and 2.0 V with the follower rails, within the ±3%
-       supply term (the first cut gave 0.396, 0.440 and 0.447 V); f_corners
-       at ff_1v6_0c and ss_2v0_70c: met (``signoff sim``).
+     - ``make schmitt`` (quasi-static sweep at tt, trips read at osc): ΔV
+       is 0.431, 0.433 and 0.434 V at 1.6, 1.8 and 2.0 V with the follower
+       rails and the clamp, within the ±3% supply term (the first cut gave
+       0.396, 0.440 and 0.447 V); f_corners at every corner: met.
    * - R2
      - One threshold always survives in the reference's exponent; lined up
        with the MIM corner, ss_1v6_0c and ff_1v6_0c land at 5.6 and 17.9 kHz.
@@ -40,7 +40,8 @@ the blocks before it was fixed.
        threshold). I_ref then follows Q3's specific current, 15 to 20% low
        at ss and high at ff, in the same direction as the MIM corner.
      - Bench ``iref`` at every corner (``signoff sim``); f_corners at every
-       corner: met, 6.78 kHz at ss_2v0_70c and 15.78 kHz at ff_1v6_0c.
+       corner: met, 8.24 kHz at ss_2v0_70c to 12.11 kHz at ff_2v0_70c
+       (extracted core; the first cut gave 6.78 and 15.78 kHz).
    * - R3
      - Disable cuts the last pulse when en resets the qualifier
        asynchronously.
@@ -57,8 +58,9 @@ the blocks before it was fixed.
      - serious
      - clk_ok rises on the rising edge that ends the fourth period and the
        gate opens on the next falling edge.
-     - Bench ``wake`` at every corner (row wake: met, at most 0.50 ms);
-       bench ``ramp`` (row ramp_start: met, at most 1.06 ms).
+     - Bench ``wake`` at every corner (row wake: met, at most 0.91 ms on
+       the extracted core); bench ``ramp`` (row ramp_start: met, at most
+       1.34 ms).
    * - R5
      - Benches pass when nothing happens: a dead clk_out prints no runts and
        no early edges.
@@ -73,7 +75,7 @@ the blocks before it was fixed.
      - serious
      - At least 31 um² per exponent device, 36 um² per bank pfet unit and
        1 um² per Schmitt device, as repeated unit instances.
-     - Row f_sigma (30 samples, extracted core): met, 0.580 kHz against
+     - Row f_sigma (30 samples, extracted core): met, 0.476 kHz against
        1 kHz (the first cut gave 0.956 kHz).
    * - R7
      - Slow edges into unstarved stages and the Schmitt's constant current
@@ -81,7 +83,7 @@ the blocks before it was fixed.
      - serious for the stretch row
      - The loop inverter and the buffer's first two stages are starved from
        the bank.
-     - Rows power and power_stretch: met, 105.7 nW (extracted core, tt).
+     - Rows power and power_stretch: met, 113.4 nW (extracted core, tt).
    * - R8
      - A supply ramp with en high leaves the qualifier's flops random.
      - minor
@@ -91,7 +93,8 @@ the blocks before it was fixed.
      - The bench's kit cells leak into the power-down figure.
      - minor
      - Kit cells run from their own supply source in every bench.
-     - Bench ``pd`` (row i_pd: met, at most 0.13 nA).
+     - Bench ``pd`` (row i_pd: met, at most 1.51 nA on the extracted core,
+       at ff_2v0_70c).
    * - R10
      - d_cosim was expected not to reset the qualifier at time zero.
      - not a fault
@@ -110,8 +113,11 @@ the blocks before it was fixed.
        whole power-down of about 0.6 us, so a short disable restarts the
        loop from zero.
      - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core):
-       met at tt, ss_1v6_0c and ff_2v0_70c, dip 0.52 to 0.98 ms and pull
-       0.38 to 0.48 ms.
+       met at tt, ss_1v6_0c and ff_2v0_70c, dip 0.54 to 1.01 ms and pull
+       0.42 to 0.52 ms; open at the two 1.6 V, 70 C crossings added to the
+       rows (dip 1.26 and 1.63 ms, pull 1.82 and 1.53 ms), where the loop
+       creeps back after the first kick ends on a's charge, listed in
+       ``signoff/pending``.
    * - F2
      - With clk_raw stopped, en low never reaches the gate flop, so the macro
        is never powered down and clk_ok stays high over a dead clock.
@@ -131,7 +137,8 @@ the blocks before it was fixed.
        trip. It first left the clock unsettled after a 10 ns re-enable at
        ff_2v0_70c, and went in once the reference's power-down clamps were
        stretched (F1, P3).
-     - Bench ``supply`` (row supply_span, 5%): met, SUPPLY_FIGURE.
+     - Bench ``supply`` (row supply_span, 5%): met, 2.35% (10.20, 10.06 and 9.96 kHz at 1.6, 1.8
+       and 2.0 V, extracted core); 12.3% before the clamp.
    * - F4
      - Skewed corners pushed I_ref and ΔV the same way: 17.9 kHz at sf, 1.6 V,
        0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM.
@@ -140,8 +147,8 @@ the blocks before it was fixed.
        Q11, Q9 with Q10), so the kit's width-scaled corner shift cancels;
        the window is a pfet V_SG less an nfet V_GS, which moves against the
        reference at the skewed corners.
-     - ``make crossings`` (osc at 24 crossings, extracted core): 8.07 to
-       12.74 kHz. Rows cross_f, cross_wake, cross_early_edges and cross_runts
+     - ``make crossings`` (osc at 24 crossings, extracted core): 7.96 to
+       12.83 kHz. Rows cross_f, cross_wake, cross_early_edges and cross_runts
        at the worst crossings.
    * - F5
      - f sigma was 0.956 kHz against 1.0 on the project's seeds; I_ref's own
@@ -150,7 +157,7 @@ the blocks before it was fixed.
      - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
        reference's sigma is now 4.1 to 5.1% in block runs.
      - Row f_sigma (30 samples) and a second draw with ``--seed 1000``, on
-       the extracted core: 0.580 and 0.604 kHz, within the 0.7 kHz aim.
+       the extracted core: 0.476 and 0.466 kHz, within the 0.7 kHz aim.
    * - F6
      - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
        9.8 us pulse before the bias was valid, and a reset released there
@@ -170,7 +177,8 @@ the blocks before it was fixed.
        a kick ended by a copy of the Wilson current, 2.2 pF on g, and a
        halved first kick with 0.9 pF on g each left the ramp's short pulses
        or made the wake settle too slowly (``doc/design_notes.md``).
-     - Row ramp_runts in ``signoff/crossings.toml``: open, RAMP_FIGURE,
+     - Row ramp_runts in ``signoff/crossings.toml``: open, 2 to 8 runts over its five corners
+       (extracted core),
        listed in ``signoff/pending``. Bench ``wake`` with re-enables: met.
    * - P1
      - The ramp bench enabled the macro with an edge through d_cosim once
@@ -202,4 +210,4 @@ the blocks before it was fixed.
        osc_en falls, each held to the wake, early_edges and runts rows, and
        to clk_out periods within 5% of clk's after clk_ok.
      - Bench ``wake`` at the five locked corners and the two skewed
-       crossings (extracted core): met, at most 0.77 ms.
+       crossings (extracted core): met, at most 0.91 ms.

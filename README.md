@@ -7,7 +7,7 @@ wakes without a runt pulse: a small qualifier holds its output low after
 enable and asserts clk_ok after four clean periods. The frequency is set by a
 subthreshold, self-biased, zero-temperature-coefficient current reference (a
 self-biased Wilson mirror with an added diode-connected device) that charges
-and discharges a 1.15 pF MIM capacitor between the two thresholds of a
+and discharges a 1.40 pF MIM capacitor between the two thresholds of a
 Schmitt inverter. The frequency is not trimmed. The core (reference, mirror
 bank, ramp and Schmitt) is drawn in Magic from the kit's device generators,
 and every transistor row runs on its extracted netlist.
@@ -37,47 +37,47 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 ## Results
 
 The figures below come from the whole sign-off (`make test` through
-`.ci/run`) on a clean clone of commit 6a2faa6, run on 2026-12-23, with
+`.ci/run`) on a clean clone of commit 760c32b, run on 2026-12-23, with
 slato_core as its extracted layout (capacitance only) and slato_buf and the
 qualifier on their schematic and RTL. Its verdicts were SIGNOFF OPEN for
 `signoff/crossings.toml` and `signoff/slato.toml`, every failure being listed
 in `signoff/pending`, and SIGNOFF PASS for `signoff/slato_core.toml`. The
 second mismatch draw and the span of the full 24-corner crossing sweep come
 from single `signoff sim` runs, named in the table. The crossing sweep
-(`doc/design_notes.md`, Crossings) was run before the reference's restart
-trigger, which raised I_ref by about 0.9%.
+(`doc/design_notes.md`, Crossings) was run before the enable stretch was
+lengthened, which acts only on enb.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| f_typ, frequency | 8.5 to 11.5 kHz | 10.17 kHz | tt | extracted | met |
-| f_corners, frequency | 6 to 16 kHz | 7.77 to 12.46 kHz | five locked corners | extracted | met |
-| f_drift, 0 to 70 C | at most 8% | 4.06% | tt | extracted | met |
-| f_sigma, 30 mismatch samples | at most 1 kHz | 0.580 kHz; 0.604 kHz with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
-| power, running | at most 250 nW | 107.0 nW | tt | extracted | met |
-| power_stretch | at most 120 nW | 107.0 nW | tt | extracted | met (stretch) |
-| i_pd, power-down | at most 20 nA | 0.15 to 1.51 nA | five locked corners | extracted | met |
-| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.45 to 0.77 ms, 0, 0 | five locked corners | extracted and qualifier | met |
-| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.33 ms | five locked corners | extracted and qualifier | met |
-| cross_f, crossings | 6 to 16 kHz | 8.07 to 12.79 kHz; 8.07 to 12.74 kHz over all 24 (`make crossings`, before the restart trigger) | the five kept crossings | extracted | met |
-| cross_wake, cross_early_edges, cross_runts | at most 1.2 ms, 0, 0 | 0.55 and 0.63 ms, 0, 0 | sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | met |
-| supply_span | at most 5% | 12.3% (10.85, 10.17 and 9.60 kHz) | tt | extracted | open, three recorded attempts |
-| brownout_dip, brownout_pull | at most 1.2 ms | 0.52 to 0.98 ms, 0.38 to 0.48 ms | tt, ss_1v6_0c, ff_2v0_70c | extracted | met |
-| ramp_runts | 0 | 3 to 8 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
-| f_core, core alone | 6 to 16 kHz | 7.77 to 12.46 kHz | five locked corners | extracted | met |
-| core DRC, LVS | 0 errors, match | 0, match (348 devices, 8 ports); area 35,458 um² | | layout | met |
-| planted faults | caught | power-down fault by i_pd (97.7 to 177 nA); layout fault by LVS | | extracted | caught |
+| f_typ, frequency | 8.5 to 11.5 kHz | 10.06 kHz | tt | extracted | met |
+| f_corners, frequency | 6 to 16 kHz | 8.24 to 12.11 kHz | five locked corners | extracted | met |
+| f_drift, 0 to 70 C | at most 8% | 4.08% | tt | extracted | met |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.476 kHz; 0.466 kHz with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
+| power, running | at most 250 nW | 113.4 nW | tt | extracted | met |
+| power_stretch | at most 120 nW | 113.4 nW | tt | extracted | met (stretch) |
+| i_pd, power-down | at most 20 nA | 0.16 to 1.51 nA | five locked corners | extracted | met |
+| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.42 to 0.91 ms, 0, 0 | five locked corners | extracted and qualifier | met |
+| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.34 ms | five locked corners | extracted and qualifier | met |
+| cross_f, crossings | 6 to 16 kHz | 7.97 to 12.86 kHz; 7.96 to 12.83 kHz over all 24 (`make crossings`) | the five kept crossings | extracted | met |
+| cross_wake, cross_early_edges, cross_runts | at most 1.2 ms, 0, 0 | 0.81 and 0.57 ms, 0, 0 | sf_2v0_0c_mimhigh, fs_1v6_70c_mimlow | extracted and qualifier | met |
+| supply_span | at most 5% | 2.35% (10.20, 10.06 and 9.96 kHz) | tt | extracted | met |
+| brownout_dip, brownout_pull | at most 1.2 ms | 0.54 to 1.01 ms, 0.42 to 0.52 ms; 1.26 and 1.63 ms, 1.82 and 1.53 ms at the 1.6 V, 70 C crossings | tt, ss_1v6_0c, ff_2v0_70c; ss_1v6_70c_mimlow, fs_1v6_70c_mimlow | extracted | met at the first three, open at the two 1.6 V, 70 C crossings |
+| ramp_runts | 0 | 2 to 8 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
+| f_core, core alone | 6 to 16 kHz | 8.24 to 12.10 kHz | five locked corners | extracted | met |
+| core DRC, LVS | 0 errors, match | 0, match (355 devices, 8 ports); area 35,640 um² | | layout | met |
+| planted faults | caught | power-down fault by i_pd (97.8 to 177 nA); layout fault by LVS | | extracted | caught |
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
 | qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | open: no flow script yet |
 
-The core measures 135 um x 262.7 um, over the 100 um x 100 um that the plan
+The core measures 135 um x 264.0 um, over the 100 um x 100 um that the plan
 aims at, because the matched arrays of the reference (Q2, Q9, Q10, Q11 and
-MP1/MP2, sized for mismatch) and the bank's units fill its lower half. The open items, with their
-reasons and best figures, are listed in `signoff/pending`. A Schmitt clamp
-that brought the supply span to 2.47% is recorded in `doc/design_notes.md`
-but is not in the design, because it left the clock unsettled after a short
-re-enable at ff_2v0_70c.
+MP1/MP2, sized for mismatch) and the bank's units fill its lower half. The
+open items, with their reasons and best figures, are listed in
+`signoff/pending`. The brown-out rows gained the two 1.6 V, 70 C crossings
+when the reference's block bench showed its slowest restarts there; they are
+met at the three corners they held before.
 
 ## Ports
 
@@ -113,7 +113,7 @@ Both commands make the Python environment under `build/venv` from
 `requirements.txt`, build the qualifier and the wake bench's sequence for
 d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
 `.ci/run` checks the tools and runs `make test`. With the extracted core the
-whole run took about 35 minutes on 8 cores, over the 30 minutes that CI aims
+whole run took about 33 minutes on 8 cores, over the 30 minutes that CI aims
 at: one wake or drift run of the extracted core alone takes 10 to 20 minutes,
 so those benches allow 75 minutes a run.
 

@@ -66,8 +66,14 @@ about 60 mV at 1.6 V. With the follower rails it gives, at tt, 27 C:
 | 1.8 V | 0.817 | 0.370 | 0.448 | |
 | 2.0 V | 0.823 | 0.370 | 0.454 | +1.4% |
 
-Note that the bench runs at tt only. At any other corner signoff stops it,
-because it sets its own supply parameter instead of {vdd}.
+The bench sets its own supply, so at another corner only that corner's
+process and temperature apply (`make crossings` runs it at each crossing).
+
+With the Schmitt clamp, sch's high level follows the ramp one V_SG above it,
+under mid-supply while the ramp is low, so the bench now reads the trips
+where osc, the loop inverter's output, crosses mid-supply, from 0.5 ms on.
+At tt it gives V_H 0.795, 0.797 and 0.798 V and V_L 0.364 V at 1.6, 1.8
+and 2.0 V, a window of 0.431, 0.433 and 0.434 V (-0.6% and +0.1%).
 
 ## Reference latched and rang during its design
 
@@ -604,6 +610,16 @@ pull-up, no MCEN) and the Schmitt clamp (`signoff sim ... --out build/run_s_*`):
 | osc | ss_1v6_0c, ss_2v0_70c, ff_1v6_0c, ff_2v0_70c | 8.72, 8.22, 11.66 and 12.08 kHz | f_corners: met |
 | brownout | ff_2v0_70c | dip 0.75 ms, pull 0.40 ms (with the measurement fixed, next entry) | brownout_dip, brownout_pull: met |
 
+With MCEN and the 4/0.5 um MINVP, the whole sign-off of commit 760c32b
+(extracted core) gave wake 0.42 to 0.91 ms at the five locked corners and
+0.57 and 0.81 ms at the two skewed crossings, with no early edge and no
+runt; the supply span 2.35%; i_pd at most 1.51 nA; 10.06 kHz and 113.4 nW
+at tt; and 8.24 to 12.11 kHz at the locked corners. A scratch deck of the
+block alone with a 10 ns pulse on an ideal en gave a stretch (enb above
+half the supply after the pulse) of 629 ns at tt, 751 ns at ss, 1.6 V,
+0 C and 587 ns at ff, 2.0 V, 70 C, with p within 30 mV of the supply and
+b at vss by its end.
+
 ## Brown-out dip read as undisturbed
 
 The brownout bench at ff_2v0_70c on the core above gave no figure: "dip: clk
@@ -670,34 +686,54 @@ and ff_2v0_70c.
 
 ## Crossings (make crossings)
 
-`make crossings` ran the osc bench on the extracted core at the 24 crossing
-corners of `signoff/crossings.toml` (the capacitor at 24 um x 24 um). Its
-iref and schmitt benches were stopped before they finished, to leave the
-machine to the sign-off run, and are not recorded here. f_khz:
+`make crossings` ran the iref, schmitt and osc benches at the 24 crossing
+corners of `signoff/crossings.toml`, on the design with the restart trigger,
+the Schmitt clamp, the 26.5 um capacitor and the first enable stretch
+(MINVP 1.5/0.5 um, no MCEN). osc ran on the extracted core; iref and
+schmitt are block benches on the schematic. The schmitt run was repeated
+after its trip points were moved to osc (`benches/schmitt.sp`), because
+with the clamp sch no longer reaches mid-supply while the ramp is low and
+the first run printed zeros. MCEN and the wider MINVP, added after this
+sweep, act only on enb.
+
+osc, f_khz:
 
 | Process, supply, temperature | low MIM | high MIM |
 |---|---|---|
-| sf 1.6 V 0 C | 10.89 | 9.19 |
-| sf 1.6 V 70 C | 10.58 | 8.98 |
-| sf 2.0 V 0 C | 9.64 | 8.21 |
-| sf 2.0 V 70 C | 9.39 | 8.07 |
-| fs 1.6 V 0 C | 12.74 | 10.88 |
-| fs 1.6 V 70 C | 12.15 | 10.44 |
-| fs 2.0 V 0 C | 11.08 | 9.57 |
-| fs 2.0 V 70 C | 10.86 | 9.43 |
-| ss 1.6 V 0 C | 11.17 | |
-| ss 1.6 V 70 C | 10.27 | |
-| ss 2.0 V 0 C | 9.74 | |
-| ss 2.0 V 70 C | 9.05 | |
-| ff 1.6 V 0 C | | 10.54 |
-| ff 1.6 V 70 C | 12.21 | 10.43 |
-| ff 2.0 V 70 C | | 9.47 |
+| sf 1.6 V 0 C | 10.14 | 8.44 |
+| sf 1.6 V 70 C | 10.21 | 8.48 |
+| sf 2.0 V 0 C | 9.52 | 7.96 |
+| sf 2.0 V 70 C | 9.96 | 8.34 |
+| fs 1.6 V 0 C | 12.10 | 10.17 |
+| fs 1.6 V 70 C | 12.83 | 10.78 |
+| fs 2.0 V 0 C | 11.70 | 9.90 |
+| fs 2.0 V 70 C | 12.44 | 10.52 |
+| ss 1.6 V 0 C | 10.44 | |
+| ss 1.6 V 70 C | 10.09 | |
+| ss 2.0 V 0 C | 9.80 | |
+| ss 2.0 V 70 C | 9.80 | |
+| ff 1.6 V 0 C | | 9.75 |
+| ff 1.6 V 70 C | 12.42 | 10.39 |
+| ff 2.0 V 70 C | | 10.16 |
 
-Every crossing lies between 8.07 and 12.74 kHz, inside the 6.3 to 15.2 kHz
-that leaves 5% to either limit (the first cut gave 17.9 kHz at sf, 1.6 V,
-0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM). The configuration
-keeps the two lowest (sf, 2.0 V, high MIM, at 70 C and 0 C) and the three
-highest (fs, 1.6 V, low MIM, at 0 C and 70 C; ff, 1.6 V, 70 C, low MIM).
+Every crossing lies between 7.96 and 12.83 kHz, inside the 6.3 to 15.2 kHz
+that leaves 5% to either limit (the sweep before the clamp gave 8.07 to
+12.74 kHz, and the first cut 5.97 to 17.9 kHz). The configuration keeps the
+two lowest (sf, 2.0 V, high MIM, at 0 C and 70 C) and the three highest
+(fs, 1.6 V, 70 C, low MIM; fs, 2.0 V, 70 C, low MIM; ff, 1.6 V, 70 C, low
+MIM), and the wake rows at the skewed crossings moved to the new lowest and
+highest (sf_2v0_0c_mimhigh and fs_1v6_70c_mimlow), where single wake runs
+gave 0.81 and 0.56 ms with no early edge and no runt.
+
+schmitt (the window V_H - V_L from the quasi-static sweep at 1.6, 1.8 and
+2.0 V; the bench sweeps its own supply, so the corner's supply does not
+enter): 0.456 to 0.480 V at sf, 0.366 to 0.390 V at fs, 0.426 to 0.440 V at
+ss and 0.417 to 0.433 V at ff, within 5.3% over the supply at any corner;
+0.431, 0.433 and 0.434 V at tt.
+
+iref (I_ref 1.19 ms after the enable): 4.43 to 5.41 nA. Overshoot after the
+kick 66 to 461%, t_start 191 to 482 us, power-down current at most 0.15 nA.
+Its disturbance figures are in "Reference block bench at the crossings".
 
 ## Restart after a supply dip
 
