@@ -680,9 +680,23 @@ in 156 to 449 us at those four crossings (current within 0.3%).
 The same run shows the b pull at 1.6 V, 70 C still recovering after 1 ms
 in the block alone: -24% at sf_1v6_70c, -53% at fs_1v6_70c, -64% at
 ss_1v6_70c and -11% at ff_1v6_70c (current 1 ms after the pull against its
-final value). This is the block without the bank and its load; the
-brownout rows in `signoff/crossings.toml` run the macro at tt, ss_1v6_0c
-and ff_2v0_70c.
+final value). This is the block without the bank and its load. The
+macro's brownout bench on the extracted core then gave, at ss_1v6_70c_mimlow
+and fs_1v6_70c_mimlow, dip recoveries of 1.26 and 1.63 ms and pull
+recoveries of 1.82 and 1.53 ms (whole sign-off of 760c32b), against 1.2 ms,
+so both crossings were added to the brownout rows, where they stand open.
+
+A probe of the block at ss_1v6_70c_mimlow (the bench's deck with the loop's
+nodes saved) shows why. After the pull, MSUT's kick runs for about 35 us
+and ends with the current at 0.65 nA, because a still holds 0.35 V from
+before the pull and MSUC reads that charge as current as soon as b is up.
+The loop is then left with every branch at about a fifth, and the restart's
+s falls only to 1.03 V at 1.6 V: the Wilson current stays at about 0.8 of
+Q10's, above the trigger's 0.7. A restart inverter with a 2/1 um MSUV and an
+S-unit MSUW, to trip with s higher, changed nothing (pull -30%, -53%, -66%
+and -11% at the four 1.6 V, 70 C crossings, and s then fell only to
+1.40 V), and was not kept. A sense that reads the Wilson current itself
+rather than the charge on a is the next step.
 
 ## Crossings (make crossings)
 
