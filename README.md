@@ -37,7 +37,8 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 ## Results
 
 The figures below come from the whole sign-off (`make test` through
-`.ci/run`) on a clean clone of commit 760c32b, run on 2026-12-23, with
+`.ci/run`) on a clean clone of commit 760c32b, run on 2026-12-23 and
+repeated on 375914c with the same figures and verdicts, with
 slato_core as its extracted layout (capacitance only) and slato_buf and the
 qualifier on their schematic and RTL. Its verdicts were SIGNOFF OPEN for
 `signoff/crossings.toml` and `signoff/slato.toml`, every failure being listed
@@ -64,7 +65,7 @@ lengthened, which acts only on enb.
 | brownout_dip, brownout_pull | at most 1.2 ms | 0.54 to 1.01 ms, 0.42 to 0.52 ms; 1.26 and 1.63 ms, 1.82 and 1.53 ms at the 1.6 V, 70 C crossings | tt, ss_1v6_0c, ff_2v0_70c; ss_1v6_70c_mimlow, fs_1v6_70c_mimlow | extracted | met at the first three, open at the two 1.6 V, 70 C crossings |
 | ramp_runts | 0 | 2 to 8 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
 | f_core, core alone | 6 to 16 kHz | 8.24 to 12.10 kHz | five locked corners | extracted | met |
-| core DRC, LVS | 0 errors, match | 0, match (355 devices, 8 ports); area 35,640 um² | | layout | met |
+| core DRC, LVS | 0 errors, match | 0, match (355 devices, 8 ports); area 35,629 um² | | layout | met |
 | planted faults | caught | power-down fault by i_pd (97.8 to 177 nA); layout fault by LVS | | extracted | caught |
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
