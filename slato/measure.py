@@ -409,13 +409,13 @@ def recovery(t, rise, start, stop, reference, name):
     # never disturbed, and gives no figure.
     inside = rise[(rise > start) & (rise < stop)]
     spanning = rise[(rise < start)][-1:].tolist() + inside[:1].tolist()
+    in_step = len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference
     if len(inside) < 2:
-        if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference:
+        if in_step:
             raise MeasureError(f"{name}: clk runs on undisturbed through it")
         raise MeasureError(f"{name}: clk shows {len(inside)} rising edges after it")
     periods = np.diff(inside)
-    steady = np.all(np.abs(periods - reference) <= 0.05 * reference)
-    if len(spanning) == 2 and abs(spanning[1] - spanning[0] - reference) <= 0.05 * reference and steady:
+    if in_step and np.all(np.abs(periods - reference) <= 0.05 * reference):
         raise MeasureError(f"{name}: clk runs on undisturbed through it")
     if stop - inside[-1] > 1.5 * reference:
         raise MeasureError(f"{name}: clk stalled, its last rising edge is {microseconds(stop - inside[-1])} before the next event")
