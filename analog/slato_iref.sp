@@ -250,10 +250,11 @@ XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.
 XMSUT_1 k b msut_1_1 p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well tied to p, which lowers that threshold
 XMSUT_2 msut_1_1 b p p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUT unit
 XMSUB_1 k b kc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ opens the sense only with b up, because a keeps its charge after a disturbance
-XMSUC_1_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ four N units in parallel: 16 times the Wilson current
+XMSUC_1_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ five N units in parallel: 20 times the Wilson current; a fifth unit ends the kick a little earlier, which took the overshoot after a 10 ns re-enable back under the wake rows' 5% on the extracted core at tt
 XMSUC_2_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
 XMSUC_3_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
 XMSUC_4_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
+XMSUC_5_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUC unit
 XMSUP_1 k p msup_1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=14 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of MP1 at 1/25 by aspect ratio, holds k during the kick
 XMSUP_2 msup_1_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=14 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUP unit
 XMSUI p k sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k is high
@@ -300,12 +301,59 @@ XMSUR_3_1 s a msur_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps
 XMSUR_3_2 msur_3 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
 XMSUG r1 g vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ copy of Q9 at about 1/4 in series: a high state with g low and the kick on cannot hold s down
 XMSUH s ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ holds s high in power-down, where both copies are off
-XMSUV k2 s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ inverts s; stronger than MSUW, so k2 rises before s falls to mid-supply
-XMSUW k2 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ inverts s
+XMSUV k2 s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ inverts s; far stronger than MSUW, so k2 rises once s falls under 0.72 to 0.82 V at 1.6 V, 70 C, while s sits within tens of mV of vdd when the loop runs
+XMSUW_1 k2 s msuw_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ inverts s; 2 S units in series, weak
+XMSUW_2 msuw_1 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUW unit
+XMCS vss s vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ about 0.14 pF on s: holds s low through the return of a dipped supply, which the pfet junctions on s otherwise couple up past the trip
 XMSUX s k2 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ while the kick runs, adds MSUY to the pull on s, so the kick lasts until the Wilson current is well above Q10's
 XMSUY_1 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of Q10 at about 1/4
 XMSUY_2 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUY unit
 XMSUJ p k2 sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k2 is high, through MSUL and MSUS
+
+* empty node a at the start of each kick
+* A pull on b or a supply dip leaves a charged while the loop's current is gone,
+* and MSUC, reading a, then ended the kick with the loop at a fifth of its
+* current, which crept back over more than a millisecond at 1.6 V, 70 C. When k
+* or k2 rises past an nfet threshold, MSON or MSOM pulls ko down against the
+* weak MSOP string, over about a microsecond, and MSOA or MSOB empties a through
+* MSOD meanwhile, so every kick starts as from power-down, where a is empty. ko
+* comes back only once both kicks are under an nfet threshold, where MSOA and
+* MSOB are off too: an inverter on k with a pfet pull-up recharged ko while k
+* was still falling, emptied a at the end of the kick, and raised the start-up
+* overshoot to twelve times the final current at ff, 2.0 V, 70 C (extracted).
+* Running, k and k2 sit at vss and nothing here conducts; in power-down MSOP_1
+* is off and MSOE holds ko at vss.
+XMSOP_1 ko enb msop_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 pfet S units in series: a weak pull-up that either pull-down overcomes; the first is cut in power-down, where k sits at vdd
+XMSOP_2 msop_1 vss msop_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
+XMSOP_3 msop_2 vss msop_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
+XMSOP_4 msop_3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
+XMSON ko k kl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ twice MSOA by aspect ratio, so ko comes back only where MSOA is well under its threshold; small, since MSUT lifts k with a few nA and a 0.5/4 um MSON there delayed the kick's end and raised the start-up overshoot
+XMSOL_1 kl vdd msol_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 2 S units in series limit MSON, so ko falls over about a microsecond
+XMSOL_2 msol_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOL unit
+XMSOM_1 ko k2 msom_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 2 S units in series, as MSON with MSOL, for the restart
+XMSOM_2 msom_1 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOM unit
+XMSOC vss ko vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on ko: sets the pulse length with MSOL and MSOM
+XMSOE ko enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ empties ko within the enable stretch, so that a re-enable 10 ns after a disable starts as from a long power-down and MSOA does not hold a down while the kick runs
+XMSOA a k ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ empties a (about 3.7 pF) within a microsecond; 1 um long, so it leaks little off a at 70 C and adds little load to k
+XMSOB a k2 ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ as MSOA, for the restart
+XMSOD ka ko vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ ends the emptying when ko falls; wide, never the limit
+
+* empty the loop in a supply dip
+* A dip of the supply to 0.4 V leaves a, b and g charged while the loop's
+* current is gone, and at tt and ss, 1.6 V, 0 C the loop then crept back for
+* more than a millisecond with the restart's sense s, slowed by MCS, still
+* above its trip. bh keeps the supply's level from before the dip; once vdd
+* falls a low pfet threshold under it, MBP lifts bd to bh, and MBA, MBB and MBG
+* empty a, b and g as a power-down would, so the loop starts again through
+* MSUT as from power-down when the supply returns. Running, bh sits 0.2 to
+* 0.35 V under vdd, MBP is off and bd is at vss.
+XMBH bh bh vdd bh sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ diode-connected in its own well on bh: charges bh to 0.2 to 0.35 V under vdd through the well's junction and lets nothing flow back when vdd falls
+XMBP bd vdd bh bh sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low-threshold pfet, on once vdd lies about 0.6 V under bh: bh sits only 0.2 to 0.35 V under vdd, and a standard pfet, at 0.8 V under bh in a dip at ss, 1.6 V, 0 C, lifted bd by 0.44 V in 50 us; shares bh's well
+XMCBH vss bh vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on bh, so that the gates on bd take little of its charge when MBP turns on
+XMBL bd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ S unit: empties bd within a microsecond of the supply's return and is too weak at 0.4 V to hold it against MBP
+XMBA a bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ empties a (3.7 pF) within a few us of the dip's start; long, as MCLA
+XMBB b bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ as MBA, for b, so that MSUT sees p - b above its threshold when the supply returns
+XMBG g bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ as MBA, for g
 
 * clamp the bias gates in power-down
 XMCLP p ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ long: little leakage onto p when running

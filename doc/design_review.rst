@@ -109,15 +109,21 @@ the blocks before it was fixed.
        loop carries no current, and MSUB lets the sense act only once b is
        up. A second trigger kicks the loop when the Wilson current falls
        under about 0.7 of Q10's, which happens only in a loop left half
-       charged by a dip or a pull. Any low pulse on en is stretched to a
-       whole power-down of about 0.6 us, so a short disable restarts the
-       loop from zero.
-     - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core):
-       met at tt, ss_1v6_0c and ff_2v0_70c, dip 0.54 to 1.01 ms and pull
-       0.42 to 0.52 ms; open at the two 1.6 V, 70 C crossings added to the
-       rows (dip 1.26 and 1.63 ms, pull 1.82 and 1.53 ms), where the loop
-       creeps back after the first kick ends on a's charge, listed in
-       ``signoff/pending``.
+       charged by a dip or a pull. Every kick first empties node a through
+       a one-shot (MSOA or MSOB with MSOD, about a microsecond), so that a
+       charge left on a can no longer end the kick early, and 0.14 pF on
+       the restart's sense node s with a restart inverter that trips higher
+       keeps s low through a supply's return. A dip of about a volt or
+       more is met by a reset of its own: bh holds the supply's level from
+       before it, and a low-threshold pfet (MBP) then lifts bd, which
+       empties a, b and g as a power-down would. Any low pulse on en is
+       stretched to a whole power-down of about 0.6 us, so a short disable
+       restarts the loop from zero.
+     - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core,
+       single ``signoff sim`` runs of the final version): met at tt,
+       ss_1v6_0c, ff_2v0_70c, ss_1v6_70c_mimlow and fs_1v6_70c_mimlow, dip
+       0.34 to 0.71 ms and pull 0.46 to 0.88 ms; the whole sign-off's
+       figures are in the README.
    * - F2
      - With clk_raw stopped, en low never reaches the gate flop, so the macro
        is never powered down and clk_ok stays high over a dead clock.

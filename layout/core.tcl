@@ -43,7 +43,7 @@ set plan {
     {shelf}
     {centroid q9 {xiref/xmq9_*} 3}
     {shelf}
-    {row limiter {xiref/xmsul_* xiref/xminvn_*} 6 5}
+    {row limiter {xiref/xmsul_* xiref/xminvn_* xiref/xmsol_* xiref/xmsom_* xiref/xmsuw_*} 6 6}
     {shelf}
     {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 2 2}
     {centroid bank_p {xbank/xpc[0-9] xbank/xpin xbank/xpn}}
@@ -52,6 +52,8 @@ set plan {
     {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp xiref/xmensp xiref/xmsuh xiref/xmsuv}}
     {row arm_p {xramp/xparm xramp/xparmb xramp/xcarmb}}
     {row arm_n {xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
+    {row oneshot_p {xiref/xmsop_*} 2 2}
+    {row oneshot_n {xiref/xmson xiref/xmsoc xiref/xmsoe xiref/xmsoa xiref/xmsob xiref/xmsod xiref/xmcs}}
     {row startup_t {xiref/xmsut_*} 1 2}
     {row restart_p {xiref/xmsud_* xiref/xmsue_*}}
     {row restart_r {xiref/xmsur_* xiref/xmsuy_*} 3 2}
@@ -68,8 +70,10 @@ set plan {
     {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnsw xramp/xnclamp xramp/xnosc xbank/xndc xramp/xnstarve xramp/xnset}}
     {centroid limit_n {xbank/xnl xbank/xnlb}}
     {shelf}
-    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmcen xiref/xmsuw xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmcen xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
     {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl}}
+    {row dip_p {xiref/xmbh xiref/xmbp}}
+    {row dip_n {xiref/xmcbh xiref/xmbl xiref/xmba xiref/xmbb xiref/xmbg}}
 }
 set dummies_each_end 1
 
@@ -205,7 +209,7 @@ set mos_devices [dict create]
 set mim_devices {}
 foreach device $devices {
     set model [dict get $device model]
-    if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} $model]} {
+    if {[regexp {^sky130_fd_pr__(n|p)fet_01v8(_lvt)?$} $model]} {
         dict set mos_devices [dict get $device name] $device
 
         # Every nfet ring taps the one substrate, so an nfet body must be vss
@@ -227,7 +231,8 @@ proc device_cell {model w l} {
     set key "$model/$w/$l"
     if {[info exists device_cells($key)]} {return $device_cells($key)}
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
-    set name [string map {. p} "slato_${kind}fet_w${w}_l${l}"]
+    set vt [expr {[string match *_lvt $model] ? "lvt" : ""}]
+    set name [string map {. p} "slato_${kind}fet${vt}_w${w}_l${l}"]
     cellname create $name
     load $name
     box values 0 0 0 0
@@ -242,7 +247,7 @@ proc device_cell {model w l} {
 
     # The generator centres the whole device, so find the gate's own centre
     select clear
-    select area ${kind}fet
+    select area ${kind}fet${vt}
     lassign [select bbox] x1 y1 x2 y2
     select clear
     set device_cells($key,centre) [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]

@@ -665,6 +665,20 @@ The loop settles over 0.5 to 1 ms in both cases, with its currents at nA on
 several pF. The ramp_runts row stays open with these attempts; a kick whose
 end is tied to the loop's final current, or a faster loop, is the next step.
 
+Two more probes of the ramp on scratch copies of the extracted core, with
+the reference's one-shot of the later section (Kick ended on the charge
+left on node a) in: four more MSUC units in parallel, so that the kick ends
+on a lower a, gave first high and low phases of 57, 63, 69 and 77% of the
+settled ones at tt and 53, 56, 56 and 60% at ff_2v0_70c (54, 60, 65 and 73%
+at tt without them). With MSUJ's gate tied to vss, so that the restart never
+kicks, the ramp at ff_2v0_70c gave 48, 51 and 53%, and at tt the same as
+with it: the restart is not what overshoots. A block probe at tt shows the
+mechanism: when the kick ends, about 58 us after the enable, b stands 0.1 V
+above its final value and p 0.16 V below it, while a has reached 98% of its
+final voltage. MP2 keeps charging b, Q3 lifts g, and the loop runs at three
+times its current until a, whose 3.7 pF recharges only through Q11, takes Q2
+far enough to pull g back, over about 300 us.
+
 ## Reference block bench at the crossings
 
 `make crossings` ran the iref bench (schematic, the block alone) at the 22
@@ -696,7 +710,156 @@ Q10's, above the trigger's 0.7. A restart inverter with a 2/1 um MSUV and an
 S-unit MSUW, to trip with s higher, changed nothing (pull -30%, -53%, -66%
 and -11% at the four 1.6 V, 70 C crossings, and s then fell only to
 1.40 V), and was not kept. A sense that reads the Wilson current itself
-rather than the charge on a is the next step.
+rather than the charge on a was named as the next step; the fix taken instead empties a at the start
+of every kick (next section).
+
+## Kick ended on the charge left on node a
+
+The probe above showed the cause of the slow restarts at 1.6 V, 70 C: node
+a keeps its charge after a pull on b or a supply dip, and MSUC, which reads
+a, ends the kick as soon as b is up, with the loop at a fifth of its current.
+Probes of the block alone (scratch decks with the bench's pull at 0.6 ms and
+dip at 2.0 ms, schematic, the enable buffer on a steady supply; recovery as
+the last time the current lies outside 5% of its value 10 us before the
+pull, which at these corners is itself still up to 3% from its final value):
+
+| Version | ss_1v6_70c pull / dip | fs_1v6_70c pull / dip | Note |
+|---|---|---|---|
+| Before | over 1370 us (-66% 1 ms later) / 914 us | over 1368 us (-54%) / 661 us | |
+| MSUB as 2 and 4 S units in series (kick held until b is higher) | -50% and -18% 1 ms after the pull | -28% and -7% | not kept: still creeps |
+| Empty a while k is high through a one-shot (MSOA, MSOD) | 416 us / 754 us | 512 us / 325 us | the pull is fixed |
+| and on k2 too (MSOB), restart pulse from four S units | 420 us / 657 us | 320 us / 338 us | |
+| k2 emptying a directly, no one-shot | 421 us / 773 us | 320 us / 353 us | not kept: the loop is left at a third of its current with no kick |
+
+In the first one-shot, 0.5/20 um devices on k added about 0.2 pF there, and
+the kick's start after the pull took 60 us instead of a few, because MSUT
+lifts k with a few nA. With 0.5/4 um devices the clean start's overshoot at
+tt rose from 3.2 to 3.6 times the final current (block, schematic), and the
+wake bench on the extracted core failed at tt: after the 10 ns re-enable,
+clk_out's first period after clk_ok was 105.4 us against 99.9 us.
+
+On the extracted core, with the enable buffer on the dipping supply, the dip
+still gave 1.60 ms at fs_1v6_70c_mimlow and 1.21 ms at ss_1v6_70c_mimlow
+(`signoff sim`, single runs). A copy of the run with the reference's nodes
+saved showed no restart: as the supply came back, the pfet junctions on s
+lifted it from 0.44 to 0.89 V, above the restart inverter's trip, while the
+Wilson current stayed near 0.7 of Q10's, so s then sat near balance. In
+copies of the extracted netlist at fs_1v6_70c_mimlow, 0.14 pF on s (MCS)
+with a restart inverter that trips higher (MSUV 2/1 um, MSUW one S unit)
+made the restart fire, and the clock was back at its period about 0.5 ms
+after the dip; the capacitor alone left s at 0.76 V and k2 at 0.01 V, the
+inverter alone s at 0.82 V and k2 at 0.08 V. With both in the design (MSUW
+two S units, trip 0.72 to 0.82 V at 1.6 V, 70 C) the dip took 0.52 ms at
+fs_1v6_70c_mimlow but 1.20 ms at ss_1v6_70c_mimlow, where s again sat at
+balance (0.78 V, k2 0.14 V). With the one-shot of the next paragraph the same
+run at ss_1v6_70c_mimlow gave 0.77 ms; why the restart fired there then was
+not probed.
+
+Pulling enb up through a capacitor to vdd as the supply returns (0.55 pF
+moved to vdd, or 1.25 pF added) lifted enb only to 0.6 V for about 2 us,
+too little to clamp the reference, and was not kept.
+
+The second version recharged ko through a pfet gated by k. It turned on
+while k was still about a volt high at the end of the kick, so a was emptied
+a second time as the kick ended: at ff_2v0_70c on the extracted core the
+first clk periods after the enable were 7, 10 and 16 us (a rose to 0.49 V,
+against 0.35 V 0.3 ms later), and clk_out's period after clk_ok lay 22% off.
+ko is now pulled up by four pfet S units, cut by enb in power-down, against
+MSON or MSOM, so it comes back only once k and k2 are under an nfet
+threshold, where MSOA, half of MSON by aspect ratio, is well off. MSON is
+0.42/0.5 um and MSOA 0.42/1 um, which brought the clean start's overshoot at
+tt back to 3.1 times (3.2 before any one-shot); at ff, 2.0 V, 70 C the final
+current is unchanged to 0.01%.
+
+With these changes the wake bench at tt failed on the extracted core:
+after the 10 ns re-enable the first clk periods were 59 and 88 us (65 and
+93 us at commit 4cda60c), the loop then settled from the slow side, and
+clk_out's first period after clk_ok was 104.8 us against a median of
+99.8 us, just over the bench's 5%. Scratch copies of that run without MCS,
+or with MSON's and MSOA's gates off k, gave the same 60 and 89 us, so neither
+was the cause, and MSOE, which empties ko within the enable stretch, did
+not change it either; the cause was not found. A fifth MSUC unit, which
+ends the kick a little earlier, gave 65 and 94 us and clk_out's periods
+within 5%, and is in the design.
+
+Single runs of this version on the extracted core (`signoff sim ...
+--samples 0`, one corner a run):
+
+| Bench | Corner | Figure |
+|---|---|---|
+| wake | tt | 0.693 ms (four enables 0.584, 0.502, 0.693, 0.680), no early edge, no runt |
+| wake | ss_1v6_0c | 0.917 ms, none, none |
+| wake | ss_2v0_70c | 0.642 ms, none, none |
+| wake | ff_1v6_0c | 0.677 ms, none, none |
+| wake | ff_2v0_70c | 0.419 ms, none, none |
+| wake (crossings) | sf_2v0_0c_mimhigh | 0.807 ms, none, none |
+| wake (crossings) | fs_1v6_70c_mimlow | 0.568 ms, none, none |
+| brownout | ss_1v6_70c_mimlow | dip 0.768 ms, pull 0.472 ms |
+| brownout | fs_1v6_70c_mimlow | dip 0.395 ms, pull 0.690 ms |
+| brownout | tt | dip 1.372 ms (missed), pull 0.654 ms |
+| brownout | ss_1v6_0c | dip 1.592 ms (missed), pull 0.855 ms |
+| brownout | ff_2v0_70c | dip 0.768 ms, pull 0.751 ms |
+| ramp | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | runts 7, 4, 10, 9, 5 |
+
+The two 1.6 V, 70 C crossings were met, but the dip at tt and at ss, 1.6 V,
+0 C, met at commit 4cda60c with 0.96 and 1.01 ms, was now missed (next
+section).
+
+## Supply dip at tt and ss, 1.6 V, 0 C
+
+After the dip the clock came back slow at both corners (first periods 288,
+262 and 178 us at tt, 417, 556 and 286 us at ss_1v6_0c) and crept back over
+more than a millisecond. Copies of the runs with the reference's nodes saved
+showed no kick at all: b and p came back within 0.2 V of each other, so MSUT
+stayed off, and s, which MCS slows and the dip had pulled down with the
+supply, sat at 0.87 V at tt and 0.89 V at ss_1v6_0c. There k2 stayed at
+0.16 to 0.23 V and at 0 V: the restart inverter, a pfet against a weak nfet,
+trips under vdd less a pfet threshold, lower at 0 C. Probes on copies of the
+extracted netlists (recovery read as the bench does, 5% of the period
+before the dip):
+
+| Change | tt | ss_1v6_0c | ss_1v6_70c_mimlow | fs_1v6_70c_mimlow |
+|---|---|---|---|---|
+| none | 1.37 ms | 1.59 ms | | |
+| MSUW as four S units (inverter trips higher) | 0.70 ms | 1.58 ms | | |
+| a fourth MSUR string (trigger at a higher ratio) | 0.66 ms | | | |
+| both | 0.68 ms | 1.60 ms | | |
+| MCS removed | 1.38 ms | 1.59 ms | 0.68 ms | 0.37 ms |
+| MCS removed, MSUW as four S units | 1.37 ms | 1.58 ms | 0.74 ms | 0.39 ms |
+
+None of these reached ss_1v6_0c, where the loop's currents are smallest and
+the sense cannot tell a creeping loop from a settled one in time. The dip is
+now met by a reset of its own (reference sizing, Start-up and power-down): a
+node bh holds the supply's level from before the dip, and once vdd falls
+well under it a pfet lifts bd, which empties a, b and g as a power-down
+would. With a standard pfet for MBP, appended to copies of the extracted
+netlists without junction areas, the dip took 0.45, 0.39, 0.53, 0.46 and
+0.70 ms at tt, ss_1v6_0c, ss_1v6_70c_mimlow, fs_1v6_70c_mimlow and
+ff_2v0_70c. Drawn and extracted, the same circuit still missed ss_1v6_0c
+(1.57 ms): there bh sat 0.34 V under vdd, not 0.16 V, and at 0.8 V under bh
+the standard pfet lifted bd by only 0.44 V in 50 us. A low-threshold pfet
+for MBP (sky130_fd_pr__pfet_01v8_lvt, which `layout/core.tcl` now draws)
+lifted bd to 0.89 V within 2 us, and the copies gave 0.45, 0.35, 0.53, 0.44
+and 0.71 ms at the same corners; MCBH was then made 8/8 um so that bd's
+gates take less of bh's charge.
+
+Single runs of the final version on the extracted core (`signoff sim ...
+--samples 0`, one corner a run):
+
+| Bench | Corner | Figure |
+|---|---|---|
+| brownout | tt | dip 0.459 ms, pull 0.745 ms |
+| brownout | ss_1v6_0c | dip 0.339 ms, pull 0.876 ms |
+| brownout | ff_2v0_70c | dip 0.709 ms, pull 0.766 ms |
+| brownout | ss_1v6_70c_mimlow | dip 0.546 ms, pull 0.458 ms |
+| brownout | fs_1v6_70c_mimlow | dip 0.444 ms, pull 0.697 ms |
+| wake | tt | 0.696 ms (four enables 0.585, 0.499, 0.696, 0.683), no early edge, no runt |
+| pd | ff_2v0_70c | 1.53 nA |
+| ramp | tt | 7 runts |
+
+The dip is met everywhere with 0.49 ms or more of margin, and the pull,
+which the reset does not touch, took 0.46 to 0.88 ms. The rows at the other
+corners come from the whole sign-off (README, Results).
 
 ## Crossings (make crossings)
 

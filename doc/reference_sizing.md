@@ -256,7 +256,7 @@ b. Three devices decide whether k, MSUI's gate, is high:
   current: MP1 carries nothing, so p sits near vdd, and b is low. Running,
   p − b is near 0 V at tt, so MSUT is off.
 - MSUP, a copy of MP1 at 1/25, holds k high once the kick flows.
-- MSUC senses 16 times the Wilson current at a and pulls k down when that
+- MSUC senses 20 times the Wilson current (five N units) at a and pulls k down when that
   outweighs MSUP's share of the kick. MSUB, in series with it and gated by b,
   opens the sense only when b is up, because a keeps its charge for
   milliseconds after the loop dies and would otherwise read as current.
@@ -316,6 +316,53 @@ high state with g low from holding s down, and MSUH holds s at vdd in
 power-down. With it the block draws 8.68 nA at tt, about 1.2 nA above the
 three loop branches. The sizing runs are in the design notes (Restart after
 a supply dip).
+
+Both kicks then met a loop that still held charge on a: MSUC read that
+charge as current and ended the kick with the loop at about a fifth of its
+current, which crept back over more than a millisecond at 1.6 V, 70 C. Each
+kick now empties a first. When k or k2 passes an nfet threshold, MSON (with
+the two S units MSOL) or MSOM (two S units) pulls ko down against MSOP, four
+pfet S units in series, and MSOC (8/8 um, about 0.55 pF) makes that fall
+last about a microsecond. Meanwhile MSOA (gate k) or MSOB (gate k2) empties a
+through MSOD. ko comes back only once both kicks are under an nfet
+threshold, and MSON is twice MSOA by aspect ratio, so MSOA is well off
+by then. Every kick thus starts as from power-down, where a is already
+empty, and a clean enable, where k stays at vdd from power-down, never opens
+MSOD. Two earlier versions recharged ko through a pfet gated by k, which
+turned on while k was still a volt high: at ff, 2.0 V, 70 C on the extracted
+core that emptied a at the end of the kick and the first periods ran at 7 to
+16 us. MSON is small because MSUT lifts k with a few nA: with 0.5/4 um
+devices on k the kick ended later and the start-up overshoot rose from 3.0 to
+3.6 times the final current at tt. In power-down MSOP_1 is cut by enb, where
+k sits at vdd, and MSOE empties ko, so a re-enable 10 ns after a disable
+meets the same one-shot state as an enable from a long power-down; running,
+k and k2 sit at vss and the one-shot draws nothing.
+
+After a supply dip on the extracted core, the pfet junctions on s coupled s
+up past the restart inverter's trip as the supply returned, although the
+Wilson current stayed near 0.7 of Q10's, and the loop crept back. MCS
+(4/4 um, about 0.14 pF) holds s low through the return, and the inverter now
+trips at 0.72 to 0.82 V at 1.6 V over the 70 C corners (MSUV 2/1 um against two S units for MSUW, a DC sweep of the pair alone; 0.59 to 0.68 V before), while
+s sits within tens of mV of vdd when the loop runs. The runs are in the
+design notes (Kick ended on the charge left on node a).
+
+With the one-shot in, a dip to 0.4 V at tt and at ss, 1.6 V, 0 C still left
+the loop creeping for 1.4 and 1.6 ms: s, slowed by MCS and coupled down with
+the supply, sat at 0.87 to 0.89 V, above the inverter's trip, which a pfet
+against a weak nfet cannot raise past vdd less a pfet threshold. A dip is
+now met by a reset of its own. MBH, a diode-connected 0.5/2 um pfet in its
+own well on bh, charges bh (MCBH, 4/4 um, about 0.14 pF) to about 0.2 V
+under vdd through the well's junction, and nothing flows back when vdd
+falls. MBP (1/1 um, gate vdd, source and well on bh) turns on once vdd lies
+a pfet threshold under bh, so only in a dip of about a volt or more, and
+lifts bd to bh; MBA, MBB and MBG (0.5/2 um, as the power-down clamps) empty
+a, b and g within a few microseconds. When the supply returns, MBL (one S
+unit, gate vdd) empties bd within a microsecond, and the loop starts through
+MSUT as from power-down. bh holds 1.2 V at the end of a 50 us dip at tt and
+0.96 V at ff, 2.0 V, 70 C. Running, MBP is off and bd sits at vss, so the
+reset draws nothing and does not act on a ramp or a step of the supply
+within its range. The runs are in the design notes (Supply dip at tt and ss,
+1.6 V, 0 C).
 
 ## Results
 

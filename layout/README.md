@@ -2,7 +2,7 @@
 
 The core is drawn by one Magic script, `layout/core.tcl`, from the kit's own
 device generators (`sky130::sky130_fd_pr__nfet_01v8_draw`, `..._pfet_01v8_draw`,
-`..._cap_mim_m3_1_draw` and `sky130::guard_ring`). Every device's model, w, l
+`..._pfet_01v8_lvt_draw` for the one low-threshold pfet, `..._cap_mim_m3_1_draw` and `sky130::guard_ring`). Every device's model, w, l
 and nets are read from `analog/slato_core.sp` and the block files it includes
 at build time, flattened with instance-path net names (`xiref/b`). Only the
 placement plan is written in the script.
@@ -30,21 +30,23 @@ ring for pfets. A pfet block holds devices of one body net only, so the
 Schmitt's pfets, the rail follower XPfp and the reference's MSUT, whose wells
 sit on their sources, get wells of their own. Blocks are packed left to right
 into shelves 135 um wide, and every block hangs from the top of its shelf.
-The core is 135 um x 264.0 um.
+The core is 135 um x 287.4 um.
 
 | Shelf | Blocks |
 |---|---|
 | 0 to 1 | S-unit arrays (Q11, Q3, Q11O, MSUB), eight rows each |
-| 2 to 4 | N-unit arrays (Q10, Q2, Q10O, MSUC) in five rows, the bank's nfet units |
-| 5 | Q9 array, three rows |
-| 6 | Start-up limiter MSUL and the enable stretch's MINVN, five rows |
-| 7 | MP1 and MP2 array, the bank's pfet units |
-| 8 | Bank bias pfets, start-up pfets, arming latch |
-| 9 to 10 | MSUT in its own well, the restart's mirrors (MSUD, MSUE) and sense strings (MSUR, MSUY) |
-| 11 | Top limit array (XPl, XPlb), Schmitt with its clamp XPclamp, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
-| 12 | Loop nfets, bottom limit array (XNl, XNlb) |
-| 13 | Start-up, restart and clamp nfets with the damping capacitors and the enable stretch's MCEN |
-| 14 | Bank nfet bias |
+| 2 to 4 | N-unit arrays (Q10, Q2, Q10O, MSUC) in five rows |
+| 5 | The bank's nfet units |
+| 6 | Q9 array, three rows |
+| 7 | Start-up limiter MSUL, the enable stretch's MINVN, the one-shot's limiters MSOL and MSOM and the restart inverter's MSUW, six rows |
+| 8 | MP1 and MP2 array, the bank's pfet units |
+| 9 | Bank bias pfets, start-up pfets, arming latch |
+| 10 | The one-shot's pull-up string MSOP and its nfets (MSON, MSOA, MSOB, MSOD, MSOC) with MCS, MSUT in its own well, the restart's pfet mirrors |
+| 11 | The restart's sense strings (MSUR, MSUY) |
+| 12 | Top limit array (XPl, XPlb), Schmitt with its clamp XPclamp, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
+| 13 | Loop nfets, bottom limit array (XNl, XNlb) |
+| 14 | Start-up, restart and clamp nfets with the damping capacitors and the enable stretch's MCEN |
+| 15 | Bank nfet bias, the dip reset (MBH and MBP in a well on bh, MCBH, MBL, MBA, MBB, MBG) |
 
 The matched sets are common-centroid arrays. Their series strings are cut
 into segments, and segments are taken in pairs from each set in turn. Each
