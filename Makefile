@@ -63,6 +63,12 @@ crossings: cosim layout
 schmitt:
 	signoff sim signoff/slato.toml schmitt --corner tt
 
+.PHONY: flow
+
+# Take the qualifier through Yosys and the stock OpenROAD flow into build/flow
+flow:
+	python3 flow/run_flow.py
+
 .PHONY: layout layout-png
 
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1000,3 +1000,37 @@ while a, with 3.4 pF on it, lags, and the loop settles back over about
 state that only creeps, as the table shows, so the overshoot needs a stop
 condition tied to the final current rather than a ratio of two loop
 currents.
+
+## Qualifier flow
+
+`make flow` runs `python3 flow/run_flow.py`, which takes the qualifier
+through Yosys and the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on
+sky130hd, from digital/slato_qual.sv as it stands at run time to a routed
+40 x 40 um die. Yosys reads the RTL with its built-in read_slang. The work
+goes to build/flow, or to `$SIGNOFF_DIR` when the sign-off runs it. The
+script stops with an error if a stage fails or a figure is missing from the
+flow's metrics, and otherwise prints the four figures that the rows
+flow_violations, flow_setup and flow_hold judge.
+
+The flow repairs and times the block at two Liberty corners, slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate early and
+late. The fast library is the kit's highest supply and sits 50 mV under the
+macro's 2.0 V maximum. flow/constraint.sdc sets clk_raw to 62.5 us, the
+period at the oscillator's fast corner, and times every port against it
+with a fifth of the period outside the block. You get these figures from
+`signoff sim signoff/slato.toml flow` (63 s) or from `make flow`:
+
+| Figure | Value | What it is |
+|---|---|---|
+| violations | 0 | Routing DRC, antenna nets and unrouted nets after detailed routing |
+| setup_slack_ns | 18747.3 | Worst over both corners, at slow, on the path from the gate flop to osc_en |
+| hold_slack_ns | 0.137 | Worst over both corners, at fast, a removal check from en through clear_n to clk_ok |
+| area_um2 | 380.4 | Cell area without fill, taps and buffers included, in a 950 um² core |
+
+The large setup slack is the half period that the falling-edge gate flop
+leaves, less the output budget. Hold repair added three dlygate4sd3 cells on
+the rst_n and clear_n paths, because the inputs are given a minimum delay of
+zero. OpenSTA infers no clock-gating check on the AND gate that makes
+clk_out, since clk_out reaches no register in the block, so clk_out carries an
+output delay and the path from the gate flop through that gate is timed as
+an output path instead.
