@@ -14,6 +14,7 @@ module slato_qual (
     logic [2:0] periods;
     logic       gate;
     logic       clear_n;
+    logic       gate_clear_n;
 
     // Keep the oscillator running until the gate has closed
     assign osc_en  = en | gate;
@@ -33,13 +34,22 @@ module slato_qual (
         end
     end
 
-    // Open and close the gate in the low phase
-    // en is sampled here and never clears the gate directly, so the last
-    // pulse stays whole and an en glitch between falling edges is ignored.
-    // The gate is cleared by rst_n alone because it is already low whenever
-    // osc_en is, and a clear from osc_en would loop through its own reset pin.
-    always_ff @(negedge clk_raw or negedge rst_n) begin
-        if (!rst_n)
+    // Close the gate at once on en low in the low phase
+    // No pulse can be cut while clk_raw is low, and a clock stopped low gives
+    // no falling edge, so this clear powers the macro down there. A clock
+    // stopped high cannot be told from a high phase, so en low waits for
+    // clk_raw to fall and the last pulse stays whole. The macro stays powered
+    // meanwhile, so its start-up can bring the clock back, and rst_n clears
+    // the gate otherwise. osc_en is left out of the clear because it would
+    // loop through the flop's own reset pin.
+    assign gate_clear_n = rst_n & (en | clk_raw);
+
+    // Open and close the gate on clk_raw's falling edge
+    // A disable in the high phase closes the gate on the next falling edge,
+    // so the last pulse stays whole and an en glitch within a high phase is
+    // ignored.
+    always_ff @(negedge clk_raw or negedge gate_clear_n) begin
+        if (!gate_clear_n)
             gate <= 1'b0;
         else
             gate <= en & clk_ok;
