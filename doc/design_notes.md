@@ -1000,3 +1000,65 @@ while a, with 3.4 pF on it, lags, and the loop settles back over about
 state that only creeps, as the table shows, so the overshoot needs a stop
 condition tied to the final current rather than a ratio of two loop
 currents.
+
+## Qualifier with a stopped clock
+
+When clk_raw stopped with clk_ok high, en low never reached the gate, so
+osc_en stayed high, the macro was never powered down and clk_ok stayed high
+over a dead clock until rst_n (finding F2). The gate flop could change only
+on a falling edge of clk_raw or on rst_n, and en was only sampled there. A
+stopped clock gives no falling edge.
+
+The gate is now also cleared while en and clk_raw are both low
+(`gate_clear_n = rst_n & (en | clk_raw)`). No pulse can be cut while clk_raw
+is low, so en low in a low phase, or over a clock stopped low, closes the gate
+at once. osc_en then falls, and the counter and clk_ok are cleared with it.
+A disable in a high phase still waits for the falling edge, which keeps the
+last pulse whole. The clear does not use osc_en, to avoid the loop through
+the flop's reset pin that Yosys reported earlier.
+
+With clk_raw stopped high and the gate open, the qualifier cannot tell a dead
+clock from a long high phase, because no other time reference reaches it.
+Closing the gate there would cut the last pulse of every disable that lands in
+a high phase, as in the wake bench. en low therefore waits for clk_raw to fall.
+The macro stays powered meanwhile, so its start-up can bring the clock back,
+and the next falling edge then closes the gate. rst_n clears the gate at any
+level. With the gate still closed (before clk_ok), osc_en follows en at either
+level.
+
+Note these side effects of the fix:
+
+- An en glitch in a low phase is now a short disable. osc_en drops for the
+  glitch, clk_ok is cleared, and clk_out returns after four more whole
+  periods. A glitch within a high phase is still ignored.
+- The gate's clear is made from clk_raw, so the flow must treat the path from
+  clk_raw to the clear as asynchronous. Its recovery has half a period. If en
+  falls less than the flop's minimum clear pulse before a rising edge of
+  clk_raw, the clear is too short to be sure of, and the gate can resolve late
+  inside that high phase.
+- With the clear in place, the `en &` at the gate flop's D input makes no
+  difference at the ports, and neither does the edge that clocks the flop. A
+  gate flop on the rising edge gives the same port waveforms in a zero-delay
+  simulation, although on silicon it starts the first pulse one
+  clock-to-output delay late. The bench therefore also checks that the gate
+  only moves while clk_raw is low.
+
+You run the qualifier's bench with `python3 -m slato.qual` (the qual bench of
+`signoff/slato.toml`). It prints `fails` for the cocotb bench against the
+model in `slato/qual_model.py`, and `unknowns` for the reset test
+(`benches/qual_reset.sv`). These cocotb tests in `benches/qual_bench.py`
+cover the fix:
+
+| Test | Case | Expected |
+|---|---|---|
+| stopped_low | Clock stopped low after clk_ok, en low 1 ms later; then before clk_ok | osc_en and clk_ok fall at once, clk_out stays low, enable 10 ns later qualifies again |
+| stopped_high | Clock stopped high after clk_ok, en low 1 ms later | osc_en, clk_ok and clk_out stay high until clk_raw falls, then all fall together |
+| stopped_high | The same, then rst_n low; and a clock stopped high before clk_ok | All outputs low at once |
+| glitch_in_low_phase | en low for 10 ns or 1 us inside a low phase | osc_en and clk_ok fall, clk_ok again on the fifth rising edge |
+| glitch_in_high_phase | en low for 10 ns to 40 us inside a high phase | Ignored |
+| disable_in_high_phase | en low 1 ns, 10 us and 49.999 us into a high phase | The gate closes on the next falling edge, last pulse whole |
+| random_free, random_macro | 30,000 seeded changes each, with clock stops at both levels | Outputs as the model, no cut pulse |
+
+The RTL as it was before the fix gave fails = 4483 with this bench (118 in
+glitch_in_low_phase, 44 in stopped_low and 4317 in the random tests). The
+fixed RTL gives fails = 0 and unknowns = 0.
