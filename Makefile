@@ -7,6 +7,9 @@ VENV     := $(BUILD)/venv
 # Run the measurement code and the tests with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Find the stock OpenROAD flow where this machine keeps it
+export FLOW_HOME ?= /opt/orfs/flow
+
 QUAL_SOURCES := digital/slato_qual.sv digital/slato_qual_cosim.sv
 WAKE_SOURCES := $(QUAL_SOURCES) benches/wake_sequence.sv
 

@@ -93,7 +93,9 @@ met at the three corners they held before.
 ## Running it
 
 You need ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3, Netgen,
-KLayout, GNU make, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`, and the
+KLayout, Yosys with its built-in read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), GNU make,
+Python 3.11 and the SKY130 PDK under `$PDK_ROOT`, and the
 sign-off command `signoff`, which the project needs but does not contain. It
 runs every bench at the corners of each configuration and judges the
 figures; for the drawn core it also runs DRC, LVS and extraction. Only a run
@@ -105,13 +107,14 @@ typical corner, printing frequency, power and wake time):
 
     make typical
 
-and the tests (the unit tests of the measurement code, then `signoff run`,
-whole, on each configuration in `signoff/`, then the list of open items):
+and the tests (the unit tests of the measurement code and the qualifier's
+model, then `signoff run`, whole, on each configuration in `signoff/`, then
+the list of open items):
 
     make test
 
 Both commands make the Python environment under `build/venv` from
-`requirements.txt`, build the qualifier and the wake bench's sequence for
+`requirements.txt` (numpy, pytest and cocotb), build the qualifier and the wake bench's sequence for
 d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
 `.ci/run` checks the tools and runs `make test`. With the extracted core the
 whole run took about 33 minutes on 8 cores, over the 30 minutes that CI aims
@@ -126,7 +129,8 @@ so those benches allow 75 minutes a run.
 
 Longer runs are make targets whose results are recorded in
 `doc/design_notes.md`: `make crossings` runs the block benches and the
-oscillator at all 24 crossings, `make schmitt` sweeps the Schmitt inverter
+oscillator at all 24 crossings, `make flow` takes the qualifier through Yosys
+and the stock OpenROAD flow on sky130_fd_sc_hd, `make schmitt` sweeps the Schmitt inverter
 over the supply, and `make layout-png` draws `doc/slato_core_layout.png`.
 
 ## Layout of the repository
@@ -136,8 +140,10 @@ over the supply, and `make layout-png` draws `doc/slato_core_layout.png`.
 | analog/ | One SPICE subcircuit per block, with the reason for each size |
 | digital/ | The qualifier and its d_cosim wrapper |
 | layout/ | The Magic script that draws slato_core, its guide and the picture's generator |
-| benches/ | ngspice decks: osc, drift, pd, wake (with its Icarus sequence), ramp, supply, brownout, core, schmitt, iref |
+| benches/ | ngspice decks: osc, drift, pd, wake (with its Icarus sequence), ramp, supply, brownout, core, schmitt, iref; the qualifier's cocotb bench and reset test |
 | slato/measure.py | Computes every bench figure from the decks' records |
+| slato/qual.py, slato/qual_model.py | The qualifier's bench command (cocotb bench and reset test) and its Python model |
+| flow/ | The qualifier's flow script, its ORFS configuration and constraints |
 | tests/ | Tests of the measurement code on generated records, and the planted faults |
 | signoff/ | The locked limits, the configurations and the open items |
 | doc/ | Reference sizing, design notes, the design review table and the layout picture |
