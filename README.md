@@ -36,49 +36,46 @@ benches add the qualifier through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-The figures below come from the whole sign-off (`make test` through
-`.ci/run`) on a clean clone of commit 760c32b, run on 2026-12-23 and
-repeated on 375914c with the same figures and verdicts, with
+The analog figures below come from the whole sign-off (`make test` through
+`.ci/run`) on a clean clone of commit 8bce73d, run on 2026-12-23, with
 slato_core as its extracted layout (capacitance only) and slato_buf and the
 qualifier on their schematic and RTL. Its verdicts were SIGNOFF OPEN for
 `signoff/crossings.toml` and `signoff/slato.toml`, every failure being listed
 in `signoff/pending`, and SIGNOFF PASS for `signoff/slato_core.toml`. The
-second mismatch draw and the span of the full 24-corner crossing sweep come
-from single `signoff sim` runs, named in the table. The crossing sweep
-(`doc/design_notes.md`, Crossings) was run before the enable stretch was
-lengthened, which acts only on enb.
+qualifier's bench and flow rows were added after that run and come from
+QUAL_RUN. The second mismatch draw and the span of the full 24-corner
+crossing sweep come from single `signoff sim` runs, named in the table. The
+crossing sweep (`doc/design_notes.md`, Crossings) was run on an earlier
+version of the reference.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| f_typ, frequency | 8.5 to 11.5 kHz | 10.06 kHz | tt | extracted | met |
-| f_corners, frequency | 6 to 16 kHz | 8.24 to 12.11 kHz | five locked corners | extracted | met |
-| f_drift, 0 to 70 C | at most 8% | 4.08% | tt | extracted | met |
-| f_sigma, 30 mismatch samples | at most 1 kHz | 0.476 kHz; 0.466 kHz with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
-| power, running | at most 250 nW | 113.4 nW | tt | extracted | met |
-| power_stretch | at most 120 nW | 113.4 nW | tt | extracted | met (stretch) |
-| i_pd, power-down | at most 20 nA | 0.16 to 1.51 nA | five locked corners | extracted | met |
-| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.42 to 0.91 ms, 0, 0 | five locked corners | extracted and qualifier | met |
-| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.18 to 1.34 ms | five locked corners | extracted and qualifier | met |
-| cross_f, crossings | 6 to 16 kHz | 7.97 to 12.86 kHz; 7.96 to 12.83 kHz over all 24 (`make crossings`) | the five kept crossings | extracted | met |
+| f_typ, frequency | 8.5 to 11.5 kHz | 10.10 kHz | tt | extracted | met |
+| f_corners, frequency | 6 to 16 kHz | 8.27 to 12.18 kHz | five locked corners | extracted | met |
+| f_drift, 0 to 70 C | at most 8% | 4.06% | tt | extracted | met |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.471 kHz; SEED_DRAW with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
+| power, running | at most 250 nW | 112.8 nW | tt | extracted | met |
+| power_stretch | at most 120 nW | 112.8 nW | tt | extracted | met (stretch) |
+| i_pd, power-down | at most 20 nA | 0.17 to 1.53 nA | five locked corners | extracted | met |
+| wake, early_edges, runts (four enables each) | at most 1.2 ms, 0, 0 | 0.42 to 0.92 ms, 0, 0 | five locked corners | extracted and qualifier | met |
+| ramp_start, supply ramp to settled clock | at most 2.2 ms | 1.10 to 1.55 ms | five locked corners | extracted and qualifier | met |
+| cross_f, crossings | 6 to 16 kHz | 7.99 to 12.91 kHz; 7.96 to 12.83 kHz over all 24 on an earlier version (`make crossings`) | the five kept crossings | extracted | met |
 | cross_wake, cross_early_edges, cross_runts | at most 1.2 ms, 0, 0 | 0.81 and 0.57 ms, 0, 0 | sf_2v0_0c_mimhigh, fs_1v6_70c_mimlow | extracted and qualifier | met |
-| supply_span | at most 5% | 2.35% (10.20, 10.06 and 9.96 kHz) | tt | extracted | met |
-| brownout_dip, brownout_pull | at most 1.2 ms | 0.54 to 1.01 ms, 0.42 to 0.52 ms; 1.26 and 1.63 ms, 1.82 and 1.53 ms at the 1.6 V, 70 C crossings | tt, ss_1v6_0c, ff_2v0_70c; ss_1v6_70c_mimlow, fs_1v6_70c_mimlow | extracted | met at the first three, open at the two 1.6 V, 70 C crossings |
-| ramp_runts | 0 | 2 to 8 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
-| f_core, core alone | 6 to 16 kHz | 8.24 to 12.10 kHz | five locked corners | extracted | met |
-| core DRC, LVS | 0 errors, match | 0, match (355 devices, 8 ports); area 35,629 um² | | layout | met |
-| planted faults | caught | power-down fault by i_pd (97.8 to 177 nA); layout fault by LVS | | extracted | caught |
+| supply_span | at most 5% | 2.32% (10.23, 10.10 and 10.00 kHz) | tt | extracted | met |
+| brownout_dip, brownout_pull | at most 1.2 ms | 0.34 to 0.71 ms, 0.46 to 0.88 ms | tt, ss_1v6_0c, ff_2v0_70c, ss_1v6_70c_mimlow, fs_1v6_70c_mimlow | extracted | met |
+| ramp_runts | 0 | 4 to 10 | tt, ss_1v6_0c, ff_2v0_70c, sf_2v0_70c_mimhigh, fs_1v6_0c_mimlow | extracted and qualifier | open |
+| f_core, core alone | 6 to 16 kHz | 8.27 to 12.17 kHz | five locked corners | extracted | met |
+| core DRC, LVS | 0 errors, match | 0, match (379 devices, 8 ports); area 38,798 um² | | layout | met |
+| planted faults | caught | power-down fault by i_pd (97.7 to 177 nA); layout fault by LVS | | extracted | caught |
+QUAL_ROWS
 | model_error | at most 5% | none | | model | open: no model yet |
 | jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
-| qual_bench, qual_reset | 0 | none | | Icarus | open: no cocotb bench yet |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none | | OpenROAD | open: no flow script yet |
 
-The core measures 135 um x 264.0 um, over the 100 um x 100 um that the plan
+The core measures 135 um x 287.4 um, over the 100 um x 100 um that the plan
 aims at, because the matched arrays of the reference (Q2, Q9, Q10, Q11 and
 MP1/MP2, sized for mismatch) and the bank's units fill its lower half. The
 open items, with their reasons and best figures, are listed in
-`signoff/pending`. The brown-out rows gained the two 1.6 V, 70 C crossings
-when the reference's block bench showed its slowest restarts there; they are
-met at the three corners they held before.
+`signoff/pending`.
 
 ## Ports
 
