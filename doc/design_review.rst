@@ -183,9 +183,10 @@ the blocks before it was fixed.
        a kick ended by a copy of the Wilson current, 2.2 pF on g, and a
        halved first kick with 0.9 pF on g each left the ramp's short pulses
        or made the wake settle too slowly (``doc/design_notes.md``).
-     - Row ramp_runts in ``signoff/crossings.toml``: open, 2 to 8 runts over its five corners
-       (extracted core),
-       listed in ``signoff/pending``. Bench ``wake`` with re-enables: met.
+     - Row ramp_runts in ``signoff/crossings.toml``: open, 4 to 10 runts
+       over its five corners (extracted core, sign-off run of commit
+       8bce73d), listed in ``signoff/pending``. Bench ``wake`` with
+       re-enables: met.
    * - P1
      - The ramp bench enabled the macro with an edge through d_cosim once
        VDD was half up, so a start-up armed by the enable edge passed.

@@ -861,6 +861,14 @@ The dip is met everywhere with 0.49 ms or more of margin, and the pull,
 which the reset does not touch, took 0.46 to 0.88 ms. The rows at the other
 corners come from the whole sign-off (README, Results).
 
+The whole sign-off of this version (commit 8bce73d, `.ci/run` on a clean
+clone) gave the same brown-out figures and met every row that it met before,
+with two figures moved: ramp_start at ss_1v6_0c rose from 1.34 to 1.55 ms
+(limit 2.2 ms), and ramp_runts went from 2 to 8 to 4 to 10 over its five
+corners. The kick now ends a little earlier (the fifth MSUC unit), so the
+loop at 1.6 V, 0 C climbs the rest of the way to its current more slowly
+after the ramp. Neither was probed further.
+
 ## Crossings (make crossings)
 
 `make crossings` ran the iref, schmitt and osc benches at the 24 crossing
