@@ -865,9 +865,9 @@ The whole sign-off of this version (commit 8bce73d, `.ci/run` on a clean
 clone) gave the same brown-out figures and met every row that it met before,
 with two figures moved: ramp_start at ss_1v6_0c rose from 1.34 to 1.55 ms
 (limit 2.2 ms), and ramp_runts went from 2 to 8 to 4 to 10 over its five
-corners. The kick now ends a little earlier (the fifth MSUC unit), so the
-loop at 1.6 V, 0 C climbs the rest of the way to its current more slowly
-after the ramp. Neither was probed further.
+corners. The fifth MSUC unit, which ends the kick a little earlier, and the
+one-shot are the changes that act in a ramp; which of them moved the figures
+was not probed.
 
 ## Crossings (make crossings)
 
