@@ -53,7 +53,7 @@ version of the reference.
 | f_typ, frequency | 8.5 to 11.5 kHz | 10.10 kHz | tt | extracted | met |
 | f_corners, frequency | 6 to 16 kHz | 8.27 to 12.18 kHz | five locked corners | extracted | met |
 | f_drift, 0 to 70 C | at most 8% | 4.06% | tt | extracted | met |
-| f_sigma, 30 mismatch samples | at most 1 kHz | 0.471 kHz; SEED_DRAW with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
+| f_sigma, 30 mismatch samples | at most 1 kHz | 0.471 kHz; 0.481 kHz with `--seed 1000` (`signoff sim`) | tt | extracted | met, and within the 0.7 kHz aim on both draws |
 | power, running | at most 250 nW | 112.8 nW | tt | extracted | met |
 | power_stretch | at most 120 nW | 112.8 nW | tt | extracted | met (stretch) |
 | i_pd, power-down | at most 20 nA | 0.17 to 1.53 nA | five locked corners | extracted | met |

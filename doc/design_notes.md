@@ -422,7 +422,10 @@ signoff/slato.toml osc --corner tt --samples 30`, and again with `--seed
 With the reference's restart trigger (see Restart after a supply dip) the
 same runs gave 0.580 kHz (9.27 to 11.67 kHz) and 0.604 kHz (8.98 to
 11.49 kHz) around 10.17 kHz. All four are within the 0.7 kHz aim (the first
-cut gave 0.956 and 0.798 kHz).
+cut gave 0.956 and 0.798 kHz). On the version with the one-shot and the dip
+reset (commit 8bce73d) the project's seeds gave 0.471 kHz in the whole
+sign-off and `--seed 1000` gave 0.481 kHz (`signoff sim`, single run).
+
 The share of each block is estimated from block runs, not from macro runs
 with mismatch on one block at a time, which the sign-off command does not
 offer. The reference's own sigma in its block runs is 5.06% and 4.12% on the
