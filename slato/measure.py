@@ -25,7 +25,7 @@ def column_name(word):
     return word
 
 
-def read_record(path, columns):
+def read_record(path, columns, scale="time"):
     path = Path(path)
     name = path.name
     try:
@@ -42,8 +42,8 @@ def read_record(path, columns):
 
     # Check the header
     names = [column_name(word) for word in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{name} does not begin with a time column")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{name} does not begin with a {scale} column")
     for column in names:
         if names.count(column) > 1:
             raise MeasureError(f"{name} names column {column} twice")
@@ -79,7 +79,7 @@ def read_record(path, columns):
     steps = np.diff(table[:, 0])
     if (steps <= 0).any():
         number = int(np.argmax(steps <= 0)) + 3
-        raise MeasureError(f"{name} is garbled: time does not increase at line {number}")
+        raise MeasureError(f"{name} is garbled: {scale} does not increase at line {number}")
 
     return {column: table[:, index] for index, column in enumerate(names)}
 
@@ -168,6 +168,48 @@ def steady_window(record, name):
 def frequency(record, name):
     window = steady_window(record, name)
     return 4 / (window[-1] - window[0])
+
+
+def period_jitter(t, clk, vdd, start, name):
+    # RMS deviation of the whole periods from start, in percent of their mean.
+    # A partial pulse, a runt or a period beyond 5% of the median is a fault in
+    # the record rather than jitter, so the record fails.
+    late = excursions(t, clk, vdd)
+    late = late[late >= start]
+    if len(late):
+        raise MeasureError(f"{name}: clk makes a partial pulse at {microseconds(late[0])}")
+    times, levels = edges(t, clk, vdd)
+    keep = times >= start
+    times, levels = times[keep], levels[keep]
+
+    # Check the pulses of each level
+    lengths, kinds = np.diff(times), levels[:-1]
+    for kind, word in ((1, "high"), (-1, "low")):
+        pulses = lengths[kinds == kind]
+        if not len(pulses):
+            continue
+        median = np.median(pulses)
+        if pulses.min() < 0.5 * median:
+            raise MeasureError(f"{name}: clk has a runt {word} pulse of {microseconds(pulses.min())} "
+                               f"against a median of {microseconds(median)}")
+
+    # Check the periods
+    rise = times[levels > 0]
+    if len(rise) < 5:
+        raise MeasureError(f"{name}: clk shows {len(rise)} rising edges from {microseconds(start)}, at least 5 are needed")
+    periods = np.diff(rise)
+    median = np.median(periods)
+    worst = periods[np.argmax(np.abs(periods - median))]
+    if abs(worst - median) > 0.05 * median:
+        raise MeasureError(f"{name}: clk has a period of {microseconds(worst)} beyond 5% of the median {microseconds(median)}")
+
+    mean = periods.mean()
+    return np.sqrt(np.mean((periods - mean) ** 2)) / mean * 100, mean, len(periods)
+
+
+def record_jitter(record, start, name):
+    jitter, mean, count = period_jitter(record["time"], record["clk"], record["vdd"], start, name)
+    return {"jitter_pct": jitter, "period_us": mean * 1e6, "periods": count}
 
 
 def settle_index(periods, reference, name):

@@ -262,3 +262,52 @@ def test_cases_match_their_generator(tmp_path):
     assert written == committed
     for path in written:
         assert (output / path).read_bytes() == (CASES / path).read_bytes(), path
+
+
+# Period jitter
+
+# RMS deviation of the 120 periods that make_cases.py draws with its seed for
+# a nominal 0.5% jitter, as the generator prints it
+SEEDED_JITTER_PCT = 0.475173
+
+
+def jitter_of(case):
+    record = measure.read_record(CASES / case / "osc.dat", ("vdd", "clk"))
+    return measure.record_jitter(record, 0.0, "osc.dat")
+
+
+def test_jitter_of_seeded_periods():
+    figures = jitter_of("jitter_seeded_0p5pct")
+    assert figures["periods"] == 120
+    assert figures["jitter_pct"] == pytest.approx(SEEDED_JITTER_PCT, rel=1e-3)
+    assert figures["jitter_pct"] == pytest.approx(0.5, rel=0.1)
+    assert figures["period_us"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_jitter_of_a_clean_clock():
+    figures = jitter_of("jitter_none")
+    assert figures["periods"] == 20
+    assert figures["jitter_pct"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["period_us"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_jitter_from_a_later_start():
+    record = measure.read_record(CASES / "jitter_seeded_0p5pct" / "osc.dat", ("vdd", "clk"))
+    whole = measure.record_jitter(record, 0.0, "osc.dat")
+    later = measure.record_jitter(record, 6e-3, "osc.dat")
+    assert later["periods"] < whole["periods"]
+    assert later["jitter_pct"] != whole["jitter_pct"]
+
+
+JITTER_FAILURES = [
+    ("jitter_runt", "runt high pulse of 2.0 us"),
+    ("jitter_swapped_edges", "beyond 5% of the median"),
+    ("jitter_truncated", "truncated"),
+    ("jitter_three_periods", "4 rising edges"),
+]
+
+
+@pytest.mark.parametrize("case, fragment", JITTER_FAILURES, ids=[row[0] for row in JITTER_FAILURES])
+def test_jitter_failures(case, fragment):
+    with pytest.raises(measure.MeasureError, match=re.escape(fragment)):
+        jitter_of(case)

@@ -396,6 +396,48 @@ def brownout_cases():
                     through=rises_from(1.2 * MS, settling + [100 * US] * 30))
 
 
+# Period jitter records
+
+JITTER_SEED = 11
+
+
+def seeded_periods(count, sigma):
+    # Periods of 100 us with a normal jitter of sigma, the same on every run
+    generator = np.random.default_rng(JITTER_SEED)
+    return 100 * US * (1 + sigma * generator.standard_normal(count))
+
+
+def jitter_cases():
+    periods = seeded_periods(120, 0.005)
+    deviation = np.sqrt(np.mean((periods - periods.mean()) ** 2)) / periods.mean() * 100
+    print(f"jitter_seeded_0p5pct: drawn periods have an RMS deviation of {deviation:.6f}%")
+    seeded = osc_record("jitter_seeded_0p5pct", periods, 30 * US, constant(50e-9))
+    osc_record("jitter_none", [100 * US] * 20, 30 * US, constant(50e-9))
+
+    # Records that must fail
+    osc_record("jitter_three_periods", [100 * US] * 3, 30 * US, constant(50e-9))
+    short = periods[:30]
+    rises = rises_from(50 * US, short)
+    runt = sorted(clock(rises, 30 * US) + [(rises[12] + 60 * US, 1.0), (rises[12] + 62 * US, 0.0)])
+    t = grid(rises[-1] + 50 * US, steps(runt))
+    write("jitter_runt", "osc.dat", t, {"vdd": np.full_like(t, VDD), "clk": logic(t, VDD, runt),
+                                        "idd": np.full_like(t, 50e-9)})
+
+    # The rise and fall of one pulse exchanged
+    swapped = clock(rises, 30 * US)
+    swapped[24], swapped[25] = (swapped[24][0], 0.0), (swapped[25][0], 1.0)
+    t = grid(rises[-1] + 50 * US, steps(swapped))
+    write("jitter_swapped_edges", "osc.dat", t, {"vdd": np.full_like(t, VDD), "clk": logic(t, VDD, swapped),
+                                                 "idd": np.full_like(t, 50e-9)})
+
+    # Cut mid-row
+    text = seeded.read_text()
+    (output / "jitter_truncated").mkdir()
+    path = output / "jitter_truncated" / "osc.dat"
+    path.write_text(text[:len(text) // 2])
+    print(f"wrote jitter_truncated/osc.dat ({path.stat().st_size} bytes)")
+
+
 def main(folder):
     global output
     output = Path(folder)
@@ -416,6 +458,7 @@ def main(folder):
     ramp_cases()
     supply_cases()
     brownout_cases()
+    jitter_cases()
 
 
 if __name__ == "__main__":
