@@ -77,14 +77,18 @@ class Corner:
         deck.write_text(text)
         print(f"running {deck.name}", flush=True)
         with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            try:
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            except OSError as error:
+                raise ModelError(f"ngspice cannot run: {error}") from None
         report = log.read_text(errors="replace")
         if result.returncode:
             raise ModelError(f"ngspice exited with {result.returncode} on {deck.name}, see {log.name}")
         fatal = FATAL.search(report)
         if fatal:
-            raise ModelError(f"{deck.name} failed: {fatal.group(0).strip()} (see {log.name})")
+            line = report[report.rfind("\n", 0, fatal.start()) + 1:].split("\n")[0].strip()
+            raise ModelError(f"{deck.name} failed: {line} (see {log.name})")
         for record in records:
             if not (self.folder / record).exists():
                 raise ModelError(f"{deck.name} wrote no {record}, see {log.name}")
