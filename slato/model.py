@@ -16,6 +16,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ENABLE = 10e-6
 SETTLE = 1.5e-3
 OSC_END = 2.5e-3
+OSC_PERIODS = 10
 SWEEP_SLOPE = 1e3
 CAP_SLOPES = (10e3, 20e3)
 CAP_MARGIN = 0.05
@@ -293,12 +294,41 @@ def switching_delays(corner, parameters):
 
 # Jitter estimate
 
+def settled_state(corner, name, lines):
+    # Run the held circuit from power-down until the bias has settled, and
+    # keep every node at the end
+    commands = [f"tran 1u {SETTLE:.9g} {SETTLE - 2e-6:.9g}", "set filetype=ascii", f"write {name}.raw"]
+    corner.run(name, corner.deck(f"SLATO model: {name}", [enable(), *lines, ".control", *commands, ".endc"]),
+               [f"{name}.raw"])
+
+    report = (corner.folder / f"{name}.raw").read_text()
+    try:
+        head, values = report.split("Values:\n")
+        names = re.findall(r"^\s+\d+\s+(\S+)\s+(\S+)\s*$", head.split("Variables:\n")[1], re.MULTILINE)
+        numbers = np.array(values.split(), dtype=float).reshape(-1, len(names) + 1)
+    except (IndexError, ValueError):
+        raise ModelError(f"{name}.raw cannot be read") from None
+    if names[0][0] != "time" or numbers[-1, 1] < SETTLE * (1 - 1e-9):
+        raise ModelError(f"{name}.raw does not reach {SETTLE * 1e3:.3f} ms")
+    nodes = {}
+    for (vector, kind), value in zip(names[1:], numbers[-1, 2:]):
+        node = vector[2:-1] if vector.startswith("v(") else vector
+        if kind == "voltage" and "#" not in node and node != "en":
+            nodes[node] = value
+    return nodes
+
+
 def current_noise(corner, v_mid, osc, current, label):
-    # Noise current into the held ramp, sensed as 1 V per nA. .noise runs on
-    # Sparse rather than KLU.
+    # Noise current into the held ramp, sensed as 1 V per nA. The reference
+    # has more than one operating point at some corners, so the noise run
+    # starts from the settled transient at every node. .noise runs on Sparse
+    # rather than KLU.
     name = f"noise_{label}"
-    lines = [".options sparse", "Ven en 0 {supply}", core("xcore", "osc"), f"Vosc osc 0 dc {osc} ac 1",
-             f"Vramp xcore.ramp 0 {v_mid:.6g}", "Hsense sense 0 Vramp 1e9"]
+    held = [core("xcore", "osc"), f"Vosc osc 0 dc {osc} ac 1", f"Vramp xcore.ramp 0 {v_mid:.6g}",
+            "Hsense sense 0 Vramp 1e9"]
+    state = settled_state(corner, f"settle_{label}", held)
+    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in state.items()]
+    lines = [".options sparse", "Ven en 0 {supply}", *held, *nodesets]
     commands = ["op", "let op_vbp = v(xcore_vbp)", "let op_iramp = i(Vramp)",
                 "echo \"op_vbp = $&op_vbp\"", "echo \"op_iramp = $&op_iramp\"",
                 f"noise v(sense) Vosc dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot noise1"]
@@ -310,9 +340,9 @@ def current_noise(corner, v_mid, osc, current, label):
 
     # Check that the operating point carries the transient's current
     values = echoed(report, ("op_vbp", "op_iramp"), f"{name}.sp")
-    held = values["op_iramp"] * (1 if label == "charge" else -1)
-    if abs(held - current) > 0.02 * current:
-        raise ModelError(f"the {label} current at the noise run's operating point is {held * 1e9:.3f} nA, "
+    sink = values["op_iramp"] * (1 if label == "charge" else -1)
+    if abs(sink - current) > 0.02 * current:
+        raise ModelError(f"the {label} current at the noise run's operating point is {sink * 1e9:.3f} nA, "
                          f"not {current * 1e9:.3f} nA")
     record = load(corner, f"{name}.dat", ("onoise_spectrum",), scale="frequency")
     return record["frequency"], (record["onoise_spectrum"] * 1e-9) ** 2, values["op_vbp"]
@@ -348,11 +378,13 @@ def jitter_estimate(corner, parameters):
 
 # Oscillator on transistors
 
-def oscillator(corner):
+def oscillator(corner, period):
     lines = ["Vdig vdig 0 {supply}", "Ven en_input 0 pwl(0 0 10u 0 10.001u {supply})",
              "xenable en_input 0 0 vdig vdig en sky130_fd_sc_hd__buf_1", *loaded_core()]
     lines += [f"xload{index} clk 0 0 vdig vdig load{index} sky130_fd_sc_hd__inv_1" for index in range(1, 5)]
-    lines += control([f"tran 0.1u {OSC_END:.6g}"], "osc.dat", ["vdd", "clk"])
+    # Run on for OSC_PERIODS of the model's period after the bias has settled
+    end = max(OSC_END, SETTLE + OSC_PERIODS * period)
+    lines += control([f"tran 0.1u {end:.6g}"], "osc.dat", ["vdd", "clk"])
     corner.run("osc", corner.deck("SLATO model: oscillator", lines, buffer=True, kit=True), ["osc.dat"])
     record = load(corner, "osc.dat", ("vdd", "clk"))
     try:
@@ -392,7 +424,7 @@ def main():
         corner = Corner(os.environ)
         parameters = predict(corner)
         f_model = 1 / parameters["period"]
-        f_tran, tran_jitter = oscillator(corner)
+        f_tran, tran_jitter = oscillator(corner, parameters["period"])
         jitter = jitter_estimate(corner, parameters)
     except ModelError as error:
         print(f"error: model: {error}", file=sys.stderr)
