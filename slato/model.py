@@ -177,7 +177,7 @@ def ramp_currents(corner, v_mid):
     stop = SETTLE + 0.5e-3
     lines = [enable(), core("xc", "osc_c"), core("xd", "osc_d"), "Vosc_c osc_c 0 0", "Vosc_d osc_d 0 {supply}",
              f"Vc xc.ramp 0 {v_mid:.6g}", f"Vd xd.ramp 0 {v_mid:.6g}"]
-    lines += control(["option method=gear", f"tran 1u {stop:.6g}", "let ic = i(Vc)", "let id = -i(Vd)"], "currents.dat", ["ic", "id"])
+    lines += control(["option method=gear", f"tran 2u {stop:.6g}", "let ic = i(Vc)", "let id = -i(Vd)"], "currents.dat", ["ic", "id"])
     corner.run("currents", corner.deck("SLATO model: ramp currents", lines), ["currents.dat"])
 
     # Average two windows and require them to agree
@@ -213,7 +213,7 @@ def ramp_capacitance(corner, v_high, v_low):
             copies.append((name, phase, slope, sign))
     end = SETTLE + (window + 2 * CAP_MARGIN) / min(CAP_SLOPES)
     lets = [f"let q_{name} = -i(V{name})" for name, *_ in copies]
-    lines += control(["option method=gear", f"tran 0.5u {end:.9g} {SETTLE - 50e-6:.9g}", *lets], "capacitance.dat",
+    lines += control(["option method=gear", f"tran 1u {end:.9g} {SETTLE - 50e-6:.9g} 1u", *lets], "capacitance.dat",
                      [f"q_{name}" for name, *_ in copies])
     corner.run("capacitance", corner.deck("SLATO model: ramp capacitance", lines), ["capacitance.dat"])
 
@@ -254,19 +254,18 @@ def switching_delays(corner, parameters):
     half_up = p["c_d"] * p["dv"] / p["i_d"] + OVERRUN
     half_down = p["c_c"] * p["dv"] / p["i_c"] + OVERRUN
     start = p["v_l"] - CAP_MARGIN
-    top = p["v_h"] + slope_up * OVERRUN
-    bottom = p["v_l"] - slope_down * OVERRUN
-    if top > vdd - 0.05 or bottom < 0.02:
-        raise ModelError(f"the step would leave the supply: {bottom:.3f} to {top:.3f} V")
+    # Stop short of the rails, and check below that osc has switched by then
+    top = min(p["v_h"] + slope_up * OVERRUN, vdd - 0.05)
+    bottom = max(p["v_l"] - slope_down * OVERRUN, 0.02)
     t_high = SETTLE + (p["v_h"] - start) / slope_up
-    t_top = t_high + OVERRUN
+    t_top = t_high + (top - p["v_h"]) / slope_up
     t_turn = t_high + half_up + BASELINE
     t_low = t_turn + (top - p["v_l"]) / slope_down
-    t_bottom = t_low + OVERRUN
+    t_bottom = t_low + (p["v_l"] - bottom) / slope_down
     end = t_low + half_down + BASELINE
     points = [(0, start), (SETTLE, start), (t_top, top), (t_turn, top), (t_bottom, bottom)]
     lines = [enable(), *loaded_core(), f"Vramp xcore.ramp 0 {pwl(points)}"]
-    lines += control(["option method=gear", f"tran 0.1u {end:.9g} {SETTLE - 50e-6:.9g}",
+    lines += control(["option method=gear", f"tran 0.2u {end:.9g} {SETTLE - 50e-6:.9g} 0.2u",
                       "let iramp = -i(Vramp)", "let ramp = v(xcore.ramp)"], "step.dat", ["ramp", "osc", "iramp"])
     corner.run("step", corner.deck("SLATO model: switching step", lines, buffer=True), ["step.dat"])
 
@@ -277,7 +276,7 @@ def switching_delays(corner, parameters):
     if list(levels[later]) != [1, -1]:
         raise ModelError(f"osc switches {np.count_nonzero(later)} times in the step, once each way is needed")
     rise, fall = times[later]
-    if not t_high < rise < t_top or not t_low < fall < t_bottom:
+    if not t_high < rise < t_top - BASELINE or not t_low < fall < t_bottom - BASELINE:
         raise ModelError("osc does not switch while the ramp runs on past the trip")
 
     # Take the circuit's current into the ramp as the capacitor's less the
