@@ -1000,3 +1000,132 @@ while a, with 3.4 pF on it, lags, and the loop settles back over about
 state that only creeps, as the table shows, so the overshoot needs a stop
 condition tied to the final current rather than a ratio of two loop
 currents.
+
+## Frequency model
+
+`slato/model.py` predicts the frequency from block runs at one corner and
+compares it with the oscillator on transistors at the same corner. It is the
+`model` bench of `signoff/slato.toml`, a command bench on the extracted core,
+and you run it one corner at a time:
+
+    signoff sim signoff/slato.toml model --corner tt -j 1
+
+The model is
+
+f = 1 / (C·ΔV·(1/I_c + 1/I_d) + t_r + t_f), with ΔV = V_H − V_L.
+
+Every deck includes `$SIGNOFF_HEADER` and the extracted slato_core from
+`$SIGNOFF_NETLIST`, starts from power-down, enables at 10 us and lets the bias
+settle for 1.5 ms before anything is read. The block runs hold the ramp node
+(`xcore.ramp`) with a voltage source, so the loop is open in each of them. The
+decks, logs and records stay in the run folder under the names below.
+
+| Term | Deck | How it is found |
+|---|---|---|
+| V_H, V_L | `schmitt.sp` | The ramp is swept up and down at 1 V/ms with osc loaded by slato_buf, and each trip is read where osc crosses half the supply, as in `benches/schmitt.sp`. |
+| I_c, I_d | `currents.sp` | Two cores hold the ramp at (V_H + V_L)/2, one with osc held low and one with osc held high. Each current is the mean from 1.75 to 2.0 ms and must lie within 0.5% of the mean from 1.5 to 1.75 ms. |
+| C | `capacitance.sp` | Measured in a transient, not read from the netlist. Four cores hold osc in one phase each and sweep the ramp through the window at 10 and 20 V/ms. The source's charge over the window is C·ΔV less a share of the switch current that scales with the sweep time, so the two slopes give C alone. |
+| t_r, t_f | `step.sp` | The ramp is driven through each trip at the oscillator's own slope (I/C of that phase), runs on for 20 us and is then held for the rest of the half period, with osc free and loaded by slato_buf. |
+| f_tran | `osc.sp` | The macro as in `benches/osc.sp`, run for at least ten of the model's periods after the 1.5 ms, and f is taken from the last four whole periods. |
+
+C is the capacitance of the whole ramp node: the MIM capacitor, its wiring,
+the switch node that is joined to the ramp in that phase and the Schmitt's
+gates. The charging and discharging values differ by up to 1.5%, and the
+model uses their mean weighted by the time of each phase, so that each phase
+keeps its own time.
+
+t_r and t_f are more than the delay from a trip to the switching of osc.
+From the step's source current the model finds the instant of an ideal
+current step that carries the same charge over the half period after the
+trip. That instant includes the delay, the charge that osc and the switch
+nodes couple into the ramp, and the charge lost while the bias lines recover.
+In a step run at tt, vbn fell by about 8 mV at the high trip as the limit
+boosts changed over, and I_d took about 40 us to return to its held value. The ramp keeps
+its slope for that delay and then has to come back, so the delay counts
+(1 + s_c/s_d) times in t_r, and (1 + s_d/s_c) times in t_f, where s is each
+phase's slope. t_r + t_f is 23% to 29% of the period at the five corners.
+
+The bench fails when ngspice is missing or exits with an error, when a log
+reports an error or an aborted analysis, when a record is missing, truncated
+or garbled, when a current has not settled, when osc does not switch exactly
+once each way in the sweep or in the step, or when the oscillator has fewer
+than five rising edges after the bias has settled.
+
+### Model against the transistors
+
+These figures come from `signoff sim signoff/slato.toml model --corner CORNER
+-j 1` at commit 2d253c5, one run per corner, in `build/model_CORNER/spec/model/CORNER/`.
+
+| Corner | f_model (kHz) | f_tran (kHz) | err_pct | V_H (V) | V_L (V) | I_c (nA) | I_d (nA) | C (pF) | t_r (us) | t_f (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.155 | 10.086 | 0.68 | 0.812 | 0.356 | 19.75 | 18.09 | 1.504 | 13.02 | 12.72 |
+| ss_1v6_0c | 8.727 | 8.729 | 0.03 | 0.853 | 0.405 | 17.68 | 16.32 | 1.677 | 13.97 | 12.28 |
+| ss_2v0_70c | 8.418 | 8.337 | 0.97 | 0.768 | 0.309 | 17.73 | 16.82 | 1.679 | 14.38 | 15.13 |
+| ff_1v6_0c | 11.846 | 11.695 | 1.29 | 0.827 | 0.378 | 20.70 | 18.10 | 1.335 | 11.87 | 10.47 |
+| ff_2v0_70c | 12.421 | 12.169 | 2.07 | 0.726 | 0.285 | 21.60 | 19.90 | 1.340 | 11.79 | 11.74 |
+
+The model meets the model_error row (5%) at all five corners with 2.07% at
+most. It reads high at four corners and most at the fast ones, where the
+delays are the larger share of the period. f_tran runs longer than the osc
+bench and so differs slightly from osc.f_khz (10.086 against 10.099 kHz at tt).
+
+### Jitter estimate
+
+`jitter_pct` is an estimate and not a simulated jitter. ngspice has no
+periodic noise analysis, and its devices make no noise in a transient, so the
+transient's own period spread (`tran_jitter_pct`, 0.03 to 0.07%) is numerical
+and is printed only to show that floor.
+
+The estimate takes the noise current into the ramp from two .noise runs
+(`noise_charge.sp` and `noise_discharge.sp`). Each holds the ramp at
+mid-window with osc held in one phase, senses the current in the holding
+source with a CCVS, and runs on Sparse rather than KLU. The operating point
+starts from the node voltages of a settled transient of the same circuit
+(`settle_charge.sp`, `settle_discharge.sp`), because at ss_2v0_70c a plain
+operating point gave a discharge current of 68 nA against 16.8 nA in the
+transient. The run fails
+unless the operating point carries the transient's current within 2%.
+
+The current noise S_i(f), from 1 Hz to 10 MHz, is integrated over one ramp
+of duration T = C·ΔV/I as the charge variance ∫ S_i(f)·T²·sinc²(fT) df. Its
+square root divided by I is the time error at the trip, and the two halves
+are added as if fully correlated, since both mirror the same reference. For
+white noise this overstates the sum by up to √2. At tt the charge current's
+density is 3.8 pA/√Hz at 1 Hz and 1.2 pA/√Hz at 100 Hz, about fifteen times
+the shot noise of 20 nA, and it falls to 0.06 pA/√Hz above 100 kHz, so the
+reference's noise carried through the bank at low frequency sets the figure.
+
+| Corner | jitter_pct | Charge half (ns) | Discharge half (ns) |
+|---|---|---|---|
+| tt | 0.182 | 81.0 | 98.1 |
+| ss_1v6_0c | 0.187 | 96.9 | 117.2 |
+| ss_2v0_70c | 0.183 | 100.5 | 116.8 |
+| ff_1v6_0c | 0.183 | 67.5 | 87.0 |
+| ff_2v0_70c | 0.173 | 63.4 | 76.1 |
+
+The estimate misses the 0.1% stretch row at tt. The Schmitt's trip-point
+noise is not in it. Held inside the window, the small-signal gain from the
+ramp to sch passes through zero near the trips, because the clamp makes sch
+follow the ramp, so the output noise cannot be referred to the input there.
+
+### Planted fault
+
+`tests/faults/charge_unit_on_input.patch` moves the drain of one charge unit
+(XPc4) onto vbp. That unit then joins the input diode, every mirror of the
+bank copies half as much, and the charge source keeps three units. On a
+scratch copy of the project with the patch and `make layout`, at tt:
+
+| Figure | Clean | With the fault |
+|---|---|---|
+| osc.f_khz | 10.099 | 4.551 |
+| model.f_tran_khz | 10.086 | 4.601 |
+| model.f_model_khz | 10.155 | 4.642 |
+| model.err_pct | 0.68 | 0.89 |
+| model.i_c_na | 19.75 | 7.45 |
+| model.i_d_na | 18.09 | 9.02 |
+
+The osc bench fails f_typ and f_corners at tt (`signoff sim
+signoff/slato.toml osc --corner tt -j 1 --samples 0`). The model bench at tt
+follows the fault, because its block runs see the same bank: I_c falls to
+3/8 and I_d to half, and model_error still holds. The fault therefore moves
+the model's figures and is caught by f_typ, which runs the short osc bench.
