@@ -43,7 +43,7 @@ qualifier on their schematic and RTL. Its verdicts were SIGNOFF OPEN for
 `signoff/crossings.toml` and `signoff/slato.toml`, every failure being listed
 in `signoff/pending`, and SIGNOFF PASS for `signoff/slato_core.toml`. The
 qualifier's bench and flow rows were added after that run and come from
-QUAL_RUN. The second mismatch draw and the span of the full 24-corner
+single `signoff sim` runs of the bench named in each row. The second mismatch draw and the span of the full 24-corner
 crossing sweep come from single `signoff sim` runs, named in the table. The
 crossing sweep (`doc/design_notes.md`, Crossings) was run on an earlier
 version of the reference.
@@ -67,9 +67,11 @@ version of the reference.
 | f_core, core alone | 6 to 16 kHz | 8.27 to 12.17 kHz | five locked corners | extracted | met |
 | core DRC, LVS | 0 errors, match | 0, match (379 devices, 8 ports); area 38,798 um² | | layout | met |
 | planted faults | caught | power-down fault by i_pd (97.7 to 177 nA); layout fault by LVS | | extracted | caught |
-QUAL_ROWS
-| model_error | at most 5% | none | | model | open: no model yet |
-| jitter_stretch | at most 0.1% | none | | model | not measured (stretch) |
+| model_error | at most 5% | 0.03 to 2.07% (f_model 8.73 to 12.42 kHz against f_tran 8.73 to 12.17 kHz) | five locked corners | model and extracted (`signoff sim ... model`) | met |
+| jitter_stretch | at most 0.1% | 0.18%, an estimate from .noise | tt | model (`signoff sim ... model`) | missed (stretch, gates nothing) |
+| qual_bench, qual_reset | 0, 0 | 0 failed checks, 0 unknown outputs | | Icarus and cocotb (`signoff sim ... qual`) | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0; 18747 ns; 0.169 ns; 399 um² of cells | slow and fast Liberty, 5% derate | OpenROAD (`python3 flow/run_flow.py`) | met |
+| planted faults, model and logic | caught | bank slip by f_typ (4.55 kHz at tt, `signoff sim`); logic slip by qual_bench (4210 failed checks) | | | caught in single runs |
 
 The core measures 135 um x 287.4 um, over the 100 um x 100 um that the plan
 aims at, because the matched arrays of the reference (Q2, Q9, Q10, Q11 and
