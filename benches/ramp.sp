@@ -15,10 +15,17 @@ Vreset rst_n 0 PWL(0 0 {1.2m/vdd} 0 {1.2m/vdd + 1n} 1.2 1m {vdd})
 
 * Run the qualifier in Icarus for clk_ok, with its en tied to the ramp
 * osc_en is left unused here, since the enable above comes from VDD.
-.model slato_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* The logic sees levels against the ramping supply, as a gate on that supply
+* would: en and rst_n against fixed levels under 1.2 V, so that the reset is
+* released at 1.2 V at every corner, and clk scaled by VDD, so that a pulse at
+* low VDD counts as it would for the sleep domain's own logic.
+.model slato_level adc_bridge in_low=0.5 in_high=0.7
+.model slato_sense adc_bridge in_low=0.3 in_high=0.7
 .model slato_qual_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/slato_qual_cosim.vvp"]
 .model slato_drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-asense [vdd rst_n clk] [en_bit rst_n_bit clk_bit] slato_sense
+Bclk_scaled clk_scaled 0 V = v(clk) / max(v(vdd), 0.3)
+alevel [vdd rst_n] [en_bit rst_n_bit] slato_level
+asense [clk_scaled] [clk_bit] slato_sense
 aqualifier [en_bit rst_n_bit clk_bit] [osc_en_bit clk_out_bit clk_ok_bit] slato_qual_vvp
 adrive [clk_ok_bit] [clk_ok] slato_drive
 
