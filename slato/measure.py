@@ -322,14 +322,25 @@ def wake_cycle(t, record, vdd, t_on, stop):
         count = np.count_nonzero(whole & (kinds == kind))
         if count < 4:
             raise MeasureError(f"clk_out shows {count} whole {word} pulses between clk_ok and the disable, at least 4 are needed")
-    clk_periods = np.diff(clk[(clk_level > 0) & (clk >= t_ok) & (clk <= t_dis)])
+    # Compare each clk_out period with the clk period in which it starts.
+    # A median of clk would fail a clock that is still off its settled
+    # period after clk_ok, which after_ok_pct measures instead.
+    clk_rise = clk[clk_level > 0]
+    clk_periods = np.diff(clk_rise[(clk_rise >= t_ok) & (clk_rise <= t_dis)])
     if not len(clk_periods):
         raise MeasureError("clk shows no whole period between clk_ok and the disable")
-    reference = np.median(clk_periods)
-    out_periods = np.diff(out[(out_level > 0) & (out >= t_ok) & (out <= t_dis)])
-    worst = out_periods[np.argmax(np.abs(out_periods - reference))]
-    if abs(worst - reference) > 0.05 * reference:
-        raise MeasureError(f"clk_out has a period of {microseconds(worst)} against {microseconds(reference)} of clk")
+    out_rise = out[(out_level > 0) & (out >= t_ok) & (out <= t_dis)]
+    out_periods = np.diff(out_rise)
+    index = np.searchsorted(clk_rise, out_rise[:-1], side="right") - 1
+    matched = (index >= 0) & (index + 1 < len(clk_rise))
+    if not matched.all():
+        raise MeasureError(f"clk_out rises at {microseconds(out_rise[:-1][~matched][0])} outside any whole clk period")
+    reference = clk_rise[index + 1] - clk_rise[index]
+    deviation = np.abs(out_periods - reference)
+    worst = int(np.argmax(deviation - 0.05 * reference))
+    if deviation[worst] > 0.05 * reference[worst]:
+        raise MeasureError(f"clk_out has a period of {microseconds(out_periods[worst])} "
+                           f"against {microseconds(reference[worst])} of clk")
 
     # Count runts
     short = 0
@@ -348,6 +359,8 @@ def wake_cycle(t, record, vdd, t_on, stop):
         "wake_ms": (t_ok - t_on) * 1e3,
         "early_edges": int(np.count_nonzero((out > t_on) & (out < t_ok))),
         "runts": int(short + partial + late + stuck),
+        "t_dis": t_dis,
+        "out_periods": out_periods,
     }
 
 
@@ -370,15 +383,24 @@ def wake(folder):
         except MeasureError as error:
             raise MeasureError(f"enable {number}: {error}") from None
 
+    # Take the settled period from the clock before the last disable
+    rise = rising(t, record["clk"], vdd)
+    before = np.diff(rise[rise < cycles[-1]["t_dis"]][-6:])
+    if len(before) < 5:
+        raise MeasureError(f"clk shows {len(before)} whole periods before the last disable, at least 5 are needed")
+    settled = np.median(before)
+    worst = max(np.abs(cycle["out_periods"] - settled).max() for cycle in cycles)
+
     figures = {"wake_ms": max(cycle["wake_ms"] for cycle in cycles)}
     figures["early_edges"] = sum(cycle["early_edges"] for cycle in cycles)
     figures["runts"] = sum(cycle["runts"] for cycle in cycles)
+    figures["after_ok_pct"] = worst / settled * 100
     figures.update({f"wake_{number}_ms": cycle["wake_ms"] for number, cycle in enumerate(cycles, start=1)})
     return figures
 
 
 def ramp(folder):
-    record = read_record(folder / "ramp.dat", ("vdd", "rst_n", "clk", "clk_ok"))
+    record = read_record(folder / "ramp.dat", ("vdd", "rst_n", "clk", "clk_out", "clk_ok"))
     t, vdd = record["time"], record["vdd"]
 
     # Find the start of the supply ramp
@@ -423,6 +445,16 @@ def ramp(folder):
     short = sum(np.count_nonzero(counted & (kinds == kind) & (lengths < 0.8 * whole[kind])) for kind in (1, -1))
     figures["ok_periods"] = int(np.count_nonzero((times > release) & (times <= t_ok) & (levels > 0))) - 1
     figures["runts"] = int(short)
+
+    # Compare every clk_out period after clk_ok with the last clk periods
+    settled = np.median(periods[-3:])
+    out_rise = rising(t, record["clk_out"], vdd)
+    out_periods = np.diff(out_rise[out_rise >= t_ok])
+    if len(out_periods) < 4:
+        raise MeasureError(f"clk_out shows {len(out_periods)} whole periods after clk_ok, at least 4 are needed")
+    if t[-1] - out_rise[-1] > 1.5 * settled:
+        raise MeasureError(f"clk_out stalled, its last rising edge is {microseconds(t[-1] - out_rise[-1])} before the end")
+    figures["after_ok_pct"] = np.abs(out_periods - settled).max() / settled * 100
     return figures
 
 
@@ -492,7 +524,43 @@ def brownout(folder):
     return figures
 
 
-BENCHES = {"osc": osc, "drift": drift, "pd": pd, "wake": wake, "ramp": ramp, "supply": supply, "brownout": brownout}
+def step(folder):
+    record = read_record(folder / "step.dat", ("vdd", "clk"))
+    t, vdd = record["time"], record["vdd"]
+
+    # Find the steps as crossings of vdd's midpoint
+    low, high = vdd.min(), vdd.max()
+    if high - low < 0.1:
+        raise MeasureError(f"vdd spans {(high - low) * 1e3:.1f} mV, a step needs at least 100 mV")
+    times, levels = edges(t, (vdd - low) / (high - low), np.ones_like(t))
+    if len(times) < 2:
+        raise MeasureError(f"vdd steps {len(times)} times, at least 2 steps are needed")
+
+    # Give each whole period to the plateau in which it ends, so that the
+    # period in which a step falls counts against the new supply
+    rise = rising(t, record["clk"], vdd)
+    bounds = np.append(times, t[-1])
+    figures = {"step_pct": 0.0, "step_up_pct": 0.0, "step_down_pct": 0.0}
+    for number, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:]), start=1):
+        ends = (rise[1:] > start) & (rise[1:] <= stop)
+        periods = np.diff(rise)[ends]
+        if len(periods) < 8:
+            raise MeasureError(f"step {number}: clk shows {len(periods)} whole periods before the next step "
+                               "or the end, at least 8 are needed")
+        settled = np.median(periods[-5:])
+        last = rise[1:][ends][-1]
+        if stop - last > 1.5 * settled:
+            raise MeasureError(f"step {number}: clk stalled, its last rising edge is {microseconds(stop - last)} "
+                               f"before {'the end' if stop == t[-1] else 'the next step'}")
+        worst = np.abs(periods - settled).max() / settled * 100
+        label = "step_up_pct" if levels[number - 1] > 0 else "step_down_pct"
+        figures[label] = max(figures[label], worst)
+        figures["step_pct"] = max(figures["step_pct"], worst)
+    return figures
+
+
+BENCHES = {"osc": osc, "drift": drift, "pd": pd, "wake": wake, "ramp": ramp, "supply": supply, "brownout": brownout,
+           "step": step}
 
 
 def main(arguments):

@@ -18,10 +18,10 @@ from slato import measure  # noqa: E402
 WAKE = 0.701 - 0.1
 
 
-def wake_figures(early_edges, runts):
-    # Each of the four enables wakes 0.601 ms after its en rises
-    figures = {"wake_ms": WAKE, "early_edges": early_edges, "runts": runts}
-    figures.update({f"wake_{number}_ms": WAKE for number in range(1, 5)})
+def wake_figures(early_edges, runts, after_ok_pct=0.0, wake=WAKE):
+    # Each of the four enables wakes 0.601 ms after its en rises, unless told
+    figures = {"wake_ms": wake, "early_edges": early_edges, "runts": runts, "after_ok_pct": after_ok_pct}
+    figures.update({f"wake_{number}_ms": wake for number in range(1, 5)})
     return figures
 
 
@@ -58,13 +58,24 @@ FIGURES = [
     ("wake", "wake_gate_stays_open", wake_figures(0, 6)),
     ("wake", "wake_clk_out_stuck_high", wake_figures(0, 1)),
 
+    # clk_out periods of 103 us down to 100 us after clk_ok in every enable,
+    # whose clk_ok comes 0.325 ms after the first rise; and one period of
+    # 90 us in the second enable, whose 50 us low phase is also a runt
+    ("wake", "wake_after_ok_creeping", wake_figures(0, 0, 3.0, 0.526)),
+    ("wake", "wake_after_ok_short_period", wake_figures(0, 1, 10.0)),
+
     # vdd passes 1% at 0.11 ms; the settle points are 0.6 + 0.659 ms and 0.8 + 0.401 ms.
     # The first periods of 40 and 70 us give two short pulses of each level
     # before clk_ok, and a 5 us pulse after the release gives a short high
     # and a short low pulse.
-    ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11, "ok_periods": 4, "runts": 0}),
-    ("ramp", "ramp_settles_from_below", {"settle_ms": 1.201 - 0.11, "ok_periods": 4, "runts": 4}),
-    ("ramp", "ramp_pulse_before_bias", {"settle_ms": 0.8 - 0.11, "ok_periods": 4, "runts": 2}),
+    # The first clk_out periods after clk_ok are 101 us and 97 us against a
+    # settled 100 us.
+    ("ramp", "ramp_settles_from_above", {"settle_ms": 1.259 - 0.11, "ok_periods": 4, "runts": 0, "after_ok_pct": 1.0}),
+    ("ramp", "ramp_settles_from_below", {"settle_ms": 1.201 - 0.11, "ok_periods": 4, "runts": 4, "after_ok_pct": 3.0}),
+    ("ramp", "ramp_pulse_before_bias", {"settle_ms": 0.8 - 0.11, "ok_periods": 4, "runts": 2, "after_ok_pct": 0.0}),
+    # A 90 us period from 1.6 ms, after clk_ok, moves the settle point past it
+    ("ramp", "ramp_after_ok_short_period", {"settle_ms": 1.69 - 0.11, "ok_periods": 4, "runts": 0,
+                                            "after_ok_pct": 10.0}),
 
     # 10.2, 10.0 and 9.8 kHz, and 9.9, 10.0 and 10.3 kHz
     ("supply", "supply_fastest_low", {"span_pct": 4.0, "f_1v6_khz": 10.2, "f_1v8_khz": 10.0, "f_2v0_khz": 9.8}),
@@ -77,6 +88,12 @@ FIGURES = [
     # A period that spans the dip by chance is not an undisturbed clock when
     # the periods after it are off; the settle point follows the 110 us period
     ("brownout", "brownout_dip_edge_in_step", {"dip_recover_ms": 1.053 + 0.39 - (1.051 + 0.5 / 1.4e3), "pull_recover_ms": 3.63 - 3.32}),
+
+    # Settled periods of 100 us at 1.6 V and 98 us at 2.0 V, with 99 us for
+    # the period in which each step falls
+    ("step", "step_clean", {"step_pct": 100 / 98, "step_up_pct": 100 / 98, "step_down_pct": 1.0}),
+    ("step", "step_long_after_up", {"step_pct": 10.0, "step_up_pct": 10.0, "step_down_pct": 1.0}),
+    ("step", "step_short_after_down", {"step_pct": 10.0, "step_up_pct": 100 / 98, "step_down_pct": 10.0}),
 ]
 
 # Cases that must print no figure, with a part of the error
@@ -115,10 +132,16 @@ FAILURES = [
     ("brownout", "brownout_slower_after_dip", "dip holds 0 periods after the settle point"),
     ("brownout", "brownout_no_pull", "never pulled"),
     ("brownout", "brownout_pull_undisturbed", "pull: clk runs on undisturbed through it"),
+    ("wake", "wake_after_ok_truncated", "truncated"),
+    ("ramp", "ramp_after_ok_truncated", "truncated"),
+    ("step", "step_one_step", "vdd steps 1 times"),
+    ("step", "step_short_plateau", "step 1: clk shows 7 whole periods"),
+    ("step", "step_stalled", "step 2: clk stalled"),
+    ("step", "step_truncated", "truncated"),
 ]
 
 RECORDS = {"osc": "osc.dat", "drift": "drift_0.dat", "pd": "pd.dat", "wake": "wake.dat", "ramp": "ramp.dat",
-           "supply": "supply_1v6.dat", "brownout": "brownout.dat"}
+           "supply": "supply_1v6.dat", "brownout": "brownout.dat", "step": "step.dat"}
 
 
 def run(*arguments, env=None):
@@ -157,7 +180,7 @@ def test_command_figures(bench, case, expected):
         if isinstance(value, int):
             assert figures[name] == str(value), name
         else:
-            assert float(figures[name]) == pytest.approx(value, rel=1e-5), name
+            assert float(figures[name]) == pytest.approx(value, rel=1e-5, abs=1e-9), name
 
 
 @pytest.mark.parametrize("bench, case, fragment", FAILURES, ids=[row[1] for row in FAILURES])
@@ -175,7 +198,7 @@ def test_function_figures(bench, case, expected):
         if isinstance(value, int):
             assert type(figures[name]) is int and figures[name] == value, name
         else:
-            assert figures[name] == pytest.approx(value, rel=1e-6), name
+            assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
 
 
 @pytest.mark.parametrize("bench, case, fragment", FAILURES, ids=[row[1] for row in FAILURES])

@@ -192,12 +192,13 @@ def pd_cases():
 WAKE_GAPS = (10e-9, 1 * US, 100 * US)
 
 
-def wake_cycle(out_changes=None, disable_period=12, ok=True, extra=()):
-    # clk rises every 100 us from 0.3 ms with 40 us high. clk_ok rises 1 us after
-    # the rise that ends the fourth period, and the gate opens on the next fall.
-    # Times count from the cycle's own start, 0.1 ms before its enable.
-    period, high, lag = 100 * US, 40 * US, 0.2 * US
-    rises = rises_from(0.3 * MS, [period] * 20)
+def wake_cycle(out_changes=None, disable_period=12, ok=True, extra=(), periods=None):
+    # clk rises every 100 us from 0.3 ms with 40 us high, unless periods are
+    # given. clk_ok rises 1 us after the rise that ends the fourth period, and
+    # the gate opens on the next fall. Times count from the cycle's own start,
+    # 0.1 ms before its enable.
+    high, lag = 40 * US, 0.2 * US
+    rises = rises_from(0.3 * MS, [100 * US] * 20 if periods is None else periods)
     t_dis = rises[disable_period] + 10 * US
     t_close = rises[disable_period] + high
     if out_changes is None:
@@ -211,7 +212,7 @@ def wake_cycle(out_changes=None, disable_period=12, ok=True, extra=()):
 
 
 def wake_record(case, out_changes=None, disable_period=12, end=1.9 * MS, ok=True, extra=(), start_high=False,
-                enables=4, faulty=None, every=False):
+                enables=4, faulty=None, every=False, periods=None):
     # Three clean enables, each ended by a disable in a high phase, are
     # followed by the case's own; each re-enable comes one gap after the
     # gate closes. faulty moves the case's own enable to that place, and
@@ -221,7 +222,7 @@ def wake_record(case, out_changes=None, disable_period=12, end=1.9 * MS, ok=True
     offset = 0.0
     for number in range(1, enables + 1):
         if number == faulty or every:
-            cycle, t_close = wake_cycle(out_changes, disable_period, ok, extra)
+            cycle, t_close = wake_cycle(out_changes, disable_period, ok, extra, periods)
         else:
             cycle, t_close = wake_cycle()
         last = number == enables
@@ -303,13 +304,29 @@ def wake_cases():
     wake_record("wake_en_never_falls", disable_period=19)
     wake_record("wake_ends_before_close", end=1.53 * MS)
 
+    # Clocks off their settled period after clk_ok: one that creeps in from
+    # 3% slow in every enable, and one with a single period 10% short in the
+    # second enable. The short period's low phase also counts as a runt.
+    creeping = [60 * US, 80 * US, 90 * US, 95 * US, 104 * US, 103 * US, 102 * US, 101 * US] + [100 * US] * 12
+    creeping_record = wake_record("wake_after_ok_creeping", periods=creeping, every=True)
+    short = [100 * US] * 7 + [90 * US] + [100 * US] * 12
+    wake_record("wake_after_ok_short_period", periods=short, faulty=2)
+
+    # Cut mid-row
+    text = creeping_record.read_text()
+    (output / "wake_after_ok_truncated").mkdir()
+    path = output / "wake_after_ok_truncated" / "wake.dat"
+    path.write_text(text[:2 * len(text) // 3])
+    print(f"wrote wake_after_ok_truncated/wake.dat ({path.stat().st_size} bytes)")
+
 
 # Supply ramp records
 
 def ramp_record(case, periods, first=0.6 * MS, end=3.2 * MS, extra=(), ok=True):
     # vdd ramps from 0.1 ms to 1.1 ms and rst_n is released as it passes
     # 1.2 V. clk is high for 40% of each period, and clk_ok rises 1 us after
-    # the fifth rising edge of clk after the release.
+    # the fifth rising edge of clk after the release. clk_out follows clk
+    # 0.2 us late from the first rise after clk_ok.
     vdd_points = [(0.0, 0.0), (0.1 * MS, 0.0), (1.1 * MS, VDD)]
     release = 0.1 * MS + 1.2 / VDD * MS
     rst_points = [(0.0, 0.0), (release, 0.0), (release + EDGE, 1.2), (1.1 * MS, VDD)]
@@ -319,10 +336,13 @@ def ramp_record(case, periods, first=0.6 * MS, end=3.2 * MS, extra=(), ok=True):
                      + list(extra))
     counted = [moment for moment, level in changes if level > 0 and moment > release]
     ok_changes = [(counted[4] + 1 * US, 1.0)] if ok else []
-    t = grid(end, vdd_points, rst_points, steps(changes), steps(ok_changes))
+    out_changes = [(moment + 0.2 * US, level) for moment, level in changes if ok and moment > counted[4] + 1 * US]
+    if out_changes and out_changes[0][1] == 0.0:
+        out_changes = out_changes[1:]
+    t = grid(end, vdd_points, rst_points, steps(changes), steps(ok_changes), steps(out_changes))
     vdd = sample(vdd_points, t)
-    write(case, "ramp.dat", t, {"vdd": vdd, "rst_n": sample(rst_points, t), "clk": logic(t, vdd, changes),
-                                "clk_ok": logic(t, vdd, ok_changes)})
+    return write(case, "ramp.dat", t, {"vdd": vdd, "rst_n": sample(rst_points, t), "clk": logic(t, vdd, changes),
+                                       "clk_out": logic(t, vdd, out_changes), "clk_ok": logic(t, vdd, ok_changes)})
 
 
 def ramp_cases():
@@ -338,6 +358,17 @@ def ramp_cases():
     # A 5 us pulse on clk after the reset's release, taken as a period
     ramp_record("ramp_pulse_before_bias", steady, first=0.8 * MS, extra=[(0.775 * MS, 1.0), (0.78 * MS, 0.0)])
     ramp_record("ramp_no_clk_ok", steady, ok=False)
+
+    # One period 10% short after clk_ok
+    short = [100 * US] * 8 + [90 * US] + [100 * US] * 21
+    short_record = ramp_record("ramp_after_ok_short_period", short, first=0.8 * MS)
+
+    # Cut mid-row
+    text = short_record.read_text()
+    (output / "ramp_after_ok_truncated").mkdir()
+    path = output / "ramp_after_ok_truncated" / "ramp.dat"
+    path.write_text(text[:2 * len(text) // 3])
+    print(f"wrote ramp_after_ok_truncated/ramp.dat ({path.stat().st_size} bytes)")
 
 
 # Supply span records
@@ -394,6 +425,58 @@ def brownout_cases():
     # A pull that reaches no node leaves clk running through it
     brownout_record("brownout_pull_undisturbed", settling, [100 * US] * 30,
                     through=rises_from(1.2 * MS, settling + [100 * US] * 30))
+
+
+# Supply step records
+
+def step_record(case, changes=None, end=4.5 * MS, stop=None, odd=None):
+    # vdd steps from 1.6 V to 2.0 V in 10 us centred on 1.5 ms and back centred
+    # on 3.0 ms. clk runs at 100 us from 0.35 ms at 1.6 V and at 98 us at 2.0 V,
+    # and the period in which a step falls lasts 99 us. odd gives a period
+    # its own length by its count after a step: {(step, count): length}.
+    # The clock stops at stop.
+    if changes is None:
+        changes = [(1.5 * MS, 2.0), (3.0 * MS, 1.6)]
+    points, level = [(0.0, 1.6)], 1.6
+    for moment, new in changes:
+        points += [(moment - 5 * US, level), (moment + 5 * US, new)]
+        level = new
+    odd = odd or {}
+    rises = [0.35 * MS]
+    while rises[-1] < min(end, stop or end):
+        rise = rises[-1]
+        passed = [moment for moment, _ in changes if moment <= rise]
+        level = changes[len(passed) - 1][1] if passed else 1.6
+        period = 100 * US if level < 1.8 else 98 * US
+        if any(rise < moment < rise + period for moment, _ in changes):
+            period = 99 * US
+        count = sum(1 for later in rises if passed and later > passed[-1])
+        period = odd.get((len(passed), count), period)
+        rises.append(rise + period)
+    rises = [rise for rise in rises if rise < min(end, stop or end) - 50 * US]
+    clk_changes = clock(rises, 40 * US)
+    t = grid(end, points, steps(clk_changes))
+    vdd = sample(points, t)
+    return write(case, "step.dat", t, {"vdd": vdd, "clk": logic(t, vdd, clk_changes)})
+
+
+def step_cases():
+    clean = step_record("step_clean")
+
+    # The second period that starts after the step up 10% long, and the
+    # second after the step down 10% short
+    step_record("step_long_after_up", odd={(1, 2): 1.1 * 98 * US})
+    step_record("step_short_after_down", odd={(2, 2): 0.9 * 100 * US})
+
+    # Records that must fail
+    step_record("step_one_step", changes=[(1.5 * MS, 2.0)])
+    step_record("step_short_plateau", changes=[(1.5 * MS, 2.0), (2.2 * MS, 1.6)])
+    step_record("step_stalled", stop=4.0 * MS)
+    text = clean.read_text()
+    (output / "step_truncated").mkdir()
+    path = output / "step_truncated" / "step.dat"
+    path.write_text(text[:len(text) // 2])
+    print(f"wrote step_truncated/step.dat ({path.stat().st_size} bytes)")
 
 
 # Period jitter records
@@ -458,6 +541,7 @@ def main(folder):
     ramp_cases()
     supply_cases()
     brownout_cases()
+    step_cases()
     jitter_cases()
 
 
