@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,7 @@ class Corner:
             if not path.exists():
                 raise ModelError(f"{path} is missing")
         self.check_netlist()
+        (self.folder / "times.log").unlink(missing_ok=True)
 
     def check_netlist(self):
         # Find the core and its timing capacitor on ramp
@@ -77,12 +79,17 @@ class Corner:
         log = self.folder / f"{name}.log"
         deck.write_text(text)
         print(f"running {deck.name}", flush=True)
+        start = time.monotonic()
         with log.open("w") as output:
             try:
                 result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
                                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             except OSError as error:
                 raise ModelError(f"ngspice cannot run: {error}") from None
+
+        # Log each deck's run time beside the records, to keep the printed lines as they are
+        with (self.folder / "times.log").open("a") as times:
+            times.write(f"{deck.name} {time.monotonic() - start:.1f} s\n")
         report = log.read_text(errors="replace")
         if result.returncode:
             raise ModelError(f"ngspice exited with {result.returncode} on {deck.name}, see {log.name}")
@@ -295,8 +302,9 @@ def switching_delays(corner, parameters):
 
 def settled_state(corner, name, lines):
     # Run the held circuit from power-down until the bias has settled, and
-    # keep every node at the end
-    commands = [f"tran 1u {SETTLE:.9g} {SETTLE - 2e-6:.9g}", "set filetype=ascii", f"write {name}.raw"]
+    # keep every node at the end. Give the largest step, because ngspice
+    # otherwise takes a fiftieth of the saved span (40 ns) for the whole run.
+    commands = [f"tran 1u {SETTLE:.9g} {SETTLE - 2e-6:.9g} 1u", "set filetype=ascii", f"write {name}.raw"]
     corner.run(name, corner.deck(f"SLATO model: {name}", [enable(), *lines, ".control", *commands, ".endc"]),
                [f"{name}.raw"])
 
