@@ -233,7 +233,7 @@ async def disable_in_high_phase(dut):
         await bench.cycles(6)
         await bench.set("clk_raw", 1, after=PERIOD - HIGH)
         await bench.set("en", 0, after=offset)
-        bench.expect("en low in the high phase", osc_en=1, clk_ok=1, clk_out=1)
+        bench.expect("en low in the high phase", osc_en=1, clk_ok=0, clk_out=1)
         await bench.set("clk_raw", 0, at=bench.now() + HIGH - offset)
         bench.expect("the falling edge after en low", osc_en=0, clk_ok=0, clk_out=0)
     bench.finish()
@@ -260,7 +260,8 @@ async def re_enable(dut):
     bench.finish()
 
 
-# en glitches inside a high phase are ignored
+# en glitches inside a high phase leave clk_out alone
+# clk_ok follows en low for the glitch's width and comes back with it.
 @cocotb.test()
 async def glitch_in_high_phase(dut):
     bench = Bench(dut, "glitch_in_high_phase")
@@ -268,6 +269,7 @@ async def glitch_in_high_phase(dut):
     for start, width in ((1, 10), (10 * US, 10), (10 * US, 1 * US), (5 * US, 40 * US), (HIGH - 11, 10)):
         await bench.set("clk_raw", 1, after=PERIOD - HIGH)
         await bench.set("en", 0, after=start)
+        bench.expect("en low in the high phase", osc_en=1, clk_ok=0, clk_out=1)
         await bench.set("en", 1, after=width)
         bench.expect("glitch in the high phase", osc_en=1, clk_ok=1, clk_out=1)
         await bench.set("clk_raw", 0, at=bench.now() + HIGH - start - width)
@@ -315,7 +317,7 @@ async def stopped_low(dut):
     bench.finish()
 
 
-# clk_raw stopped high: en low waits for the falling edge
+# clk_raw stopped high: clk_ok falls at once, the gate waits for the falling edge
 # A stopped high level cannot be told from a high phase, so the pulse is
 # kept whole and the macro stays powered until clk_raw falls or rst_n.
 @cocotb.test()
@@ -325,9 +327,26 @@ async def stopped_high(dut):
     await bench.cycles(3)
     await bench.set("clk_raw", 1, after=PERIOD - HIGH)
     await bench.set("en", 0, after=1 * MS)
-    bench.expect("en low over a clock stopped high", osc_en=1, clk_ok=1, clk_out=1)
+    bench.expect("en low over a clock stopped high", osc_en=1, clk_ok=0, clk_out=1)
     await bench.set("clk_raw", 0, after=1 * MS)
     bench.expect("the clock falls again", osc_en=0, clk_ok=0, clk_out=0)
+
+    # Enable again once the clock has moved, and count afresh
+    await bench.set("en", 1, after=10 * US)
+    await bench.wake(reset=False)
+    await bench.cycles(3)
+
+    # en falls and rises again over a clock stopped high, then the clock moves
+    # again and keeps running with the gate open
+    await bench.set("clk_raw", 1, after=PERIOD - HIGH)
+    await bench.set("en", 0, after=1 * MS)
+    bench.expect("en low over a clock stopped high", osc_en=1, clk_ok=0, clk_out=1)
+    await bench.set("en", 1, after=100 * US)
+    bench.expect("en high again over a clock stopped high", osc_en=1, clk_ok=1, clk_out=1)
+    await bench.set("clk_raw", 0, after=1 * MS)
+    bench.expect("the clock falls again with en high", osc_en=1, clk_ok=1, clk_out=0)
+    await bench.cycles(2)
+    bench.expect("the clock running again", osc_en=1, clk_ok=1, clk_out=0)
 
     # Recover by rst_n while still stopped high
     await bench.wake()

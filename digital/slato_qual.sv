@@ -12,6 +12,7 @@ module slato_qual (
 );
 
     logic [2:0] periods;
+    logic       counted;
     logic       gate;
     logic       clear_n;
     logic       gate_clear_n;
@@ -20,24 +21,30 @@ module slato_qual (
     assign osc_en  = en | gate;
     assign clear_n = rst_n & osc_en;
 
-    // Count four whole periods, then flag clk_ok
-    // The first rising edge after enable only starts period one, so clk_ok
-    // rises on the fifth.
+    // Count four whole periods
+    // The first rising edge after enable only starts period one, so the count
+    // is done on the fifth.
     always_ff @(posedge clk_raw or negedge clear_n) begin
         if (!clear_n) begin
             periods <= 3'd0;
-            clk_ok  <= 1'b0;
+            counted <= 1'b0;
         end else if (periods != 3'd4) begin
             periods <= periods + 3'd1;
         end else begin
-            clk_ok <= 1'b1;
+            counted <= 1'b1;
         end
     end
+
+    // Drop clk_ok at once on en low
+    // A clock stopped high gives no falling edge to close the gate, so
+    // clk_ok is masked rather than cleared. The count survives an en glitch
+    // in a high phase, and clk_ok comes back with en.
+    assign clk_ok = counted & en;
 
     // Close the gate at once on en low in the low phase
     // No pulse can be cut while clk_raw is low, and a clock stopped low gives
     // no falling edge, so this clear powers the macro down there. A clock
-    // stopped high cannot be told from a high phase, so en low waits for
+    // stopped high cannot be told from a high phase, so the gate waits for
     // clk_raw to fall and the last pulse stays whole. The macro stays powered
     // meanwhile, so its start-up can bring the clock back, and rst_n clears
     // the gate otherwise. osc_en is left out of the clear because it would
@@ -46,13 +53,13 @@ module slato_qual (
 
     // Open and close the gate on clk_raw's falling edge
     // A disable in the high phase closes the gate on the next falling edge,
-    // so the last pulse stays whole and an en glitch within a high phase is
-    // ignored.
+    // so the last pulse stays whole and an en glitch within a high phase
+    // leaves clk_out alone.
     always_ff @(negedge clk_raw or negedge gate_clear_n) begin
         if (!gate_clear_n)
             gate <= 1'b0;
         else
-            gate <= en & clk_ok;
+            gate <= en & counted;
     end
 
     assign clk_out = clk_raw & gate;

@@ -31,7 +31,7 @@ class Qualifier:
         self.rst_n = rst_n
         self.clk_raw = clk_raw
         self.periods = None
-        self.clk_ok = None
+        self.counted = None
         self.gate = None
         self.settle()
 
@@ -42,6 +42,11 @@ class Qualifier:
     @property
     def clk_out(self):
         return both(self.clk_raw, self.gate)
+
+    # clk_ok is the count masked by en, so it falls at once on en low
+    @property
+    def clk_ok(self):
+        return both(self.counted, self.en)
 
     def outputs(self):
         return {name: getattr(self, name) for name in self.OUTPUTS}
@@ -55,21 +60,21 @@ class Qualifier:
         setattr(self, name, value)
 
         # Count periods on clk_raw's rising edge
-        # Edge one starts period one, so clk_ok is set on edge five.
+        # Edge one starts period one, so the count is done on edge five.
         if name == "clk_raw" and before == 0:
             counting = both(self.rst_n, self.osc_en)
             if counting == 1 and self.periods is not None:
                 if self.periods < self.PERIODS:
                     self.periods += 1
                 else:
-                    self.clk_ok = 1
+                    self.counted = 1
             elif counting != 0:
                 self.periods = None
-                self.clk_ok = None
+                self.counted = None
 
         # Sample en into the gate on clk_raw's falling edge
         if name == "clk_raw" and before == 1:
-            self.gate = both(self.en, self.clk_ok)
+            self.gate = both(self.en, self.counted)
 
         self.settle()
         return self.outputs()
@@ -82,13 +87,13 @@ class Qualifier:
         elif gate_kept is None and self.gate != 0:
             self.gate = None
 
-        # Clear the counter and clk_ok on rst_n low or osc_en low
+        # Clear the counter on rst_n low or osc_en low
         counting = both(self.rst_n, self.osc_en)
         if counting == 0:
             self.periods = 0
-            self.clk_ok = 0
+            self.counted = 0
         elif counting is None:
             if self.periods != 0:
                 self.periods = None
-            if self.clk_ok != 0:
-                self.clk_ok = None
+            if self.counted != 0:
+                self.counted = None

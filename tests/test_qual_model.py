@@ -18,9 +18,16 @@ def clock(model, cycles):
 
 def test_unknown_until_reset():
     model = Qualifier(en=0, clk_raw=1)
-    assert model.outputs() == {"osc_en": None, "clk_out": None, "clk_ok": None}
+    assert model.outputs() == {"osc_en": None, "clk_out": None, "clk_ok": 0}
     model.set("rst_n", 0)
     assert model.outputs() == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
+
+
+def test_unknown_until_reset_with_en_high():
+    model = Qualifier(en=1, clk_raw=1)
+    assert model.outputs() == {"osc_en": 1, "clk_out": None, "clk_ok": None}
+    model.set("rst_n", 0)
+    assert model.outputs() == {"osc_en": 1, "clk_out": 0, "clk_ok": 0}
 
 
 def test_clk_ok_on_the_fifth_rising_edge():
@@ -43,16 +50,16 @@ def test_disable_in_a_high_phase_waits_for_the_falling_edge():
     model = awake()
     clock(model, 6)
     model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
+    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
     assert model.set("clk_raw", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
 
 
-def test_glitch_in_a_high_phase_is_ignored():
+def test_glitch_in_a_high_phase_leaves_clk_out_alone():
     model = awake()
     clock(model, 6)
     model.set("clk_raw", 1)
-    model.set("en", 0)
-    model.set("en", 1)
+    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    assert model.set("en", 1) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
     model.set("clk_raw", 0)
     assert model.set("clk_raw", 1) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
 
@@ -69,5 +76,25 @@ def test_clock_stopped_high_keeps_the_pulse_until_it_falls_or_reset():
     model = awake()
     clock(model, 6)
     model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
+    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
     assert model.set("rst_n", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
+
+
+def test_clock_stopped_high_drops_clk_ok_and_recovers():
+    model = awake()
+    clock(model, 6)
+    model.set("clk_raw", 1)
+    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+
+    # The clock moves again, its falling edge powers down, and a new enable counts afresh
+    assert model.set("clk_raw", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
+    model.set("en", 1)
+    clock(model, 4)
+    assert model.set("clk_raw", 1)["clk_ok"] == 1
+
+
+def test_clock_stopped_high_before_clk_ok_powers_down():
+    model = awake()
+    clock(model, 2)
+    model.set("clk_raw", 1)
+    assert model.set("en", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
