@@ -27,7 +27,7 @@ Bclk_scaled clk_scaled 0 V = v(clk) / max(v(vdd), 0.3)
 alevel [vdd rst_n] [en_bit rst_n_bit] slato_level
 asense [clk_scaled] [clk_bit] slato_sense
 aqualifier [en_bit rst_n_bit clk_bit] [osc_en_bit clk_out_bit clk_ok_bit] slato_qual_vvp
-adrive [clk_ok_bit] [clk_ok] slato_drive
+adrive [clk_out_bit clk_ok_bit] [clk_out clk_ok] slato_drive
 
 * Load clk with four kit inputs
 xload1 clk 0 0 vdig vdig load1 sky130_fd_sc_hd__inv_1
@@ -36,13 +36,13 @@ xload3 clk 0 0 vdig vdig load3 sky130_fd_sc_hd__inv_1
 xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
 
 .control
-save vdd rst_n clk clk_ok
+save vdd rst_n clk clk_out clk_ok
 tran 0.1u 3.2m
 
 * Write the record
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat vdd rst_n clk clk_ok
+wrdata ramp.dat vdd rst_n clk clk_out clk_ok
 .endc
 
 .end

@@ -13,8 +13,9 @@ Vreset rst_n 0 PWL(0 0 5u 0 5.001u {vdd})
 * The qualifier is wrapped with the bench's sequence in one simulation,
 * because only one Icarus d_cosim instance can run in an ngspice run. The
 * XSPICE buffers time the disable 10 us after the sixth rising edge of clk
-* after clk_ok, inside the high phase at any frequency up to 16 kHz, and the
-* three re-enables 10 ns, 1 us and 100 us after osc_en falls.
+* after clk_ok (the twentieth for the last enable), inside the high phase at
+* any frequency up to 16 kHz, and the three re-enables 10 ns, 1 us and 100 us
+* after osc_en falls.
 Vstart start 0 PWL(0 0 10u 0 10.001u {vdd})
 .model slato_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model slato_sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/slato_wake_sequence.vvp"]
@@ -50,9 +51,12 @@ xload2 clk 0 0 vdig vdig load2 sky130_fd_sc_hd__inv_1
 xload3 clk 0 0 vdig vdig load3 sky130_fd_sc_hd__inv_1
 xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
 
+* Run long enough for the slowest clock (6 kHz, 167 us) and the wake row
+* (1.2 ms): 4 wakes, 38 periods after clk_ok, one more period each to close
+* the gate and 0.1 ms of gaps come to 11.9 ms, and 12.5 ms leaves margin.
 .control
 save vdd en rst_n clk clk_out clk_ok
-tran 0.1u 9m
+tran 0.1u 12.5m
 
 * Write the record
 set wr_singlescale

@@ -45,10 +45,11 @@ module slato_wake_sequence (
         started = 1'b1;
     end
 
+    // Hold the last enable for 20 edges, so that the record ends on a settled clock
     always @(posedge level[5])
         if (en && clk_ok && !hold) begin
             edges = edges + 1;
-            if (edges == 6)
+            if (edges == (wake == 3 ? 20 : 6))
                 hold = 1'b1;
         end
 
