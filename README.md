@@ -87,7 +87,7 @@ open items, with their reasons and best figures, are listed in
 | en | in | Enable from the sleep domain; the qualifier turns it into osc_en |
 | rst_n | in | Power-on reset of the sleep domain, clears the qualifier |
 | clk_out | out | Qualified clock, low until the first whole period after clk_ok |
-| clk_ok | out | High from the rising edge that ends the fourth whole period |
+| clk_ok | out | High from the rising edge that ends the fourth whole period, low at once when en falls |
 
 ## Running it
 
