@@ -53,9 +53,9 @@ settled period of a plateau is the median of its last five periods.
 The figure fails with no output when vdd spans under 100 mV, steps fewer
 than two times, a plateau holds fewer than eight whole periods, clk stalls
 (its last edge more than 1.5 settled periods before the next step or the
-end), or the record is truncated or garbled. The deck itself
-(benches/step.sp) and its bench entry are not part of this work, so the
-figure has been run on the synthetic cases only.
+end), or the record is truncated or garbled. The deck (benches/step.sp) and
+its bench entry are not on this branch, so the figure has been run on the
+synthetic cases in tests/cases only.
 
 ## Qualifier with a stopped clock
 
