@@ -111,6 +111,8 @@ core, with the kit cells and slato_buf as schematics.
 |---|---|---|
 | wake: after_ok_pct | 4.9451% (worst in the re-enable after 10 ns, 104.01 us against a settled 99.11 us; 2.92%, 0.49% and 0.77% in the other enables) | wake, tt, commit 00ae01b |
 | wake: wake_ms, early_edges, runts | 0.69649 ms, 0, 0 (wake_1 to wake_4: 0.58485, 0.49945, 0.69649, 0.683 ms) | wake, tt, commit 00ae01b |
+| wake: after_ok_pct | 3.3447% (worst again in the re-enable after 10 ns, 118.35 us against a settled 114.52 us; 0.61%, 0.52% and 0.41% in the other enables) | wake, ss_1v6_0c, commit 00ae01b |
+| wake: wake_ms, early_edges, runts | 0.92139 ms, 0, 0 (wake_1 to wake_4: 0.79064, 0.54609, 0.92139, 0.92016 ms); the last disable came at 7.83 ms of the 12.5 ms record | wake, ss_1v6_0c, commit 00ae01b |
 | ramp: after_ok_pct | 2.2155% (101.25 us against a settled 99.05 us, clk_ok at 1.024 ms) | ramp, tt, commit 00ae01b |
 | ramp: settle_ms, ok_periods, runts | 1.1047 ms, 4, 7 | ramp, tt, commit 00ae01b |
 | ramp: after_ok_pct | 18.116% (the first clk_out period 67.27 us against a settled 82.15 us, clk_ok at 0.783 ms; the periods creep up to it over nine periods) | ramp, ff_2v0_70c, commit 00ae01b |
@@ -141,9 +143,9 @@ jitter_discharge_ns 98.072, tran_jitter_pct 0.060419.
 The before times are taken from the files' times (one-second steps), the
 after times from times.log. Other runs shared the machine in both (the flow
 beside part of the second), so a deck's time can vary by tens of percent
-between them. The wake bench took 750 s and the ramp bench 241 s at tt, and
-the ramp bench 369 s at ff_2v0_70c, with a load average of 7 to 9 on the 8
-cores.
+between them. The wake bench took 750 s at tt and 701 s at ss_1v6_0c, and
+the ramp bench 241 s at tt and 369 s at ff_2v0_70c, with a load average of 7
+to 9 on the 8 cores.
 
 after_ok_pct is over 5% in the ramp at ff_2v0_70c, so finding F8 stays open
 there. The wake bench's worst, 4.9% at tt, is the re-enable after 10 ns.
