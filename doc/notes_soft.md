@@ -87,6 +87,11 @@ falling and rising again over a clock stopped high. The random sequences run
 as before. The planted logic slip (tests/faults/qual_count_slip.patch) was
 rebased onto the renamed flop and is still caught.
 
+The flow still meets its rows (figures below). The worst hold path is still
+the removal check from en through clear_n, now onto the flop counted, at the
+fast corner. clk_ok now has a path from en that passes no flop, and the flow
+times it from the input budget of en to the output budget of clk_ok.
+
 ## Model bench run time
 
 At tt on the extracted core the model bench took 564 s, and the two settle
