@@ -127,8 +127,12 @@ core, with the kit cells and slato_buf as schematics.
 | flow: violations, setup_slack_ns, hold_slack_ns, area_um2 | 0, 18747.3, 0.156711, 399.133 | `python3 flow/run_flow.py`, commit 150f528 |
 | model, before: f_model_khz, f_tran_khz, err_pct, jitter_pct | 10.155, 10.086, 0.67537, 0.18184 | model, tt, commit cfdb57a, 564 s |
 | model, after: f_model_khz, f_tran_khz, err_pct, jitter_pct | 10.155, 10.086, 0.67537, 0.18184 | model, tt, commit 3a055d2, 344 s |
+| model, before: f_model_khz, f_tran_khz, err_pct, jitter_pct | 8.7265, 8.7289, 0.028438, 0.18684 | model, ss_1v6_0c, a copy of commit 863c490 with slato/model.py of commit cfdb57a, 575 s |
+| model, after: f_model_khz, f_tran_khz, err_pct, jitter_pct | 8.7265, 8.7289, 0.028438, 0.18684 | model, ss_1v6_0c, commit 863c490, 344 s |
 
-Every other figure the model printed was the same in both runs: v_h 0.81222,
+At ss_1v6_0c too every printed figure was the same in both runs, and the two
+settle runs went from 121 s and 131 s to 11.9 s and 10.4 s. At tt every other
+figure the model printed was the same in both runs: v_h 0.81222,
 v_l 0.35555, i_c_na 19.754, i_d_na 18.094, c_pf 1.5043, c_charge_pf 1.4925,
 c_discharge_pf 1.5151, t_r_us 13.017, t_f_us 12.718, jitter_charge_ns 80.999,
 jitter_discharge_ns 98.072, tran_jitter_pct 0.060419.
