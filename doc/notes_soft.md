@@ -68,7 +68,7 @@ clk_ok is now the counter's flag masked by en (`clk_ok = counted & en`), so
 it falls at once on en low at any level of clk_raw. The gate still closes on
 the next falling edge, osc_en (en | gate) keeps the macro powered until then,
 and its start-up can bring the clock back. That falling edge then powers the
-macro down and clears the count. Nothing else in the qualifier changed.
+macro down and clears the count. The counter and the gate work as before.
 
 An en glitch now reaches clk_ok:
 
@@ -100,7 +100,7 @@ only the last 2 us and gave no largest step, so ngspice took a fiftieth of
 the saved span (40 ns) as its largest step for the whole 1.5 ms. Both runs now
 give 1 us as the largest step, as the other decks do, and take 10 s and 8 s.
 The printed figures did not change in any digit. The ramp-capacitance deck
-took 83 to 86 s here (four core copies to 1.56 ms at 1 us), not the longest
+took 83 to 93 s here at tt and ss_1v6_0c (four core copies to 1.56 ms at 1 us), not the longest
 deck. The oscillator run (0.1 us steps over 2.5 ms) is now the longest, and it
 was left as it is because its step sets f_tran and tran_jitter_pct.
 
