@@ -32,7 +32,7 @@ $(BUILD):
 clean:
 	rm -f $(BUILD)/slato_qual_cosim.vvp $(BUILD)/slato_wake_sequence.vvp
 
-.PHONY: typical test schmitt crossings
+.PHONY: typical test schmitt crossings ramps
 
 # Make the Python environment
 $(VENV)/.installed: requirements.txt
@@ -61,6 +61,11 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*_mim.*\)"/\1/p' signoff/crossings.to
 crossings: cosim layout
 	signoff sim signoff/crossings.toml iref schmitt osc --corner $(CROSSINGS) --samples 0 \
 	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
+
+# Start from supply ramps of 10 us and 10 ms as well as the row's 1 ms
+ramps: cosim layout $(VENV)/.installed
+	signoff sim signoff/slato.toml ramp --corner tt,ss_1v6_0c,ff_2v0_70c --at ramp_time=10u,10m \
+	  --out $(BUILD)/ramps | tee $(BUILD)/ramps.txt
 
 # Sweep the Schmitt alone over the supply at the typical corner
 schmitt:

@@ -1,17 +1,21 @@
 SLATO ramp bench
 .param vdd=1.8
+.param ramp_time=1m
+.csparam stop={max(ramp_time + 2.2m, 3.2m)}
 .include $ROOT/analog/slato_analog.sp
 
 * Ramp both supplies together from 0 V
-Vdd vdd 0 PWL(0 0 1m {vdd})
-Vdig vdig 0 PWL(0 0 1m {vdd})
+* The ramp row takes 1 ms; make ramps runs 10 us and 10 ms as well. The record
+* runs 2.2 ms past the ramp, and at least the 3 ms that the figure needs.
+Vdd vdd 0 PWL(0 0 {ramp_time} {vdd})
+Vdig vdig 0 PWL(0 0 {ramp_time} {vdd})
 
 * Enable the macro from the ramp itself through a kit buffer on the same ramp
 xenable vdd 0 0 vdd vdd en_macro sky130_fd_sc_hd__buf_1
 xanalog vdd 0 en_macro clk slato_analog
 
 * Release the reset as VDD passes 1.2 V, then let it follow VDD
-Vreset rst_n 0 PWL(0 0 {1.2m/vdd} 0 {1.2m/vdd + 1n} 1.2 1m {vdd})
+Vreset rst_n 0 PWL(0 0 {1.2*ramp_time/vdd} 0 {1.2*ramp_time/vdd + 1n} 1.2 {ramp_time} {vdd})
 
 * Run the qualifier in Icarus for clk_ok, with its en tied to the ramp
 * osc_en is left unused here, since the enable above comes from VDD.
@@ -37,7 +41,7 @@ xload4 clk 0 0 vdig vdig load4 sky130_fd_sc_hd__inv_1
 
 .control
 save vdd rst_n clk clk_out clk_ok
-tran 0.1u 3.2m
+tran 0.1u $&stop
 
 * Write the record
 set wr_singlescale
