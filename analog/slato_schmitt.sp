@@ -8,12 +8,6 @@
 XPtop mid_p in ptop ptop sky130_fd_pr__pfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 nf=1 $ wide, so the stack carries a unit at V_H even at 1.6 V
 XPbot out in mid_p mid_p sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ sets V_L against XPfp, 4 um^2
 
-* top clamp, one weak V_SG above the ramp
-* Without it ptop and out sat at vdd while the output was high, and their droop
-* from there before the Schmitt regenerated at V_H grew with the supply. The
-* drain is on enb, which is high in power-down, so the clamp draws nothing there.
-XPclamp enb in ptop ptop sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ about 1/46 of the stack, so it yields to the stack and the trip still comes at one unit
-
 * nfet stack, sunk into ilimn
 XNtop out in mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ sets V_H against XNfn, 2 um^2
 XNbot mid_n in nbot vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ strong enough for the boost at V_H

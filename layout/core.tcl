@@ -59,9 +59,9 @@ set plan {
     {row restart_r {xiref/xmsur_* xiref/xmsuy_*} 3 2}
     {shelf}
     {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpstarve xramp/xpbinv xramp/xpbstarve}}
-    {row boost_n {xbank/xnls xramp/xnbinv xramp/xnoscb xramp/xnbstarve}}
+    {row boost_n {xbank/xnls xbank/xnlc xramp/xnbinv xramp/xnoscb xramp/xnbstarve}}
     {row schmitt_p {xschmitt/xpbot xschmitt/xpfb}}
-    {row schmitt_top {xschmitt/xptop xschmitt/xpclamp}}
+    {row schmitt_top {xschmitt/xptop xbank/xplc}}
     {row follower_n {xbank/xnfn}}
     {row follower_p {xbank/xpfp}}
     {row limit_p_switch {xbank/xpls xbank/xpoffl}}
