@@ -1,5 +1,5 @@
 * SLATO mirror bank
-.subckt slato_bank vdd vss en enb iin ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb
+.subckt slato_bank vdd vss en enb iin ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb ramp
 * iin and vbp are joined in slato_core, so the input unit is a plain diode.
 * The input has no cascode: one biased from vpc latched the bank off (see the
 * design notes), and the outputs' cascodes keep their V_DS nearly constant
@@ -50,13 +50,13 @@ XNl ilimn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 XNlb nlb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 as=3.48 ad=3.48 ps=24.58 pd=24.58 nf=1 $ boost, three units at the unit length
 XNls ilimn oscb nlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ boost switch, on while osc is low
 
-* top limit clamp, one weak pfet V_SG above fbh
+* top limit clamp, one weak pfet V_SG above the ramp
 * Without it ilimp and the Schmitt output sat at vdd while the output was high,
-* and their droop from there before the trip at V_H grew with the supply. fbh
-* lies near V_H, so the clamp and the pfet stack see about the same V_SG at the
-* trip and the far stronger stack takes the current over. en cuts the clamp in
-* power-down, where XPoffl holds ilimp at vdd and fbh is at vss.
-XPlc plc fbh ilimp ilimp sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ about 1/46 of the stack, so it yields at the trip
+* and their droop from there before the trip at V_H grew with the supply. The
+* clamp and the pfet stack see about the same V_SG, so the far stronger stack
+* takes the current over at the trip. en cuts the clamp in power-down, where
+* XPoffl holds ilimp at vdd and the ramp is at vss.
+XPlc plc ramp ilimp ilimp sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ about 1/46 of the stack, so it yields at the trip
 XNlc plc en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, long for leakage
 
 * rail levels, fbl one nfet V_GS and fbh a pfet V_SG less an nfet V_GS above it

@@ -8,7 +8,7 @@
 
 * the reference sinks I_ref from the bank's input, which is the vbp node
 Xiref vdd vss en enb vbp slato_iref
-Xbank vdd vss en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb slato_bank
+Xbank vdd vss en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb ramp slato_bank
 Xramp vdd vss enb ichg idis vbp vbn sch osc oscb ramp armb slato_ramp
 Xschmitt vdd vss enb ramp sch ilimp ilimn vfbn vfbp slato_schmitt
 .ends slato_core

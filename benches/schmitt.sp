@@ -16,7 +16,7 @@ Xenbuf en_drive 0 0 vdig vdig en sky130_fd_sc_hd__buf_1
 * bias chain and Schmitt, loaded by its loop inverter and switches; the swept
 * source holds the ramp node, so the loop is open
 Xiref vdd 0 en enb vbp slato_iref
-Xbank vdd 0 en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb slato_bank
+Xbank vdd 0 en enb vbp ichg idis ilimp ilimn vfbn vfbp vbp vbn oscb ramp slato_bank
 Xschmitt vdd 0 enb ramp sch ilimp ilimn vfbn vfbp slato_schmitt
 Xramp vdd 0 enb ichg idis vbp vbn sch osc oscb ramp armb slato_ramp
 
