@@ -22,9 +22,9 @@ Xramp vdd 0 enb ichg idis vbp vbn sch osc oscb ramp armb slato_ramp
 
 * input: 1 V/ms up to the supply and back, after the bias has settled
 * The trip points are read where the loop inverter's output osc crosses
-* mid-supply, because the bank's top limit clamp holds sch's high level below
-* the supply. They are taken from 0.5 ms, after any step of osc while the bias
-* starts
+* mid-supply, because the bank's top limit clamp holds sch's high level one
+* V_SG above the ramp, under mid-supply while the ramp is low. They are taken
+* from 0.5 ms, after any step of osc while the bias starts
 Vin ramp 0 pwl(0 0 0.5m 0 {0.5m + supply*1m} {supply} {0.5m + 2*supply*1m} 0)
 
 .control

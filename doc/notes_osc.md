@@ -10,16 +10,26 @@ the output sit at vdd while the output is high, and their droop before the
 trip at V_H grows with the supply (12.3% span on the extracted core at tt).
 
 The clamp now lives in slato_bank as XPlc, a 0.42/2 um pfet from ilimp with
-its gate on fbh and its well on ilimp, in series with XNlc, an nfet switch on
-en that cuts it in power-down, where XPoffl holds ilimp at vdd and fbh is at
-vss. fbh lies near V_H (0.76 V against a V_H of 0.79 V at tt), so at the trip
-the clamp and the far stronger pfet stack see about the same V_SG and the
-stack takes the current over, as with the old gate on the ramp. The same
-gate was the second row of the table in "Schmitt output clamped below the
-supply" (fbh, 0.42/2 um). slato_schmitt now holds the two stacks, the
-feedback pair and XNoff on its own node nbot, and sinks no current into enb.
-XPlc sits in the schmitt_top row beside XPtop, which shares its well net, and
-XNlc in the boost_n row.
+its gate on the ramp and its well on ilimp, in series with XNlc, an nfet
+switch on en that cuts it in power-down, where XPoffl holds ilimp at vdd and
+the ramp is at vss. The bank takes the ramp as a new port for this gate.
+slato_schmitt now holds the two stacks, the feedback pair and XNoff on its own
+node nbot, and sinks no current into enb. XPlc sits in the schmitt_top row
+beside XPtop, which shares its well net, and XNlc in the boost_n row.
+
+The first version gated XPlc from fbh, which lies near V_H (0.76 V against a
+V_H of 0.79 V at tt), so that the bank needed no new port. It met the supply
+span (2.69% at tt, 3.62% at ss_1v6_0c, extracted), but the wake bench at tt
+failed its own check on the second enable, which comes 38 us after a
+disable. clk_out ran a period of 104.4 us against a median of 99.0 us for
+clk (5.5%, the check allows 5%), because the periods after the restart
+settle from 112 us over about 500 us and clk_ok came one period earlier
+into that tail than before. The design with the clamp in the Schmitt gave
+104.0 us against 99.5 us (4.5%) in the same run. A 0.42/4 um clamp on fbh
+failed the same way (105.3 us against 100.0 us). With the gate on the ramp
+the wake bench passes at tt (0.69 ms, no early edge, no runt), so that gate
+was kept. The slow settling after a short disable comes from the reference,
+and this check has little margin at tt with either clamp.
 
 ## Supply steps move the period through the reference
 
