@@ -343,12 +343,12 @@ XMSOD ka ko vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 * current is gone, and at tt and ss, 1.6 V, 0 C the loop then crept back for
 * more than a millisecond with the restart's sense s, slowed by MCS, still
 * above its trip. bh keeps the supply's level from before the dip; once vdd
-* falls a low pfet threshold under it, MBP lifts bd to bh, and MBA, MBB and MBG
+* falls a short pfet's threshold under it, MBP lifts bd to bh, and MBA, MBB and MBG
 * empty a, b and g as a power-down would, so the loop starts again through
 * MSUT as from power-down when the supply returns. Running, bh sits 0.2 to
 * 0.35 V under vdd, MBP is off and bd is at vss.
 XMBH bh bh vdd bh sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ diode-connected in its own well on bh: charges bh to 0.2 to 0.35 V under vdd through the well's junction and lets nothing flow back when vdd falls
-XMBP bd vdd bh bh sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low-threshold pfet, on once vdd lies about 0.6 V under bh: bh sits only 0.2 to 0.35 V under vdd, and a standard pfet, at 0.8 V under bh in a dip at ss, 1.6 V, 0 C, lifted bd by 0.44 V in 50 us; shares bh's well
+XMBP bd vdd bh bh sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ minimum length for its lower threshold: about 1 uA at 0.8 V under bh at ss, 0 C (a 1/1 um device gave 2.5 nA and lifted bd by only 0.44 V in a 50 us dip); bh sits 0.2 to 0.35 V under vdd when running, so it stays off; shares bh's well
 XMCBH vss bh vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on bh, so that the gates on bd take little of its charge when MBP turns on
 XMBL bd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ S unit: empties bd within a microsecond of the supply's return and is too weak at 0.4 V to hold it against MBP
 XMBA a bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ empties a (3.7 pF) within a few us of the dip's start; long, as MCLA
