@@ -246,6 +246,87 @@ positive feedback stays near 0.3 to 0.4.
 | sf_1v6_0c_mimlow | −0.347 | 0.74 | 63 kHz, 8° |
 | fs_2v0_0c_mimhigh | −0.318 | 0.86 | above 1 MHz |
 
+## Settling
+
+The start-up has to hand the loop over close to its operating point, because
+the loop returns to that point slowly. This section gives the loop's poles,
+its large-signal gain and the charge a kick must deliver, at tt, 1.8 V, 27 C.
+
+Node capacitances and conductances come from an AC run of the whole block at
+its operating point (a 0.430 V, b 0.963 V, g 0.268 V, p 0.956 V, I_ref
+5.03 nA). A 1 A AC current is injected into each node in turn, and the 4 x 4
+admittance is read at 10 Hz for the conductances and at 1 kHz for the
+capacitances. Only the diagonal terms are listed; the poles use the whole
+matrices.
+
+| Node | Capacitance (pF) | Own conductance (nS) | Set by |
+|---|---|---|---|
+| a | 2.23 | 137 | gates of Q10 and Q2, the source of Q11 |
+| b | 3.48 | 34.8 | MCB, gates of Q11, Q11O and Q3 |
+| g | 2.22 | 42.1 | gates of Q9, MCG, Q3's source |
+| p | 0.77 | 45.6 | gates of MP1 and MP2 |
+
+The gate capacitances are those of devices in weak inversion, well under
+Cox times the gate area. The matrices give two pole pairs:
+
+| Pair | Poles | Time constant | Damping ratio |
+|---|---|---|---|
+| Fast | -10.3 +/- 3.5j kHz | 15.5 us | 0.95 |
+| Slow | -1.07 +/- 0.93j kHz | 149 us | 0.75 |
+
+The slow pair sets the settling. The loop's own positive feedback (0.37 at
+low frequency, see Compensation) cancels part of every node's restoring
+conductance, so what is left to pull the loop back is about 0.63 of
+nanosiemens acting on picofarads. Moving any one node's capacitance by
++/-1.5 pF, or adding a capacitor between two nodes, keeps the slow time
+constant between 120 and 250 us in the same linear model, so the damping
+capacitors cannot make the loop settle within a few oscillator periods.
+MCB stays at about 1.6 pF: 3.1 pF brings the slow pair close to critical
+damping in the linear model, but made the kick's overshoot larger in the
+transient.
+
+Broken at Q9C's drain and driven with a current I_in into p, the loop
+returns Q9's own current I_9 = F(I_in). The operating point is where the two
+are equal:
+
+| I_in (nA) | 0.1 | 0.5 | 1.0 | 2.0 | 2.5 | 3.0 | 5.0 | 8.0 | 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| I_9 (nA) | 0.26 | 0.97 | 1.57 | 2.29 | 2.50 | 2.66 | 2.90 | 2.71 | 2.21 |
+| g (V) | 0.183 | 0.232 | 0.250 | 0.264 | 0.268 | 0.270 | 0.273 | 0.270 | 0.262 |
+
+Below the operating point the loop gain is 1.1 to 3, so the loop climbs by
+itself, but its rate scales with its current and the last 20% take longest.
+Released from points of this curve, the loop came within 3% of its final
+current 559, 405, 285, 205 and 410 us later from 40, 60, 80, 120 and 200% of
+it. A start-up must therefore leave every node on this curve and within
+about 20% of the final current, and the kick's overshoot must be avoided
+rather than damped.
+
+The charge that brings the nodes from power-down to their operating levels
+is about 5.6 pC:
+
+| Node | Swing | Charge |
+|---|---|---|
+| a | 0 to 0.43 V | 0.96 pC |
+| b | 0 to 0.96 V | 3.35 pC |
+| g | 0 to 0.27 V | 0.59 pC |
+| p | 1.8 to 0.96 V | 0.65 pC |
+
+The three loop branches carry 7.5 nA, so the loop alone would take 0.75 ms
+even at its final current, and far longer from the small currents of a
+start. A kick that lands the loop within 100 us must deliver about 56 nA on
+average, ten times I_ref, and stop with the loop within about 20% of its final current.
+
+Note that F is flat near the operating point: g stays within 23 mV while
+I_in runs from 1 to 12 nA. With a kick into p, MP2, Q3, Q2 and Q10 all carry
+I_in, so any two copies of their currents stand in the same ratio during a
+kick as at the operating point, and only Q9 tells the two states apart. A
+stop at a set fraction of the final current therefore needs a second current
+of known size, which nfet_01v8 and pfet_01v8 give only through strong
+inversion or leakage, each spanning several times over the corners. The
+start-up described next stops on the charge of node a instead, and its
+overshoot is open (see Not run).
+
 ## Start-up and power-down
 
 The kick pulls p down through MSUI and the limiter MSUL, so MP1 and MP2 charge
@@ -353,9 +434,11 @@ against a weak nfet cannot raise past vdd less a pfet threshold. A dip is
 now met by a reset of its own. MBH, a diode-connected 0.5/2 um pfet in its
 own well on bh, charges bh (MCBH, 4/4 um, about 0.14 pF) to about 0.2 V
 under vdd through the well's junction, and nothing flows back when vdd
-falls. MBP (1/1 um, gate vdd, source and well on bh) turns on once vdd lies
-a pfet threshold under bh, so only in a dip of about a volt or more, and
-lifts bd to bh; MBA, MBB and MBG (0.5/2 um, as the power-down clamps) empty
+falls. MBP (a standard pfet of 2/0.15 um, gate vdd, source and well on bh)
+turns on once vdd lies a short pfet's threshold under bh, so only in a dip
+of about a volt or more, and lifts bd to bh. Its minimum length gives it
+about 1 uA at 0.8 V of gate drive at ss, 1.6 V, 0 C, where a 1/1 um device
+carries 2.5 nA and missed the dip (1.57 ms); MBA, MBB and MBG (0.5/2 um, as the power-down clamps) empty
 a, b and g within a few microseconds. When the supply returns, MBL (one S
 unit, gate vdd) empties bd within a microsecond, and the loop starts through
 MSUT as from power-down. bh holds 1.2 V at the end of a 50 us dip at tt and
