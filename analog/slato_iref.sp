@@ -97,9 +97,9 @@ XMQ2_4_13 mq2_4_12 a mq2_4_13 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0
 XMQ2_4_14 mq2_4_13 a mq2_4_14 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
 XMQ2_4_15 mq2_4_14 a mq2_4_15 vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
 XMQ2_4_16 mq2_4_15 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ Q2 unit
-XMQ11_1_1 d b mq11_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ output device, 8 strings of 2 S units (0.5 um x 20 um), 160 um2; Q3's unit, so their corner shifts cancel; strings 1 and 2 take their current from MSUD, so it can be sensed
+XMQ11_1_1 vdd b mq11_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ output device, 8 strings of 2 S units (0.5 um x 20 um), 160 um2; Q3's unit, so their corner shifts cancel
 XMQ11_1_2 mq11_1_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
-XMQ11_2_1 d b mq11_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
+XMQ11_2_1 vdd b mq11_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_2_2 mq11_2_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_3_1 vdd b mq11_3_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
 XMQ11_3_2 mq11_3_1 b a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ Q11 unit
@@ -245,8 +245,8 @@ XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.
 
 * kick the loop while its current is missing
 * MSUT lifts k while b sits low under p. MSUP then holds k and MSUI pulls p down
-* until the sensed Wilson current outweighs MSUP's share of the kick. MSUT misses
-* a loop left half charged, so the restart below compares currents instead.
+* until the sensed Wilson current outweighs MSUP's share of the kick. A pull on
+* b lets MSUT fire again, and a supply dip is first emptied by the dip reset.
 XMSUT_1 k b msut_1_1 p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well tied to p, which lowers that threshold
 XMSUT_2 msut_1_1 b p p sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUT unit
 XMSUB_1 k b kc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ opens the sense only with b up, because a keeps its charge after a disturbance
@@ -284,65 +284,35 @@ XMSUL_23 msul_1_22 vdd msul_1_23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145
 XMSUL_24 msul_1_23 vdd su vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUL unit
 XMSUS su ens vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cuts the kick in power-down
 
-* restart a loop whose Wilson current falls behind node a
-* After a supply dip or a pull on b, a and g keep their charge while b and p
-* settle lower, so the loop creeps for milliseconds with every current at a few
-* percent. The Wilson current then carries 0.2 to 0.6 of Q10's, which never
-* happens while the loop starts or runs, and MSUJ kicks through the same limiter.
-XMSUD_1 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ diode for a quarter of the Wilson current; wide, so Q11's strings keep their headroom at 1.6 V
-XMSUD_2 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUD unit
-XMSUE_1 s d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ copies MSUD's current onto s
-XMSUE_2 s d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ MSUE unit
-XMSUR_1_1 s a msur_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of Q10 at about 1/6, so s falls once the Wilson current drops under about 0.7 of Q10's
-XMSUR_1_2 msur_1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
-XMSUR_2_1 s a msur_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
-XMSUR_2_2 msur_2 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
-XMSUR_3_1 s a msur_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
-XMSUR_3_2 msur_3 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUR unit
-XMSUG r1 g vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ copy of Q9 at about 1/4 in series: a high state with g low and the kick on cannot hold s down
-XMSUH s ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ holds s high in power-down, where both copies are off
-XMSUV k2 s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ inverts s; far stronger than MSUW, so k2 rises once s falls under 0.72 to 0.82 V at 1.6 V, 70 C, while s sits within tens of mV of vdd when the loop runs
-XMSUW_1 k2 s msuw_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ inverts s; 2 S units in series, weak
-XMSUW_2 msuw_1 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUW unit
-XMCS vss s vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ about 0.14 pF on s: holds s low through the return of a dipped supply, which the pfet junctions on s otherwise couple up past the trip
-XMSUX s k2 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ while the kick runs, adds MSUY to the pull on s, so the kick lasts until the Wilson current is well above Q10's
-XMSUY_1 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ copy of Q10 at about 1/4
-XMSUY_2 x1 a r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSUY unit
-XMSUJ p k2 sul vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ pulls p down while k2 is high, through MSUL and MSUS
-
 * empty node a at the start of each kick
 * A pull on b or a supply dip leaves a charged while the loop's current is gone,
 * and MSUC, reading a, then ended the kick with the loop at a fifth of its
 * current, which crept back over more than a millisecond at 1.6 V, 70 C. When k
-* or k2 rises past an nfet threshold, MSON or MSOM pulls ko down against the
-* weak MSOP string, over about a microsecond, and MSOA or MSOB empties a through
-* MSOD meanwhile, so every kick starts as from power-down, where a is empty. ko
-* comes back only once both kicks are under an nfet threshold, where MSOA and
-* MSOB are off too: an inverter on k with a pfet pull-up recharged ko while k
-* was still falling, emptied a at the end of the kick, and raised the start-up
-* overshoot to twelve times the final current at ff, 2.0 V, 70 C (extracted).
-* Running, k and k2 sit at vss and nothing here conducts; in power-down MSOP_1
-* is off and MSOE holds ko at vss.
-XMSOP_1 ko enb msop_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 pfet S units in series: a weak pull-up that either pull-down overcomes; the first is cut in power-down, where k sits at vdd
+* rises past an nfet threshold, MSON pulls ko down against the weak MSOP string,
+* over about a microsecond, and MSOA empties a through MSOD meanwhile, so every
+* kick starts as from power-down, where a is empty. ko comes back only once k is
+* under an nfet threshold, where MSOA is off too: an inverter on k with a pfet
+* pull-up recharged ko while k was still falling, emptied a at the end of the
+* kick, and raised the start-up overshoot to twelve times the final current at
+* ff, 2.0 V, 70 C (extracted). Running, k sits at vss and nothing here conducts;
+* in power-down MSOP_1 is off and MSOE holds ko at vss.
+XMSOP_1 ko enb msop_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 4 pfet S units in series: a weak pull-up that MSON overcomes; the first is cut in power-down, where k sits at vdd
 XMSOP_2 msop_1 vss msop_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
 XMSOP_3 msop_2 vss msop_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
 XMSOP_4 msop_3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOP unit
 XMSON ko k kl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ twice MSOA by aspect ratio, so ko comes back only where MSOA is well under its threshold; small, since MSUT lifts k with a few nA and a 0.5/4 um MSON there delayed the kick's end and raised the start-up overshoot
 XMSOL_1 kl vdd msol_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 2 S units in series limit MSON, so ko falls over about a microsecond
 XMSOL_2 msol_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOL unit
-XMSOM_1 ko k2 msom_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ 2 S units in series, as MSON with MSOL, for the restart
-XMSOM_2 msom_1 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ MSOM unit
-XMSOC vss ko vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on ko: sets the pulse length with MSOL and MSOM
+XMSOC vss ko vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1 $ about 0.55 pF on ko: sets the pulse length with MSOL
 XMSOE ko enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ empties ko within the enable stretch, so that a re-enable 10 ns after a disable starts as from a long power-down and MSOA does not hold a down while the kick runs
 XMSOA a k ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ empties a (about 3.7 pF) within a microsecond; 1 um long, so it leaks little off a at 70 C and adds little load to k
-XMSOB a k2 ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ as MSOA, for the restart
 XMSOD ka ko vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ ends the emptying when ko falls; wide, never the limit
 
 * empty the loop in a supply dip
 * A dip of the supply to 0.4 V leaves a, b and g charged while the loop's
 * current is gone, and at tt and ss, 1.6 V, 0 C the loop then crept back for
-* more than a millisecond with the restart's sense s, slowed by MCS, still
-* above its trip. bh keeps the supply's level from before the dip; once vdd
+* more than a millisecond, because p - b stays under MSUT's threshold there
+* and a's charge reads as current. bh keeps the supply's level from before the dip; once vdd
 * falls a short pfet's threshold under it, MBP lifts bd to bh, and MBA, MBB and MBG
 * empty a, b and g as a power-down would, so the loop starts again through
 * MSUT as from power-down when the supply returns. Running, bh sits 0.2 to

@@ -43,20 +43,18 @@ set plan {
     {shelf}
     {centroid q9 {xiref/xmq9_*} 3}
     {shelf}
-    {row limiter {xiref/xmsul_* xiref/xminvn_* xiref/xmsol_* xiref/xmsom_* xiref/xmsuw_*} 6 6}
+    {row limiter {xiref/xmsul_* xiref/xminvn_* xiref/xmsol_*} 6 6}
     {shelf}
     {centroid mirror {xiref/xmp1_* xiref/xmp2_*} 2 2}
     {centroid bank_p {xbank/xpc[0-9] xbank/xpin xbank/xpn}}
     {shelf}
     {row bank_p_bias {xbank/xpbp xbank/xpbn xbank/xpfh xbank/xpnc xbank/xpoffb}}
-    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp xiref/xmensp xiref/xmsuh xiref/xmsuv}}
+    {row startup_p {xiref/xmsup_* xiref/xmclp xiref/xminvp xiref/xmensp}}
     {row arm_p {xramp/xparm xramp/xparmb xramp/xcarmb}}
     {row arm_n {xramp/xnrst xramp/xnarm xramp/xnarmb xramp/xcarm}}
     {row oneshot_p {xiref/xmsop_*} 2 2}
-    {row oneshot_n {xiref/xmson xiref/xmsoc xiref/xmsoe xiref/xmsoa xiref/xmsob xiref/xmsod xiref/xmcs}}
+    {row oneshot_n {xiref/xmson xiref/xmsoc xiref/xmsoe xiref/xmsoa xiref/xmsod}}
     {row startup_t {xiref/xmsut_*} 1 2}
-    {row restart_p {xiref/xmsud_* xiref/xmsue_*}}
-    {row restart_r {xiref/xmsur_* xiref/xmsuy_*} 3 2}
     {shelf}
     {row loop_p {xramp/xpinv xramp/xpsw xbank/xpcc xramp/xpstarve xramp/xpbinv xramp/xpbstarve}}
     {row boost_n {xbank/xnls xramp/xnbinv xramp/xnoscb xramp/xnbstarve}}
@@ -70,7 +68,7 @@ set plan {
     {row loop_n {xschmitt/xnfb xschmitt/xntop xschmitt/xnbot xschmitt/xnoff xramp/xninv xramp/xnsw xramp/xnclamp xramp/xnosc xbank/xndc xramp/xnstarve xramp/xnset}}
     {centroid limit_n {xbank/xnl xbank/xnlb}}
     {shelf}
-    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsuj xiref/xmsus xiref/xmensn xiref/xmcen xiref/xmsux xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_* xiref/xmsug}}
+    {row startup_n {xiref/xmq9c xiref/xmsui xiref/xmsus xiref/xmensn xiref/xmcen xiref/xmcla xiref/xmclb xiref/xmclg xiref/xmcg xiref/xmcb_*}}
     {row bank_n_bias {xbank/xnbp xbank/xnbn? xbank/xnnc xbank/xnfh xbank/xnoff? xbank/xnfl}}
     {row dip_p {xiref/xmbh xiref/xmbp}}
     {row dip_n {xiref/xmcbh xiref/xmbl xiref/xmba xiref/xmbb xiref/xmbg}}

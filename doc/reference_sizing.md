@@ -357,7 +357,7 @@ lets it fall through four S units in series, with MCEN (8/8 um, about
 clamp on enb on for about 0.6 us at tt, long enough for p, a, b and g to
 reach their rails, and the reference goes through a whole power-down and
 restart. MENS inverts enb into
-ens, which gates MCLP, MSUS and MSUH, so the pfet clamp and the kick's cut
+ens, which gates MCLP and MSUS, so the pfet clamp and the kick's cut
 follow the same stretched signal. With the 0.5/2 um inverter of the first
 cut and MCLP on en, a 10 ns pulse left the loop at about a fifth of its
 current, from which it crept back over a millisecond (design notes, Short
@@ -382,70 +382,57 @@ times the final current and decays over 200 to 400 us, so t_start (within
 kick lowers the peak but delays the start, because the kick first has to
 discharge the 288 um² of MP1 and MP2 on p.
 
-After a brown-out (VDD at 0.4 V for 50 us) the loop is left half charged:
-b near 0.7 V, a near 0.37 V and p near 1.2 V, with every branch at a few
-percent of its current. p − b is then below a pfet threshold, so MSUT does
-not fire, and the gated sense still reads the charge on a as current. A
-second trigger catches that state. Two of Q11's strings feed a pfet diode
-(MSUD), whose mirror (MSUE) pulls s up with a quarter of the Wilson current,
-while MSUR, about 1/6 of Q10 on a, pulls s down. s falls when the Wilson
-current drops under about 0.7 of Q10's, which happens only while a
-discharges through its own diode. The inverter MSUV and MSUW then drives k2,
-and MSUJ kicks through MSUL and MSUS. MSUX and MSUY hold the kick until the
-Wilson current is well above Q10's, MSUG (a copy of Q9 in series) stops a
-high state with g low from holding s down, and MSUH holds s at vdd in
-power-down. With it the block draws 8.68 nA at tt, about 1.2 nA above the
-three loop branches. The sizing runs are in the design notes (Restart after
-a supply dip).
+A pull on b or a supply dip leaves a charged while the loop's current is
+gone, and MSUC would read that charge as current and end the kick with the
+loop at about a fifth of its current. Every kick therefore empties a first.
+When k passes an nfet threshold, MSON (with the two S units MSOL) pulls ko
+down against MSOP, four pfet S units in series, and MSOC (8/8 um, about
+0.55 pF) makes that fall last about a microsecond. Meanwhile MSOA (gate k)
+empties a through MSOD. ko comes back only once k is under an nfet
+threshold, and MSON is twice MSOA by aspect ratio, so MSOA is well off by
+then. A clean enable, where k stays at vdd from power-down, never opens
+MSOD. A version that recharged ko through a pfet gated by k turned on while
+k was still a volt high, emptied a at the end of the kick, and ran the first
+periods at 7 to 16 us at ff, 2.0 V, 70 C on the extracted core. MSON is
+small because MSUT lifts k with a few nA. In power-down MSOP_1 is cut by
+enb, where k sits at vdd, and MSOE empties ko, so a re-enable 10 ns after a
+disable meets the same one-shot state as an enable from a long power-down.
+Running, k sits at vss and the one-shot draws nothing.
 
-Both kicks then met a loop that still held charge on a: MSUC read that
-charge as current and ended the kick with the loop at about a fifth of its
-current, which crept back over more than a millisecond at 1.6 V, 70 C. Each
-kick now empties a first. When k or k2 passes an nfet threshold, MSON (with
-the two S units MSOL) or MSOM (two S units) pulls ko down against MSOP, four
-pfet S units in series, and MSOC (8/8 um, about 0.55 pF) makes that fall
-last about a microsecond. Meanwhile MSOA (gate k) or MSOB (gate k2) empties a
-through MSOD. ko comes back only once both kicks are under an nfet
-threshold, and MSON is twice MSOA by aspect ratio, so MSOA is well off
-by then. Every kick thus starts as from power-down, where a is already
-empty, and a clean enable, where k stays at vdd from power-down, never opens
-MSOD. Two earlier versions recharged ko through a pfet gated by k, which
-turned on while k was still a volt high: at ff, 2.0 V, 70 C on the extracted
-core that emptied a at the end of the kick and the first periods ran at 7 to
-16 us. MSON is small because MSUT lifts k with a few nA: with 0.5/4 um
-devices on k the kick ended later and the start-up overshoot rose from 3.0 to
-3.6 times the final current at tt. In power-down MSOP_1 is cut by enb, where
-k sits at vdd, and MSOE empties ko, so a re-enable 10 ns after a disable
-meets the same one-shot state as an enable from a long power-down; running,
-k and k2 sit at vss and the one-shot draws nothing.
+After a supply dip to 0.4 V the loop is left half charged (b near 0.7 V, a
+near 0.37 V, p near 1.2 V), p − b stays under MSUT's threshold, and the
+loop creeps for more than a millisecond. The dip has a reset of its own. MBH,
+a diode-connected 0.5/2 um pfet in its own well on bh, charges bh (MCBH,
+8/8 um, about 0.55 pF) to 0.2 to 0.35 V under vdd through the well's
+junction, and nothing flows back when vdd falls. MBP (a standard pfet of
+2/0.15 um, gate vdd, source and well on bh) turns on once vdd lies a short
+pfet's threshold under bh, so only in a dip of about a volt or more, and
+lifts bd to bh. Its minimum length gives it about 1 uA at 0.8 V of gate
+drive at ss, 1.6 V, 0 C, where a 1/1 um device carries 2.5 nA and missed
+the dip (1.57 ms). MBA, MBB and MBG (0.5/2 um, as the power-down clamps)
+then empty a, b and g within a few microseconds. When the supply returns,
+MBL (one S unit, gate vdd) empties bd within a microsecond, and the loop
+starts through MSUT as from power-down. Running, MBP is off and bd sits at
+vss, so the reset draws nothing and does not act on a ramp or a step of the
+supply within its range.
 
-After a supply dip on the extracted core, the pfet junctions on s coupled s
-up past the restart inverter's trip as the supply returned, although the
-Wilson current stayed near 0.7 of Q10's, and the loop crept back. MCS
-(4/4 um, about 0.14 pF) holds s low through the return, and the inverter now
-trips at 0.72 to 0.82 V at 1.6 V over the 70 C corners (MSUV 2/1 um against two S units for MSUW, a DC sweep of the pair alone; 0.59 to 0.68 V before), while
-s sits within tens of mV of vdd when the loop runs. The runs are in the
-design notes (Kick ended on the charge left on node a).
+An earlier version also had a restart comparator, which kicked through a
+second gate (k2) whenever the Wilson current fell under 0.7 of Q10's. With
+the one-shot and the dip reset in place the block recovers without it, so it
+was removed with its 25 devices. The block bench
+(schematic) then still recovers from the pull on b, the dip, the three
+re-enables and the supply ramp at tt, ss_1v6_0c, ff_2v0_70c and
+ss_1v6_70c_mimlow:
 
-With the one-shot in, a dip to 0.4 V at tt and at ss, 1.6 V, 0 C still left
-the loop creeping for 1.4 and 1.6 ms: s, slowed by MCS and coupled down with
-the supply, sat at 0.87 to 0.89 V, above the inverter's trip, which a pfet
-against a weak nfet cannot raise past vdd less a pfet threshold. A dip is
-now met by a reset of its own. MBH, a diode-connected 0.5/2 um pfet in its
-own well on bh, charges bh (MCBH, 4/4 um, about 0.14 pF) to about 0.2 V
-under vdd through the well's junction, and nothing flows back when vdd
-falls. MBP (a standard pfet of 2/0.15 um, gate vdd, source and well on bh)
-turns on once vdd lies a short pfet's threshold under bh, so only in a dip
-of about a volt or more, and lifts bd to bh. Its minimum length gives it
-about 1 uA at 0.8 V of gate drive at ss, 1.6 V, 0 C, where a 1/1 um device
-carries 2.5 nA and missed the dip (1.57 ms); MBA, MBB and MBG (0.5/2 um, as the power-down clamps) empty
-a, b and g within a few microseconds. When the supply returns, MBL (one S
-unit, gate vdd) empties bd within a microsecond, and the loop starts through
-MSUT as from power-down. bh holds 1.2 V at the end of a 50 us dip at tt and
-0.96 V at ff, 2.0 V, 70 C. Running, MBP is off and bd sits at vss, so the
-reset draws nothing and does not act on a ramp or a step of the supply
-within its range. The runs are in the design notes (Supply dip at tt and ss,
-1.6 V, 0 C).
+| Corner | I_ref (nA) | Block current (nA) | Pull back within 10% (us) | Dip back within 10% (us) | 10 ns re-enable back (us) |
+|---|---|---|---|---|---|
+| tt | 4.979 | 8.28 | 231 | 190 | 354 |
+| ss_1v6_0c | 4.548 | 7.76 | 292 | 175 | 484 |
+| ff_2v0_70c | 5.309 | 9.11 | 218 | 243 | 221 |
+| ss_1v6_70c_mimlow | 4.415 | 7.30 | 390 | 414 | 247 |
+
+The block current fell from 8.69 to 8.28 nA at tt. I_ref fell by about 1%,
+because Q11's first two strings now take their drain from vdd again.
 
 ## Results
 
