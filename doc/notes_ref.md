@@ -25,6 +25,27 @@ brownout`) every brown-out row is met:
 
 The pd bench at ff_2v0_70c gives 1.75 nA (1.53 nA with the lvt device).
 
+## Restart comparator removed
+
+The restart comparator (MSUD, MSUE, MSUR, MSUG, MSUH, MSUV, MSUW, MCS, MSUX,
+MSUY and MSUJ, with MSOM and MSOB in the one-shot) kicked through k2 when the
+Wilson current fell under 0.7 of Q10's. It was added for the half-charged
+state after a supply dip, before the one-shot and the dip reset existed. With
+both in place, a copy of the block without it (scratch copy of
+`benches/iref.sp`, schematic) recovers from every disturbance of the bench:
+
+| Corner | Pull back within 10% (us) | Dip back (us) | 10 ns re-enable back (us) | 1 us | 100 us | Block current (nA) |
+|---|---|---|---|---|---|---|
+| tt | 231 | 190 | 354 | 330 | 203 | 8.28 (8.69 before) |
+| ss_1v6_0c | 292 | 175 | 484 | 452 | 178 | 7.76 |
+| ff_2v0_70c | 218 | 243 | 221 | 227 | 258 | 9.11 |
+| ss_1v6_70c_mimlow | 390 | 414 | 247 | 297 | 435 | 7.30 |
+
+Every current 1 ms after its event lies within 0.5% of I_ref. The comparator
+and its 25 devices were removed, which also takes 0.41 nA off the block at tt
+and one shelf off the core (135 x 274.2 um from 135 x 287.4 um). I_ref fell
+by 1.0%, because Q11's first two strings take their drain from vdd again.
+
 ## Kick overshoot and slow settling (finding F8), not fixed
 
 The loop was linearised at its operating point (tt, 1.8 V, 27 C, the block
@@ -50,8 +71,8 @@ current of known size, which the specification's devices give only through
 strong inversion or leakage, each spanning a factor of several over the
 corners.
 
-Attempts, each a scratch copy of the block (schematic, the start deck of
-`build/scratch/blk`: enable at 10 us, a 10 ns disable at 1.2 ms). The figure
+Attempts, each a scratch copy of the block in a scratch deck (schematic, the
+bench's load, enable at 10 us, a 10 ns disable at 1.2 ms). The figure
 is the largest deviation of iout from its final value later than 300 us
 after the enable, then after the re-enable.
 
@@ -71,15 +92,65 @@ after the enable, then after the re-enable.
 | same with 18 units | 3.1% / 18% | | | |
 | same, with the 48-unit limiter | 2.5% / 34% | 15% / 6.2% | | |
 | pfet copy of MP1 into a while k is high (1/4 and 1/2 of MP2) | 77% / 51%, 79% / 53% | | | kick latches longer |
+| Restart comparator removed | 4.2% / 10.2% | | | kept, see the previous entry |
+| Restart comparator removed, g clamped by 36 Q9 units | 4.4% / 23% | | | |
 
-None of them meets the target at both enables and two corners, so the
-start-up was not changed. The F8 rows (every clk_out period after clk_ok
-within 5% in the wake and ramp benches) and ramp_runts stay open, with the
-figures of the Figures section below.
+None of the changes to the kick met the target at both enables and two
+corners, and none was kept. The removal of the restart comparator did move
+the figure in the macro. On the extracted core the largest deviation of a
+clk_out period after clk_ok from the settled period in the wake bench went
+from 4.52% to 3.46% at tt (at the 10 ns re-enable) and from 4.49% to 3.04% at
+ff_2v0_70c (at the 1 us re-enable), from a scratch evaluation of wake.dat
+(table in Figures). The kick itself is unchanged, so the ramp bench still
+counts runts and the 10 us ramp still fails (next entry).
+
+## Supply ramps of 10 us and 10 ms
+
+Scratch copies of the ramp bench's run folder (extracted core of commit
+ff3ebd9, tt) with the ramp time, the reset's release at 1.2 V and the run
+length changed, measured with `python3 -m slato.measure ramp`:
+
+| Ramp | settle_ms | ramp runts | clk_ok (ms) | Periods after clk_ok | Largest deviation after clk_ok |
+|---|---|---|---|---|---|
+| 1 ms (the bench) | 1.105 | 7 | 1.024 | 98.3, 101.0, 101.2, 100.6 us | 2.1% |
+| 10 us | 0.820 | 8 | 0.105 | 108.5, 163.7, 155.4, 128.3, 111.2 us | 65% |
+| 10 ms | 9.002 | 3 | 7.248 | 82.9 to 85.3 us | 16% |
+
+The reference starts at both ends. In the 10 us ramp the kick's overshoot
+runs the first periods fast enough for clk_ok to come 95 us after the ramp,
+and the loop then undershoots, so the first periods after clk_ok are up to
+65% long. In the 10 ms ramp clk_ok comes while VDD is still at 1.30 V, below
+the specification's range, where the periods are 14 to 16% short; it is not the
+kick. Both fail the 5% target after clk_ok.
 
 ## Figures
 
-| Bench | Corner | Netlist | Figure | Commit |
+Every figure below is from the extracted core through `signoff sim` (one
+bench at one corner) unless the row says otherwise. after_ok is the largest
+deviation of a clock period after clk_ok from the settled period (mean of
+the last four periods before the disable, or of the record's last four in
+the ramp bench), from a scratch evaluation of wake.dat (clk_out) and ramp.dat
+(clk), given for the four enables of the wake bench in order (first, then
+10 ns, 1 us and 100 us after osc_en falls).
+
+| Bench | Corner | Figure | after_ok | Commit |
 |---|---|---|---|---|
-| brownout | tt, ss_1v6_0c, ff_2v0_70c, ss_1v6_70c_mimlow, fs_1v6_70c_mimlow | extracted | see the table above | ff3ebd9 |
-| pd | ff_2v0_70c | extracted | i_pd 1.75 nA | ff3ebd9 |
+| wake | tt | wake_ms 0.697, no early edge, no runt | 2.67, 4.52, 0.79, 0.99% | ff3ebd9 |
+| wake | ff_2v0_70c | wake_ms 0.422, none, none | 4.25, 2.90, 4.49, 4.30% | ff3ebd9 |
+| wake | ss_1v6_0c | wake_ms 0.921, none, none | 0.68, 3.35, 0.38, 0.29% | ff3ebd9 |
+| ramp | tt | settle_ms 1.105, runts 7 | 2.14% | ff3ebd9 |
+| ramp, 10 us (scratch copy) | tt | settle_ms 0.820, runts 8 | 65% | ff3ebd9 |
+| ramp, 10 ms (scratch copy) | tt | settle_ms 9.002, runts 3 | 16% | ff3ebd9 |
+| pd | ff_2v0_70c | i_pd 1.75 nA | | ff3ebd9 |
+| wake | tt | wake_ms 0.698, none, none | 2.11, 3.46, 0.64, 0.82% | 4a7b4e1 |
+| wake | ff_2v0_70c | wake_ms 0.429, none, none | 3.01, 2.28, 3.04, 2.96% | 4a7b4e1 |
+| wake | ss_2v0_70c | wake_ms 0.653, none, none | 1.99, 2.22, 1.51, 1.54% | 4a7b4e1 |
+| ramp | tt | settle_ms 1.180, runts 4 | 1.89% | 4a7b4e1 |
+| ramp | ff_2v0_70c | settle_ms 1.259, runts 8 | 11.0% (first period after clk_ok 73.8 us against 82.9 us) | 4a7b4e1 |
+| brownout | tt | dip 0.493 ms, pull 0.614 ms | | 4a7b4e1 |
+| brownout | ss_1v6_0c | dip 0.609 ms, pull 0.800 ms | | 4a7b4e1 |
+| brownout | ff_2v0_70c | dip 0.307 ms, pull 0.687 ms | | 4a7b4e1 |
+| brownout | ss_1v6_70c_mimlow | dip 0.523 ms, pull 0.536 ms | | 4a7b4e1 |
+| brownout | fs_1v6_70c_mimlow | dip 0.432 ms, pull 0.395 ms | | 4a7b4e1 |
+| pd | ff_2v0_70c | i_pd 1.73 nA | | 4a7b4e1 |
+| pd, start-up fault patch applied to a copy | ff_2v0_70c | i_pd 177.7 nA (row 20 nA: caught) | | 4a7b4e1 |

@@ -445,9 +445,9 @@ and the own current (iout excluded) at 1.19 ms, the power-down current at
 9 us, t_start as the last time iout is outside 10% of I_ref, and the
 overshoot as the peak of iout after the enable over I_ref. The MIM corner
 does not reach this block, so each mimlow and mimhigh pair is the same run.
-The table predates the restart trigger (see Start-up). Only tt and
-ss_1v6_0c were run again with it, and their figures are in the design notes
-(Restart after a supply dip).
+The table predates the one-shot, the dip reset and the removal of the
+restart comparator. The block bench figures of the present start-up at four
+corners are in Start-up and power-down.
 
 | Corner | I_ref (nA) | vs tt | Own (nA) | Power-down (nA) | t_start (us) | Overshoot |
 |---|---|---|---|---|---|---|
@@ -539,22 +539,25 @@ following VDD through a kit buffer, is compared with I_ref at 6.79 ms.
 - The 1 us and 100 us re-enables recover at every corner, within 0.2%.
 - The supply ramp starts at every corner and settles by 0.98 to 1.21 ms.
 
-In the macro (`signoff sim signoff/slato.toml osc --corner tt -j 2 --samples 0`)
-the oscillator runs at 10.265 kHz with 100.87 nW. The pd bench at ff_2v0_70c
-gives 0.208 nA (`signoff sim signoff/slato.toml pd --corner ff_2v0_70c`). The
-planted fault (`tests/faults/startup_left_on.patch`, applied with `patch -p1`
-to a copy of the repository) gives 140.6 nA on the pd bench at tt, against the
-20 nA row.
+In the macro (`signoff sim signoff/slato.toml osc --corner tt -j 2 --samples 0`,
+schematic, before the one-shot and the dip reset) the oscillator ran at
+10.265 kHz with 100.87 nW. With the present start-up on the extracted core
+the pd bench at ff_2v0_70c gives 1.73 nA
+(`signoff sim signoff/slato.toml pd --corner ff_2v0_70c`), and the planted
+fault (`tests/faults/startup_left_on.patch`, applied with `patch -p1` to a
+copy of the repository, `make layout` there) gives 177.7 nA on the same
+bench, against the 20 nA row.
 
 ## Not run
 
-- The start-up meets neither the 150 us aim at ss, 1.6 V, 0 C nor the 20%
-  overshoot aim, and the brown-out restart is not solved (see Start-up).
-- The mismatch run of the whole macro (f_sigma) and the wake, drift and ramp
-  benches with this block were not run, nor the pd bench at corners other than
-  ff_2v0_70c.
+- The kick still peaks at 1.5 to 3.7 times the final current in the block
+  bench, and the loop then settles with the slow time constant of Settling.
+  The start-up meets neither the 150 us aim at ss, 1.6 V, 0 C nor the 20%
+  overshoot aim. In a 10 us supply ramp at tt the clock periods after clk_ok
+  run up to 65% long (see the design notes).
+- The block bench with the present start-up was run at four corners only,
+  and the table of Results at the other corners predates it.
 - The mismatch of the start-up devices and of the power-down clamps was not
   split out. The split above is from offset runs times the kit's matching
   constants, not from runs with mismatch on subsets of devices.
-- Layout, extraction and noise. Note for the layout that MSUT sits in its own
-  n-well tied to p.
+- Noise.
