@@ -101,8 +101,11 @@ the figure in the macro. On the extracted core the largest deviation of a
 clk_out period after clk_ok from the settled period in the wake bench went
 from 4.52% to 3.46% at tt (at the 10 ns re-enable) and from 4.49% to 3.04% at
 ff_2v0_70c (at the 1 us re-enable), from a scratch evaluation of wake.dat
-(table in Figures). The kick itself is unchanged, so the ramp bench still
-counts runts and the 10 us ramp still fails (next entry).
+(table in Figures). With it every clk_out period after clk_ok lies within
+3.5% of the settled period in the wake bench at the five locked corners. The
+kick itself is unchanged, so the 1 ms ramp at ff_2v0_70c still gives a first
+period after clk_ok 11% short, the ramp bench still counts 1 to 8 runts, and
+the 10 us ramp still fails (next entry).
 
 ## Supply ramps of 10 us and 10 ms
 
@@ -122,6 +125,21 @@ and the loop then undershoots, so the first periods after clk_ok are up to
 65% long. In the 10 ms ramp clk_ok comes while VDD is still at 1.30 V, below
 the specification's range, where the periods are 14 to 16% short; it is not the
 kick. Both fail the 5% target after clk_ok.
+
+## Open
+
+- The kick is unchanged, and four start-up mechanisms remain (enable
+  stretch, kick with its hold and stop, one-shot on a, dip reset). The
+  single current-sensing start-up was not found; the reason is in the F8
+  entry above.
+- The block draws 8.28 nA at tt against 7.47 nA in the three loop branches,
+  so the start-up, the enable inverter and the dip reset take about 0.8 nA
+  running, over the 0.5 nA aim. MSUP is the larger part.
+- F8 in the ramp bench: 11% at ff_2v0_70c after clk_ok, ramp runts 1 to 8.
+  The 10 us and 10 ms ramps fail the 5% target (ff3ebd9 figures).
+- Not run with the final netlist: the drift bench, the mismatch run
+  (f_sigma), the 10 us and 10 ms ramps, and the wake and ramp benches at the
+  corners that Figures does not list.
 
 ## Figures
 
@@ -145,8 +163,11 @@ the ramp bench), from a scratch evaluation of wake.dat (clk_out) and ramp.dat
 | wake | tt | wake_ms 0.698, none, none | 2.11, 3.46, 0.64, 0.82% | 4a7b4e1 |
 | wake | ff_2v0_70c | wake_ms 0.429, none, none | 3.01, 2.28, 3.04, 2.96% | 4a7b4e1 |
 | wake | ss_2v0_70c | wake_ms 0.653, none, none | 1.99, 2.22, 1.51, 1.54% | 4a7b4e1 |
+| wake | ss_1v6_0c | wake_ms 0.925, none, none | 0.54, 2.77, 0.19, 0.11% | 4a7b4e1 |
+| wake | ff_1v6_0c | wake_ms 0.683, none, none | 1.61, 3.03, 0.12, 0.24% | 4a7b4e1 |
 | ramp | tt | settle_ms 1.180, runts 4 | 1.89% | 4a7b4e1 |
 | ramp | ff_2v0_70c | settle_ms 1.259, runts 8 | 11.0% (first period after clk_ok 73.8 us against 82.9 us) | 4a7b4e1 |
+| ramp | ss_1v6_0c | settle_ms 1.312, runts 1 | 1.22% | 4a7b4e1 |
 | brownout | tt | dip 0.493 ms, pull 0.614 ms | | 4a7b4e1 |
 | brownout | ss_1v6_0c | dip 0.609 ms, pull 0.800 ms | | 4a7b4e1 |
 | brownout | ff_2v0_70c | dip 0.307 ms, pull 0.687 ms | | 4a7b4e1 |
@@ -154,3 +175,5 @@ the ramp bench), from a scratch evaluation of wake.dat (clk_out) and ramp.dat
 | brownout | fs_1v6_70c_mimlow | dip 0.432 ms, pull 0.395 ms | | 4a7b4e1 |
 | pd | ff_2v0_70c | i_pd 1.73 nA | | 4a7b4e1 |
 | pd, start-up fault patch applied to a copy | ff_2v0_70c | i_pd 177.7 nA (row 20 nA: caught) | | 4a7b4e1 |
+| osc | tt | f_khz 10.025, power_nw 111.8 | | 4a7b4e1 |
+| `signoff run signoff/slato_core.toml` | five locked corners | SIGNOFF PASS: DRC, PEX, LVS and the fault pass; f_core 10.03 kHz at tt, 8.23 to 12.06 kHz; area 37,013 um2 | | 4a7b4e1 |
