@@ -256,8 +256,8 @@ Node capacitances and conductances come from an AC run of the whole block at
 its operating point (a 0.430 V, b 0.963 V, g 0.268 V, p 0.956 V, I_ref
 5.03 nA). A 1 A AC current is injected into each node in turn, and the 4 x 4
 admittance is read at 10 Hz for the conductances and at 1 kHz for the
-capacitances. Only the diagonal terms are listed; the poles use the whole
-matrices.
+capacitances. Only the diagonal terms are listed, and the poles use the
+whole matrices.
 
 | Node | Capacitance (pF) | Own conductance (nS) | Set by |
 |---|---|---|---|
@@ -276,8 +276,8 @@ Cox times the gate area. The matrices give two pole pairs:
 
 The slow pair sets the settling. The loop's own positive feedback (0.37 at
 low frequency, see Compensation) cancels part of every node's restoring
-conductance, so what is left to pull the loop back is about 0.63 of
-nanosiemens acting on picofarads. Moving any one node's capacitance by
+conductance, so only about 0.63 of a few tens of nanosiemens pulls
+picofarads back. Moving any one node's capacitance by
 +/-1.5 pF, or adding a capacitor between two nodes, keeps the slow time
 constant between 120 and 250 us in the same linear model, so the damping
 capacitors cannot make the loop settle within a few oscillator periods.
@@ -315,7 +315,8 @@ is about 5.6 pC:
 The three loop branches carry 7.5 nA, so the loop alone would take 0.75 ms
 even at its final current, and far longer from the small currents of a
 start. A kick that lands the loop within 100 us must deliver about 56 nA on
-average, ten times I_ref, and stop with the loop within about 20% of its final current.
+average, ten times I_ref, and stop with the loop within about 20% of its
+final current.
 
 Note that F is flat near the operating point: g stays within 23 mV while
 I_in runs from 1 to 12 nA. With a kick into p, MP2, Q3, Q2 and Q10 all carry
