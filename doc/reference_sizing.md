@@ -246,6 +246,88 @@ positive feedback stays near 0.3 to 0.4.
 | sf_1v6_0c_mimlow | −0.347 | 0.74 | 63 kHz, 8° |
 | fs_2v0_0c_mimhigh | −0.318 | 0.86 | above 1 MHz |
 
+## Settling
+
+The start-up has to hand the loop over close to its operating point, because
+the loop returns to that point slowly. This section gives the loop's poles,
+its large-signal gain and the charge a kick must deliver, at tt, 1.8 V, 27 C.
+
+Node capacitances and conductances come from an AC run of the whole block at
+its operating point (a 0.430 V, b 0.963 V, g 0.268 V, p 0.956 V, I_ref
+5.03 nA). A 1 A AC current is injected into each node in turn, and the 4 x 4
+admittance is read at 10 Hz for the conductances and at 1 kHz for the
+capacitances. Only the diagonal terms are listed, and the poles use the
+whole matrices.
+
+| Node | Capacitance (pF) | Own conductance (nS) | Set by |
+|---|---|---|---|
+| a | 2.23 | 137 | gates of Q10 and Q2, the source of Q11 |
+| b | 3.48 | 34.8 | MCB, gates of Q11, Q11O and Q3 |
+| g | 2.22 | 42.1 | gates of Q9, MCG, Q3's source |
+| p | 0.77 | 45.6 | gates of MP1 and MP2 |
+
+The gate capacitances are those of devices in weak inversion, well under
+Cox times the gate area. The matrices give two pole pairs:
+
+| Pair | Poles | Time constant | Damping ratio |
+|---|---|---|---|
+| Fast | -10.3 +/- 3.5j kHz | 15.5 us | 0.95 |
+| Slow | -1.07 +/- 0.93j kHz | 149 us | 0.75 |
+
+The slow pair sets the settling. The loop's own positive feedback (0.37 at
+low frequency, see Compensation) cancels part of every node's restoring
+conductance, so only about 0.63 of a few tens of nanosiemens pulls
+picofarads back. Moving any one node's capacitance by
++/-1.5 pF, or adding a capacitor between two nodes, keeps the slow time
+constant between 120 and 250 us in the same linear model, so the damping
+capacitors cannot make the loop settle within a few oscillator periods.
+MCB stays at about 1.6 pF: 3.1 pF brings the slow pair close to critical
+damping in the linear model, but made the kick's overshoot larger in the
+transient.
+
+Broken at Q9C's drain and driven with a current I_in into p, the loop
+returns Q9's own current I_9 = F(I_in). The operating point is where the two
+are equal:
+
+| I_in (nA) | 0.1 | 0.5 | 1.0 | 2.0 | 2.5 | 3.0 | 5.0 | 8.0 | 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| I_9 (nA) | 0.26 | 0.97 | 1.57 | 2.29 | 2.50 | 2.66 | 2.90 | 2.71 | 2.21 |
+| g (V) | 0.183 | 0.232 | 0.250 | 0.264 | 0.268 | 0.270 | 0.273 | 0.270 | 0.262 |
+
+Below the operating point the loop gain is 1.1 to 3, so the loop climbs by
+itself, but its rate scales with its current and the last 20% take longest.
+Released from points of this curve, the loop came within 3% of its final
+current 559, 405, 285, 205 and 410 us later from 40, 60, 80, 120 and 200% of
+it. A start-up must therefore leave every node on this curve and within
+about 20% of the final current, and the kick's overshoot must be avoided
+rather than damped.
+
+The charge that brings the nodes from power-down to their operating levels
+is about 5.6 pC:
+
+| Node | Swing | Charge |
+|---|---|---|
+| a | 0 to 0.43 V | 0.96 pC |
+| b | 0 to 0.96 V | 3.35 pC |
+| g | 0 to 0.27 V | 0.59 pC |
+| p | 1.8 to 0.96 V | 0.65 pC |
+
+The three loop branches carry 7.5 nA, so the loop alone would take 0.75 ms
+even at its final current, and far longer from the small currents of a
+start. A kick that lands the loop within 100 us must deliver about 56 nA on
+average, ten times I_ref, and stop with the loop within about 20% of its
+final current.
+
+Note that F is flat near the operating point: g stays within 23 mV while
+I_in runs from 1 to 12 nA. With a kick into p, MP2, Q3, Q2 and Q10 all carry
+I_in, so any two copies of their currents stand in the same ratio during a
+kick as at the operating point, and only Q9 tells the two states apart. A
+stop at a set fraction of the final current therefore needs a second current
+of known size, which nfet_01v8 and pfet_01v8 give only through strong
+inversion or leakage, each spanning several times over the corners. The
+start-up described next stops on the charge of node a instead, and its
+overshoot is open (see Not run).
+
 ## Start-up and power-down
 
 The kick pulls p down through MSUI and the limiter MSUL, so MP1 and MP2 charge
@@ -276,7 +358,7 @@ lets it fall through four S units in series, with MCEN (8/8 um, about
 clamp on enb on for about 0.6 us at tt, long enough for p, a, b and g to
 reach their rails, and the reference goes through a whole power-down and
 restart. MENS inverts enb into
-ens, which gates MCLP, MSUS and MSUH, so the pfet clamp and the kick's cut
+ens, which gates MCLP and MSUS, so the pfet clamp and the kick's cut
 follow the same stretched signal. With the 0.5/2 um inverter of the first
 cut and MCLP on en, a 10 ns pulse left the loop at about a fifth of its
 current, from which it crept back over a millisecond (design notes, Short
@@ -301,68 +383,57 @@ times the final current and decays over 200 to 400 us, so t_start (within
 kick lowers the peak but delays the start, because the kick first has to
 discharge the 288 um² of MP1 and MP2 on p.
 
-After a brown-out (VDD at 0.4 V for 50 us) the loop is left half charged:
-b near 0.7 V, a near 0.37 V and p near 1.2 V, with every branch at a few
-percent of its current. p − b is then below a pfet threshold, so MSUT does
-not fire, and the gated sense still reads the charge on a as current. A
-second trigger catches that state. Two of Q11's strings feed a pfet diode
-(MSUD), whose mirror (MSUE) pulls s up with a quarter of the Wilson current,
-while MSUR, about 1/6 of Q10 on a, pulls s down. s falls when the Wilson
-current drops under about 0.7 of Q10's, which happens only while a
-discharges through its own diode. The inverter MSUV and MSUW then drives k2,
-and MSUJ kicks through MSUL and MSUS. MSUX and MSUY hold the kick until the
-Wilson current is well above Q10's, MSUG (a copy of Q9 in series) stops a
-high state with g low from holding s down, and MSUH holds s at vdd in
-power-down. With it the block draws 8.68 nA at tt, about 1.2 nA above the
-three loop branches. The sizing runs are in the design notes (Restart after
-a supply dip).
+A pull on b or a supply dip leaves a charged while the loop's current is
+gone, and MSUC would read that charge as current and end the kick with the
+loop at about a fifth of its current. Every kick therefore empties a first.
+When k passes an nfet threshold, MSON (with the two S units MSOL) pulls ko
+down against MSOP, four pfet S units in series, and MSOC (8/8 um, about
+0.55 pF) makes that fall last about a microsecond. Meanwhile MSOA (gate k)
+empties a through MSOD. ko comes back only once k is under an nfet
+threshold, and MSON is twice MSOA by aspect ratio, so MSOA is well off by
+then. A clean enable, where k stays at vdd from power-down, never opens
+MSOD. A version that recharged ko through a pfet gated by k turned on while
+k was still a volt high, emptied a at the end of the kick, and ran the first
+periods at 7 to 16 us at ff, 2.0 V, 70 C on the extracted core. MSON is
+small because MSUT lifts k with a few nA. In power-down MSOP_1 is cut by
+enb, where k sits at vdd, and MSOE empties ko, so a re-enable 10 ns after a
+disable meets the same one-shot state as an enable from a long power-down.
+Running, k sits at vss and the one-shot draws nothing.
 
-Both kicks then met a loop that still held charge on a: MSUC read that
-charge as current and ended the kick with the loop at about a fifth of its
-current, which crept back over more than a millisecond at 1.6 V, 70 C. Each
-kick now empties a first. When k or k2 passes an nfet threshold, MSON (with
-the two S units MSOL) or MSOM (two S units) pulls ko down against MSOP, four
-pfet S units in series, and MSOC (8/8 um, about 0.55 pF) makes that fall
-last about a microsecond. Meanwhile MSOA (gate k) or MSOB (gate k2) empties a
-through MSOD. ko comes back only once both kicks are under an nfet
-threshold, and MSON is twice MSOA by aspect ratio, so MSOA is well off
-by then. Every kick thus starts as from power-down, where a is already
-empty, and a clean enable, where k stays at vdd from power-down, never opens
-MSOD. Two earlier versions recharged ko through a pfet gated by k, which
-turned on while k was still a volt high: at ff, 2.0 V, 70 C on the extracted
-core that emptied a at the end of the kick and the first periods ran at 7 to
-16 us. MSON is small because MSUT lifts k with a few nA: with 0.5/4 um
-devices on k the kick ended later and the start-up overshoot rose from 3.0 to
-3.6 times the final current at tt. In power-down MSOP_1 is cut by enb, where
-k sits at vdd, and MSOE empties ko, so a re-enable 10 ns after a disable
-meets the same one-shot state as an enable from a long power-down; running,
-k and k2 sit at vss and the one-shot draws nothing.
+After a supply dip to 0.4 V the loop is left half charged (b near 0.7 V, a
+near 0.37 V, p near 1.2 V), p − b stays under MSUT's threshold, and the
+loop creeps for more than a millisecond. The dip has a reset of its own. MBH,
+a diode-connected 0.5/2 um pfet in its own well on bh, charges bh (MCBH,
+8/8 um, about 0.55 pF) to 0.2 to 0.35 V under vdd through the well's
+junction, and nothing flows back when vdd falls. MBP (a standard pfet of
+2/0.15 um, gate vdd, source and well on bh) turns on once vdd lies a short
+pfet's threshold under bh, so only in a dip of about a volt or more, and
+lifts bd to bh. Its minimum length gives it about 1 uA at 0.8 V of gate
+drive at ss, 1.6 V, 0 C, where a 1/1 um device carries 2.5 nA and missed
+the dip (1.57 ms). MBA, MBB and MBG (0.5/2 um, as the power-down clamps)
+then empty a, b and g within a few microseconds. When the supply returns,
+MBL (one S unit, gate vdd) empties bd within a microsecond, and the loop
+starts through MSUT as from power-down. Running, MBP is off and bd sits at
+vss, so the reset draws nothing and does not act on a ramp or a step of the
+supply within its range.
 
-After a supply dip on the extracted core, the pfet junctions on s coupled s
-up past the restart inverter's trip as the supply returned, although the
-Wilson current stayed near 0.7 of Q10's, and the loop crept back. MCS
-(4/4 um, about 0.14 pF) holds s low through the return, and the inverter now
-trips at 0.72 to 0.82 V at 1.6 V over the 70 C corners (MSUV 2/1 um against two S units for MSUW, a DC sweep of the pair alone; 0.59 to 0.68 V before), while
-s sits within tens of mV of vdd when the loop runs. The runs are in the
-design notes (Kick ended on the charge left on node a).
+An earlier version also had a restart comparator, which kicked through a
+second gate (k2) whenever the Wilson current fell under 0.7 of Q10's. With
+the one-shot and the dip reset in place the block recovers without it, so it
+was removed with its 25 devices. The block bench
+(schematic) then still recovers from the pull on b, the dip, the three
+re-enables and the supply ramp at tt, ss_1v6_0c, ff_2v0_70c and
+ss_1v6_70c_mimlow:
 
-With the one-shot in, a dip to 0.4 V at tt and at ss, 1.6 V, 0 C still left
-the loop creeping for 1.4 and 1.6 ms: s, slowed by MCS and coupled down with
-the supply, sat at 0.87 to 0.89 V, above the inverter's trip, which a pfet
-against a weak nfet cannot raise past vdd less a pfet threshold. A dip is
-now met by a reset of its own. MBH, a diode-connected 0.5/2 um pfet in its
-own well on bh, charges bh (MCBH, 4/4 um, about 0.14 pF) to about 0.2 V
-under vdd through the well's junction, and nothing flows back when vdd
-falls. MBP (1/1 um, gate vdd, source and well on bh) turns on once vdd lies
-a pfet threshold under bh, so only in a dip of about a volt or more, and
-lifts bd to bh; MBA, MBB and MBG (0.5/2 um, as the power-down clamps) empty
-a, b and g within a few microseconds. When the supply returns, MBL (one S
-unit, gate vdd) empties bd within a microsecond, and the loop starts through
-MSUT as from power-down. bh holds 1.2 V at the end of a 50 us dip at tt and
-0.96 V at ff, 2.0 V, 70 C. Running, MBP is off and bd sits at vss, so the
-reset draws nothing and does not act on a ramp or a step of the supply
-within its range. The runs are in the design notes (Supply dip at tt and ss,
-1.6 V, 0 C).
+| Corner | I_ref (nA) | Block current (nA) | Pull back within 10% (us) | Dip back within 10% (us) | 10 ns re-enable back (us) |
+|---|---|---|---|---|---|
+| tt | 4.979 | 8.28 | 231 | 190 | 354 |
+| ss_1v6_0c | 4.548 | 7.76 | 292 | 175 | 484 |
+| ff_2v0_70c | 5.309 | 9.11 | 218 | 243 | 221 |
+| ss_1v6_70c_mimlow | 4.415 | 7.30 | 390 | 414 | 247 |
+
+The block current fell from 8.69 to 8.28 nA at tt. I_ref fell by about 1%,
+because Q11's first two strings now take their drain from vdd again.
 
 ## Results
 
@@ -375,9 +446,9 @@ and the own current (iout excluded) at 1.19 ms, the power-down current at
 9 us, t_start as the last time iout is outside 10% of I_ref, and the
 overshoot as the peak of iout after the enable over I_ref. The MIM corner
 does not reach this block, so each mimlow and mimhigh pair is the same run.
-The table predates the restart trigger (see Start-up). Only tt and
-ss_1v6_0c were run again with it, and their figures are in the design notes
-(Restart after a supply dip).
+The table predates the one-shot, the dip reset and the removal of the
+restart comparator. The block bench figures of the present start-up at four
+corners are in Start-up and power-down.
 
 | Corner | I_ref (nA) | vs tt | Own (nA) | Power-down (nA) | t_start (us) | Overshoot |
 |---|---|---|---|---|---|---|
@@ -469,22 +540,25 @@ following VDD through a kit buffer, is compared with I_ref at 6.79 ms.
 - The 1 us and 100 us re-enables recover at every corner, within 0.2%.
 - The supply ramp starts at every corner and settles by 0.98 to 1.21 ms.
 
-In the macro (`signoff sim signoff/slato.toml osc --corner tt -j 2 --samples 0`)
-the oscillator runs at 10.265 kHz with 100.87 nW. The pd bench at ff_2v0_70c
-gives 0.208 nA (`signoff sim signoff/slato.toml pd --corner ff_2v0_70c`). The
-planted fault (`tests/faults/startup_left_on.patch`, applied with `patch -p1`
-to a copy of the repository) gives 140.6 nA on the pd bench at tt, against the
-20 nA row.
+In the macro (`signoff sim signoff/slato.toml osc --corner tt -j 2 --samples 0`,
+schematic, before the one-shot and the dip reset) the oscillator ran at
+10.265 kHz with 100.87 nW. With the present start-up on the extracted core
+the pd bench at ff_2v0_70c gives 1.73 nA
+(`signoff sim signoff/slato.toml pd --corner ff_2v0_70c`), and the planted
+fault (`tests/faults/startup_left_on.patch`, applied with `patch -p1` to a
+copy of the repository, `make layout` there) gives 177.7 nA on the same
+bench, against the 20 nA row.
 
 ## Not run
 
-- The start-up meets neither the 150 us aim at ss, 1.6 V, 0 C nor the 20%
-  overshoot aim, and the brown-out restart is not solved (see Start-up).
-- The mismatch run of the whole macro (f_sigma) and the wake, drift and ramp
-  benches with this block were not run, nor the pd bench at corners other than
-  ff_2v0_70c.
+- The kick still peaks at 1.5 to 3.7 times the final current in the block
+  bench, and the loop then settles with the slow time constant of Settling.
+  The start-up meets neither the 150 us aim at ss, 1.6 V, 0 C nor the 20%
+  overshoot aim. In a 10 us supply ramp at tt the clock periods after clk_ok
+  run up to 65% long (see the design notes).
+- The block bench with the present start-up was run at four corners only,
+  and the table of Results at the other corners predates it.
 - The mismatch of the start-up devices and of the power-down clamps was not
   split out. The split above is from offset runs times the kit's matching
   constants, not from runs with mismatch on subsets of devices.
-- Layout, extraction and noise. Note for the layout that MSUT sits in its own
-  n-well tied to p.
+- Noise.
