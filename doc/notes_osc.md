@@ -34,16 +34,16 @@ and this check has little margin at tt with either clamp.
 ## Supply steps move the period through the reference
 
 With both supplies stepped between 1.6 and 2.0 V in 10 us while running (step
-bench), the period moves by up to 14% on the schematic and 26 to 37% on the
-extracted core. The largest deviation comes in the second period after each
-step and recovers over about 400 us.
+bench), the period moves by 10 to 22% on the schematic and 26 to 40% on the
+extracted core at tt, ss_1v6_0c and ff_2v0_70c. The largest deviation comes
+in the second period after each step, and the period recovers over about
+400 us. The clamp's move changed these figures by under 1%.
 
 On the schematic at tt the reference's output current, read through a 0 V
 source in series with iout in a scratch copy of the deck, rises from 5.05 to
 5.83 nA (+15%) after the step up and falls to 4.36 nA (-13%) after the step
-down. Its node b moves by +12 mV, a by +5 mV and g by +3 mV. The reference's
-pfet mirror gate p lags the supply by 16 mV during the step. Two scratch
-variants separate the blocks:
+down. Its node b moves by +12 mV, a by +5 mV and g by +3 mV. Scratch variants of
+the deck separate the blocks:
 
 | Scratch variant (tt, 27 C) | Schematic step_pct | Extracted step_pct |
 |---|---|---|
@@ -64,39 +64,70 @@ transconductance. vbn, vpc and fbh follow vbp down by 10 to 25 mV for the
 same 10 to 20 us.
 
 The fix for the main part belongs in slato_iref, which was not changed here.
+Its node b rises by 12 mV after the step up while p, the gate of the pfet
+mirror MP1 and MP2, lags vdd by 16 mV during the edge, but a capacitor that
+ties p to vdd removes only a seventh of the deviation, so the reference's
+response needs its own study.
+
 The bank's share needs vbp's wiring moved away from vss and the reference's
 nets in layout/core.tcl, or a faster input diode. Extra capacitance from vbp
-to vdd does not help, because the error it removes from the edge returns in
-a slower recovery within the same period.
+to vdd should not help, because by a small-signal estimate the error it
+removes from the edge returns in a slower recovery within the same period.
+That estimate was not simulated.
 
 ## Figures
 
-Commit cfdb57a is the design with XPclamp in slato_schmitt, and commit
-6186bff the design with the clamp in the bank. Runs are single-bench
-`signoff sim` runs. Step figures come from a scratch script on the step
-bench's record (the largest deviation of a clk period from the settled
-period of its plateau, counting every period that ends after the step
-begins), because slato.measure has no step figure yet. Figures marked probe
-come from a scratch copy of the step bench that also saves the bank's nodes,
-with the same stimulus.
+Commit cfdb57a is the design with XPclamp in slato_schmitt, 6186bff the bank
+clamp gated from fbh, and 28677e1 the bank clamp gated from the ramp (the
+design as it stands). Runs are single-bench `signoff sim` runs. Rows marked
+scratch tree ran in a copy of 28677e1's netlists made before the commit,
+with the same devices, nets and placement. Step figures come from a scratch
+script on the step bench's record (the largest deviation of a clk period
+from the settled period of its plateau, counting every period that ends
+after the step begins), because slato.measure has no step figure yet. Rows
+marked probe ran a scratch copy of the step bench that also saves the bank's
+nodes, with the same stimulus.
 
 | Bench | Corner | Figure | Schematic | Extracted | Commit |
 |---|---|---|---|---|---|
 | supply | tt | span_pct (f at 1.6, 1.8, 2.0 V) | 1.10% (12.84, 12.76, 12.70 kHz) | 2.32% (10.24, 10.10, 10.00 kHz) | cfdb57a |
+| supply | ss_1v6_0c | span_pct | not run | 5.53% (8.74, 8.41, 8.27 kHz) | cfdb57a |
 | supply | tt | span_pct | 0.98% (13.03, 12.94, 12.90 kHz) | 2.69% (10.34, 10.19, 10.07 kHz) | 6186bff |
 | supply | ss_1v6_0c | span_pct | 2.51% (10.81, 10.60, 10.55 kHz) | 3.62% (8.73, 8.52, 8.42 kHz) | 6186bff |
+| supply | tt | span_pct | 1.12% (12.84, 12.75, 12.70 kHz) | 2.45% (10.14, 10.01, 9.90 kHz) | 28677e1 |
+| supply | ss_1v6_0c | span_pct | not run | 5.72% (8.68, 8.34, 8.20 kHz) | 28677e1 |
 | schmitt | tt | V_H, V_L at 1.6, 1.8, 2.0 V | 0.795, 0.796, 0.797 V and 0.364 V | not run | cfdb57a |
 | schmitt | tt | V_H, V_L at 1.6, 1.8, 2.0 V | 0.792, 0.793, 0.794 V and 0.366 V | not run | 6186bff |
+| schmitt | tt | V_H, V_L at 1.6, 1.8, 2.0 V | 0.795, 0.796, 0.798 V and 0.364 V | not run | 28677e1 |
 | osc | tt | f_khz, power_nw | not run | 10.19 kHz, 111.3 nW | 6186bff |
 | osc | ss_1v6_0c | f_khz, power_nw | not run | 8.73 kHz, 82.4 nW | 6186bff |
 | osc | ff_2v0_70c | f_khz, power_nw | not run | 12.20 kHz, 155.5 nW | 6186bff |
+| osc | tt | f_khz, power_nw | not run | 10.01 kHz, 113.0 nW | 28677e1 |
+| osc | ss_1v6_0c | f_khz, power_nw | not run | 8.68 kHz, 84.0 nW (scratch tree) | 28677e1 |
+| osc | ff_2v0_70c | f_khz, power_nw | not run | 12.04 kHz, 157.0 nW | 28677e1 |
 | pd | ff_2v0_70c | i_pd_na | not run | 1.54 nA | 6186bff |
+| pd | ff_2v0_70c | i_pd_na | not run | 1.54 nA (scratch tree) | 28677e1 |
 | drift | tt | drift_pct (0, 15, 27, 45, 70 C) | not run | 3.56% (9.92, 10.09, 10.19, 10.28, 10.28 kHz) | 6186bff |
+| drift | tt | drift_pct | not run | 4.01% (9.71, 9.90, 10.01, 10.11, 10.07 kHz) | 28677e1 |
+| wake | tt | wake_ms, early_edges, runts | not run | 0.70 ms, 0, 0 | cfdb57a |
+| wake | tt | wake_ms | not run | no figure, enable 2 fails the 5% check (104.4 us against 99.0 us) | 6186bff |
+| wake | ff_2v0_70c | wake_ms, early_edges, runts | not run | 0.41 ms, 0, 0 | 6186bff |
+| wake | tt | wake_ms, early_edges, runts | not run | 0.69 ms, 0, 0 | 28677e1 |
+| wake | ff_2v0_70c | wake_ms, early_edges, runts | not run | 0.42 ms, 0, 0 | 28677e1 |
 | step (probe) | tt | step_pct, up and down | not run | 32.6% (-23.9%, +32.6%) | cfdb57a |
 | step (probe) | ss_1v6_0c | step_pct | not run | 39.7% (-28.1%, +39.7%) | cfdb57a |
 | step | tt | step_pct | 14.3% (-12.5%, +14.3%, probe) | 32.0% (-23.8%, +32.0%) | 6186bff |
 | step | ss_1v6_0c | step_pct | 22.3% (-18.1%, +22.3%) | 37.4% (-28.7%, +37.4%, probe) | 6186bff |
 | step | ff_2v0_70c | step_pct | 10.5% (-9.3%, +10.5%) | 25.6% (-19.9%, +25.6%, probe) | 6186bff |
+| step | tt | step_pct | not run | 32.5% (-23.0%, +32.5%) | 28677e1 |
+| step | ss_1v6_0c | step_pct | not run | 39.6% (-27.6%, +39.6%) | 28677e1 |
+| step | ff_2v0_70c | step_pct | not run | 26.0% (-20.2%, +26.0%) | 28677e1 |
+
+`signoff run signoff/slato_core.toml` on 28677e1 gave SIGNOFF PASS: DRC
+clean, LVS matched, f_core 8.19 kHz (ss_2v0_70c) to 12.03 kHz over its five
+corners, and 39,081 um² of core.
 
 The step row is not met at any of the three corners. The scratch variants in
-the table of the previous section ran on commit 6186bff at tt.
+the table of the previous section ran on commit 6186bff at tt. The supply
+span at ss_1v6_0c on the extracted core was already over 5% before this work
+(5.53%), and the supply_span row is held at tt only.
