@@ -103,10 +103,10 @@ nodes, with the same stimulus.
 | osc | ss_1v6_0c | f_khz, power_nw | not run | 8.73 kHz, 82.4 nW | 6186bff |
 | osc | ff_2v0_70c | f_khz, power_nw | not run | 12.20 kHz, 155.5 nW | 6186bff |
 | osc | tt | f_khz, power_nw | not run | 10.01 kHz, 113.0 nW | 28677e1 |
-| osc | ss_1v6_0c | f_khz, power_nw | not run | 8.68 kHz, 84.0 nW (scratch tree) | 28677e1 |
+| osc | ss_1v6_0c | f_khz, power_nw | not run | 8.68 kHz, 84.0 nW | 28677e1 |
 | osc | ff_2v0_70c | f_khz, power_nw | not run | 12.04 kHz, 157.0 nW | 28677e1 |
 | pd | ff_2v0_70c | i_pd_na | not run | 1.54 nA | 6186bff |
-| pd | ff_2v0_70c | i_pd_na | not run | 1.54 nA (scratch tree) | 28677e1 |
+| pd | ff_2v0_70c | i_pd_na | not run | 1.54 nA | 28677e1 |
 | drift | tt | drift_pct (0, 15, 27, 45, 70 C) | not run | 3.56% (9.92, 10.09, 10.19, 10.28, 10.28 kHz) | 6186bff |
 | drift | tt | drift_pct | not run | 4.01% (9.71, 9.90, 10.01, 10.11, 10.07 kHz) | 28677e1 |
 | wake | tt | wake_ms, early_edges, runts | not run | 0.70 ms, 0, 0 | cfdb57a |
@@ -114,20 +114,23 @@ nodes, with the same stimulus.
 | wake | ff_2v0_70c | wake_ms, early_edges, runts | not run | 0.41 ms, 0, 0 | 6186bff |
 | wake | tt | wake_ms, early_edges, runts | not run | 0.69 ms, 0, 0 | 28677e1 |
 | wake | ff_2v0_70c | wake_ms, early_edges, runts | not run | 0.42 ms, 0, 0 | 28677e1 |
+| wake | ss_1v6_0c | wake_ms, early_edges, runts | not run | 0.91 ms, 0, 0 | 28677e1 |
 | step (probe) | tt | step_pct, up and down | not run | 32.6% (-23.9%, +32.6%) | cfdb57a |
 | step (probe) | ss_1v6_0c | step_pct | not run | 39.7% (-28.1%, +39.7%) | cfdb57a |
 | step | tt | step_pct | 14.3% (-12.5%, +14.3%, probe) | 32.0% (-23.8%, +32.0%) | 6186bff |
 | step | ss_1v6_0c | step_pct | 22.3% (-18.1%, +22.3%) | 37.4% (-28.7%, +37.4%, probe) | 6186bff |
 | step | ff_2v0_70c | step_pct | 10.5% (-9.3%, +10.5%) | 25.6% (-19.9%, +25.6%, probe) | 6186bff |
-| step | tt | step_pct | not run | 32.5% (-23.0%, +32.5%) | 28677e1 |
-| step | ss_1v6_0c | step_pct | not run | 39.6% (-27.6%, +39.6%) | 28677e1 |
-| step | ff_2v0_70c | step_pct | not run | 26.0% (-20.2%, +26.0%) | 28677e1 |
+| step | tt | step_pct | 14.1% (-13.1%, +14.1%) | 32.5% (-23.0%, +32.5%) | 28677e1 |
+| step | ss_1v6_0c | step_pct | 21.3% (-18.2%, +21.3%) | 39.6% (-27.6%, +39.6%) | 28677e1 |
+| step | ff_2v0_70c | step_pct | 10.5% (-9.6%, +10.5%) | 26.0% (-20.2%, +26.0%) | 28677e1 |
 
 `signoff run signoff/slato_core.toml` on 28677e1 gave SIGNOFF PASS: DRC
 clean, LVS matched, f_core 8.19 kHz (ss_2v0_70c) to 12.03 kHz over its five
 corners, and 39,081 um² of core.
 
-The step row is not met at any of the three corners. The scratch variants in
+The step bench's 5% is not met at any of the three corners. The mismatch
+run (osc with 30 samples at tt), the wake bench at ss_2v0_70c and ff_1v6_0c,
+and the brownout and ramp benches were not run on 28677e1. The scratch variants in
 the table of the previous section ran on commit 6186bff at tt. The supply
 span at ss_1v6_0c on the extracted core was already over 5% before this work
 (5.53%), and the supply_span row is held at tt only.
