@@ -79,9 +79,7 @@ That estimate was not simulated.
 
 Commit cfdb57a is the design with XPclamp in slato_schmitt, 6186bff the bank
 clamp gated from fbh, and 28677e1 the bank clamp gated from the ramp (the
-design as it stands). Runs are single-bench `signoff sim` runs. Rows marked
-scratch tree ran in a copy of 28677e1's netlists made before the commit,
-with the same devices, nets and placement. Step figures come from a scratch
+design as it stands). Runs are single-bench `signoff sim` runs. Step figures come from a scratch
 script on the step bench's record (the largest deviation of a clk period
 from the settled period of its plateau, counting every period that ends
 after the step begins), because slato.measure has no step figure yet. Rows
