@@ -102,7 +102,8 @@ clk_out period after clk_ok from the settled period in the wake bench went
 from 4.52% to 3.46% at tt (at the 10 ns re-enable) and from 4.49% to 3.04% at
 ff_2v0_70c (at the 1 us re-enable), from a scratch evaluation of wake.dat
 (table in Figures). With it every clk_out period after clk_ok lies within
-3.5% of the settled period in the wake bench at the five locked corners. The
+3.5% of the settled period in the wake bench at the five locked corners
+and the two skewed crossings. The
 kick itself is unchanged, so the 1 ms ramp at ff_2v0_70c still gives a first
 period after clk_ok 11% short, the ramp bench still counts 1 to 8 runts, and
 the 10 us ramp still fails (next entry).
@@ -135,11 +136,11 @@ kick. Both fail the 5% target after clk_ok.
 - The block draws 8.28 nA at tt against 7.47 nA in the three loop branches,
   so the start-up, the enable inverter and the dip reset take about 0.8 nA
   running, over the 0.5 nA aim. MSUP is the larger part.
-- F8 in the ramp bench: 11% at ff_2v0_70c after clk_ok, ramp runts 1 to 8.
+- F8 in the ramp bench: 11% at ff_2v0_70c after clk_ok (1.2 to 2.8% at the
+  other six ramp corners), ramp runts 1 to 8 at every ramp corner.
   The 10 us and 10 ms ramps fail the 5% target (ff3ebd9 figures).
 - Not run with the final netlist: the drift bench, the mismatch run
-  (f_sigma), the 10 us and 10 ms ramps, and the wake and ramp benches at the
-  corners that Figures does not list.
+  (f_sigma) and the 10 us and 10 ms ramps.
 
 ## Figures
 
@@ -165,9 +166,15 @@ the ramp bench), from a scratch evaluation of wake.dat (clk_out) and ramp.dat
 | wake | ss_2v0_70c | wake_ms 0.653, none, none | 1.99, 2.22, 1.51, 1.54% | 4a7b4e1 |
 | wake | ss_1v6_0c | wake_ms 0.925, none, none | 0.54, 2.77, 0.19, 0.11% | 4a7b4e1 |
 | wake | ff_1v6_0c | wake_ms 0.683, none, none | 1.61, 3.03, 0.12, 0.24% | 4a7b4e1 |
+| wake (crossings) | sf_2v0_0c_mimhigh | wake_ms 0.808, none, none | 0.19, 1.42, 0.31, 0.25% | 4a7b4e1 |
+| wake (crossings) | fs_1v6_70c_mimlow | wake_ms 0.585, none, none | 0.94, 0.68, 0.21, 0.28% | 4a7b4e1 |
 | ramp | tt | settle_ms 1.180, runts 4 | 1.89% | 4a7b4e1 |
 | ramp | ff_2v0_70c | settle_ms 1.259, runts 8 | 11.0% (first period after clk_ok 73.8 us against 82.9 us) | 4a7b4e1 |
 | ramp | ss_1v6_0c | settle_ms 1.312, runts 1 | 1.22% | 4a7b4e1 |
+| ramp | ff_1v6_0c | settle_ms 1.230, runts 3 | 2.81% | 4a7b4e1 |
+| ramp | ss_2v0_70c | settle_ms 1.383, runts 6 | 1.84% | 4a7b4e1 |
+| ramp (crossings) | sf_2v0_70c_mimhigh | settle_ms 1.304, runts 6 | 2.23% | 4a7b4e1 |
+| ramp (crossings) | fs_1v6_0c_mimlow | settle_ms 1.266, runts 3 | 2.66% | 4a7b4e1 |
 | brownout | tt | dip 0.493 ms, pull 0.614 ms | | 4a7b4e1 |
 | brownout | ss_1v6_0c | dip 0.609 ms, pull 0.800 ms | | 4a7b4e1 |
 | brownout | ff_2v0_70c | dip 0.307 ms, pull 0.687 ms | | 4a7b4e1 |
