@@ -207,7 +207,7 @@ set mos_devices [dict create]
 set mim_devices {}
 foreach device $devices {
     set model [dict get $device model]
-    if {[regexp {^sky130_fd_pr__(n|p)fet_01v8(_lvt)?$} $model]} {
+    if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} $model]} {
         dict set mos_devices [dict get $device name] $device
 
         # Every nfet ring taps the one substrate, so an nfet body must be vss
@@ -229,8 +229,7 @@ proc device_cell {model w l} {
     set key "$model/$w/$l"
     if {[info exists device_cells($key)]} {return $device_cells($key)}
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
-    set vt [expr {[string match *_lvt $model] ? "lvt" : ""}]
-    set name [string map {. p} "slato_${kind}fet${vt}_w${w}_l${l}"]
+    set name [string map {. p} "slato_${kind}fet_w${w}_l${l}"]
     cellname create $name
     load $name
     box values 0 0 0 0
@@ -245,7 +244,7 @@ proc device_cell {model w l} {
 
     # The generator centres the whole device, so find the gate's own centre
     select clear
-    select area ${kind}fet${vt}
+    select area ${kind}fet
     lassign [select bbox] x1 y1 x2 y2
     select clear
     set device_cells($key,centre) [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]

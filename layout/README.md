@@ -2,7 +2,7 @@
 
 The core is drawn by one Magic script, `layout/core.tcl`, from the kit's own
 device generators (`sky130::sky130_fd_pr__nfet_01v8_draw`, `..._pfet_01v8_draw`,
-`..._pfet_01v8_lvt_draw` for the one low-threshold pfet, `..._cap_mim_m3_1_draw` and `sky130::guard_ring`). Every device's model, w, l
+`..._cap_mim_m3_1_draw` and `sky130::guard_ring`). Every device's model, w, l
 and nets are read from `analog/slato_core.sp` and the block files it includes
 at build time, flattened with instance-path net names (`xiref/b`). Only the
 placement plan is written in the script.
