@@ -5,9 +5,10 @@ The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives the failing case, its severity, the fix that is
 in the design (or the reason for none) and the test or run that covers it,
 with its status in the sign-off run that the README names. Rows R1 to R10
-come from the review of the plan; rows F1 to F7 from the review of the first
-cut, and rows P1 to P3 from a second review of the plan, each run here on
-the blocks before it was fixed.
+come from the review of the plan, rows F1 to F7 from the review of the first
+cut, rows P1 to P3 from a second review of the plan, each run here on the
+blocks before it was fixed, and rows F8 to F12 and L1 to L7 (the lesser
+points) from the review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -107,29 +108,32 @@ the blocks before it was fixed.
      - serious
      - MSUT lifts k while p - b exceeds a pfet threshold, that is while the
        loop carries no current, and MSUB lets the sense act only once b is
-       up. A second trigger kicks the loop when the Wilson current falls
-       under about 0.7 of Q10's, which happens only in a loop left half
-       charged by a dip or a pull. Every kick first empties node a through
-       a one-shot (MSOA or MSOB with MSOD, about a microsecond), so that a
-       charge left on a can no longer end the kick early, and 0.14 pF on
-       the restart's sense node s with a restart inverter that trips higher
-       keeps s low through a supply's return. A dip of about a volt or
-       more is met by a reset of its own: bh holds the supply's level from
-       before it, and a low-threshold pfet (MBP) then lifts bd, which
-       empties a, b and g as a power-down would. Any low pulse on en is
-       stretched to a whole power-down of about 0.6 us, so a short disable
-       restarts the loop from zero.
-     - Bench ``brownout`` in ``signoff/crossings.toml`` (extracted core,
-       single ``signoff sim`` runs of the final version): met at tt,
-       ss_1v6_0c, ff_2v0_70c, ss_1v6_70c_mimlow and fs_1v6_70c_mimlow, dip
-       0.34 to 0.71 ms and pull 0.46 to 0.88 ms; the whole sign-off's
-       figures are in the README.
+       up. Every kick first empties node a through a one-shot (MSOA with
+       MSOD, about a microsecond), so that a charge left on a can no longer
+       end the kick early. A dip of about a volt or more is met by a reset
+       of its own: bh holds the supply's level from before it, and a
+       standard 2/0.15 um pfet (MBP) then lifts bd, which empties a, b and g
+       as a power-down would. Any low pulse on en is stretched to a whole
+       power-down of about 0.6 us, so a short disable restarts the loop from
+       zero. The restart comparator of an earlier version was removed once
+       the one-shot and the dip reset covered its case.
+     - Bench ``brownout`` in ``signoff/crossings.toml`` (rows brownout_dip
+       and brownout_pull at tt, ss_1v6_0c, ff_2v0_70c, ss_1v6_70c_mimlow and
+       fs_1v6_70c_mimlow, extracted core); status in the README.
    * - F2
      - With clk_raw stopped, en low never reaches the gate flop, so the macro
        is never powered down and clk_ok stays high over a dead clock.
      - serious
-     - Not fixed yet. It comes with the qualifier's cocotb bench.
-     - Listed in ``signoff/pending`` (qual_stopped_clock).
+     - en and clk_raw both low clear the gate at once (no pulse can be cut
+       in a low phase), and clk_ok is the count's flag masked by en, so it
+       falls at once on en low at either clock level. With the clock stopped
+       high the gate still waits for a falling edge, so the last pulse stays
+       whole, and the powered macro's start-up brings the clock back.
+     - Bench ``qual`` (rows qual_bench, qual_reset): cocotb cases
+       ``stopped_low``, ``stopped_high`` (with recovery when the clock moves
+       again) and the seeded random sequences with clock stops at both
+       levels. Not shown on transistors: the run with b pulled low inside a
+       high phase and en falling was not made (``signoff/pending``).
    * - F3
      - The loop delay was 24 to 33% of the period and grew with VDD: 11.96,
        10.31 and 9.49 kHz at 1.6, 1.8 and 2.0 V (tt), a span of 24%.
@@ -138,13 +142,11 @@ the blocks before it was fixed.
        the feedback pair and loop inverter are switch size, the rails are
        followers, and the loop inverter is ratioed. That gave 6.8% on the
        schematic but 12.3% on the extracted core, where the wiring of the
-       loop's nodes adds delay. XPclamp now holds the Schmitt's top node one
-       weak V_SG above the ramp, so sch no longer droops from VDD before the
-       trip. It first left the clock unsettled after a 10 ns re-enable at
-       ff_2v0_70c, and went in once the reference's power-down clamps were
-       stretched (F1, P3).
-     - Bench ``supply`` (row supply_span, 5%): met, 2.35% (10.20, 10.06 and 9.96 kHz at 1.6, 1.8
-       and 2.0 V, extracted core); 12.3% before the clamp.
+       loop's nodes adds delay. XPlc in slato_bank now holds ilimp, the
+       Schmitt's top node, one weak V_SG above the ramp, so the Schmitt
+       output no longer droops from VDD before the trip (F11).
+     - Bench ``supply`` (row supply_span, 5%, at tt), extracted core; status
+       in the README. 12.3% before the clamp.
    * - F4
      - Skewed corners pushed I_ref and ΔV the same way: 17.9 kHz at sf, 1.6 V,
        0 C, low MIM, and 5.97 kHz at fs, 2.0 V, 0 C, high MIM.
@@ -176,17 +178,13 @@ the blocks before it was fixed.
    * - F7
      - The kick overshot to 77 nA at tt, so the first periods ran up to twice
        as fast.
-     - minor
+     - minor, then part of F8
      - The kick is limited by a 24-unit limiter and stopped by the sensed
-       loop current; it still overshoots by 176% at tt and 96% at ss, 1.6 V,
-       0 C in block runs, against the plan's 20%. Not fixed: a smaller kick,
-       a kick ended by a copy of the Wilson current, 2.2 pF on g, and a
-       halved first kick with 0.9 pF on g each left the ramp's short pulses
-       or made the wake settle too slowly (``doc/design_notes.md``).
-     - Row ramp_runts in ``signoff/crossings.toml``: open, 4 to 10 runts
-       over its five corners (extracted core, sign-off run of commit
-       8bce73d), listed in ``signoff/pending``. Bench ``wake`` with
-       re-enables: met.
+       loop current. It still overshoots 1.5 to 3.7 times in block runs.
+       See F8.
+     - Rows ramp_runts (``signoff/slato.toml``, five locked corners) and
+       cross_ramp_runts (``signoff/crossings.toml``): open, listed in
+       ``signoff/pending``.
    * - P1
      - The ramp bench enabled the macro with an edge through d_cosim once
        VDD was half up, so a start-up armed by the enable edge passed.
@@ -218,3 +216,104 @@ the blocks before it was fixed.
        to clk_out periods within 5% of clk's after clk_ok.
      - Bench ``wake`` at the five locked corners and the two skewed
        crossings (extracted core): met, at most 0.91 ms.
+   * - F8
+     - clk_ok came while the clock was still far off its settled period: in
+       a 1 ms supply ramp at ff, 2.0 V, 70 C the period after clk_ok was 30%
+       short, and in the wake bench the periods counted ran from 0.42 to 1.64
+       times the settled one.
+     - serious
+     - Partly fixed. The restart comparator was removed, which brought every
+       clk_out period after clk_ok in the wake bench within 3.5% of the
+       settled one (extracted core, single runs). The kick's overshoot is not
+       fixed: no ratio of two loop currents can stop it at a set fraction of
+       the final current (``doc/reference_sizing.md``, Settling), and
+       fourteen changes to the kick and the damping were tried
+       (``doc/design_notes.md``, Kick overshoot after the start).
+     - Figure after_ok_pct of the wake and ramp benches, rows after_ok_wake
+       and after_ok_ramp (``signoff/slato.toml``) and cross_after_ok_wake and
+       cross_after_ok_ramp (``signoff/crossings.toml``); ``make ramps`` for
+       ramps of 10 us and 10 ms. Unmet rows are listed in
+       ``signoff/pending``.
+   * - F9
+     - A 0.4 V supply step in 10 us while running moved the period by up to
+       22% on the schematic and 21 to 38% on the extracted core.
+     - serious
+     - The cause was found in the reference, not the bank: the gate-to-well
+       capacitance of the start-up's sense MSUT, whose well sits on p, put
+       the step onto b. SEE-LINE
+     - Bench ``step`` (row supply_step in ``signoff/crossings.toml`` at tt,
+       ss_1v6_0c and ff_2v0_70c); status in the README and
+       ``signoff/pending``.
+   * - F10
+     - A low-threshold pfet (XMBP) in the supply-dip reset, outside the
+       specification's device set.
+     - serious
+     - XMBP is a standard 2/0.15 um pfet, whose short-channel threshold does
+       the implant's job. ``analog/`` names only nfet_01v8, pfet_01v8 and
+       cap_mim_m3_1.
+     - Rows brownout_dip and brownout_pull at their five corners; the
+       layout script draws no other device type.
+   * - F11
+     - The Schmitt had seven signal devices, and its clamp drained the top
+       limit current into enb, a power-down line.
+     - serious
+     - slato_schmitt holds the two stacks, the feedback pair and a power-down
+       switch on its own node. The clamp is XPlc in slato_bank, from ilimp
+       to vss through an en switch, gated by the ramp.
+     - Benches ``schmitt`` and ``supply`` (row supply_span), and the wake
+       rows, which a clamp gated from fbh failed at tt.
+   * - F12
+     - The common-centroid arrays match in x only, and the layout script is
+       a general placer and router; the core is 135 um wide and over 270 um
+       tall against the plan's 100 x 100 um.
+     - moderate
+     - Not fixed here: the redraw by a short script with arrays mirrored in
+       x and y comes next.
+     - Listed in ``signoff/pending`` (core_redraw).
+   * - L1
+     - The jitter estimate takes only the charge and discharge current
+       noise, not the Schmitt input's.
+     - minor (stretch row)
+     - Not fixed: the figure is labelled a lower bound in the datasheet.
+     - Row jitter_stretch (model bench): missed, a stretch row.
+   * - L2
+     - The model does not give its errors over supply and temperature.
+     - minor
+     - Not done yet; it belongs with the datasheet.
+     - Listed in ``signoff/pending`` (datasheet).
+   * - L3
+     - The ramp bench's adc_bridge thresholds were fractions of the final
+       VDD, so rst_n was seen released at 1.26 and 1.4 V, and low clk pulses
+       were not seen.
+     - minor
+     - rst_n and en are sensed against fixed levels under 1.2 V, and clk
+       against the ramping VDD.
+     - Bench ``ramp``.
+   * - L4
+     - The supply span is held at tt only; at ss, 1.6 V, 0 C it was about
+       4.5% on the schematic.
+     - minor
+     - None: the plan states the supply term at tt. On the extracted core
+       the span at ss_1v6_0c is 5.72%, over 5%.
+     - Supply bench at ss_1v6_0c, single ``signoff sim`` run (commit
+       28677e1); not a row.
+   * - L5
+     - The dip reset restarts the reference with clk_ok high, so a dip that
+       does not trip the sleep domain's power-on reset passes the restart's
+       periods to clk_out.
+     - minor
+     - None in the macro: the qualifier has no time reference to see it.
+       The datasheet must state that a dip needs the power-on reset.
+     - Bench ``brownout`` (clock back and settled within 1.2 ms).
+   * - L6
+     - The review table gave F2 as open, and the README's flow figures
+       differed from the notes.
+     - minor
+     - Both brought up to date from the sign-off run that the README names.
+     - README, Results.
+   * - L7
+     - The design notes had grown into run logs.
+     - minor
+     - Condensed to a short note per failure; figures moved to the
+       datasheet.
+     - ``doc/design_notes.md``.

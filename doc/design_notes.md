@@ -175,8 +175,8 @@ With the Schmitt's top node and output at vdd while the output was high,
 their droop before regeneration grew with VDD, and the supply span was 12.2%
 on the extracted core. A seventh device, XPclamp, held ptop one weak V_SG
 above the ramp and gave 2.35%. It drained the top limit current into enb, a
-power-down line, and broke the six-device Schmitt; see Six-device Schmitt
-below for what replaced it. A clamp on vfbp raised the drift to 11.9%, and
+power-down line, and broke the six-device Schmitt (see Top limit clamp
+moved into the bank). A clamp on vfbp raised the drift to 11.9%, and
 one on fbh to 7.9%, before the ramp was chosen as its gate (scratch osc runs,
 schematic).
 
@@ -198,8 +198,7 @@ bench, extracted). A one-shot that emptied a at the start of each kick, a
 restart comparator, and a dip reset on a low-threshold pfet each mended one
 case and moved another: the restart's sense sat near its trip at ss, 1.6 V,
 0 C, and a standard pfet in the dip reset missed ss_1v6_0c (1.57 ms). Five
-interacting mechanisms were the result; see Start-up that senses missing
-current below.
+interacting mechanisms were the result (see Restart comparator removed).
 
 ## Fast first periods after the supply ramp (F7)
 
@@ -211,3 +210,92 @@ More capacitance on g or b (MCG 2.2 pF, b + 2 pF or 4 pF), a halved first
 kick, and a kick ended by a copy of the Wilson current each left short
 pulses at ff_2v0_70c or made a re-enable settle from the slow side by more
 than 5%. The loop needs a start-up that ends below its operating point.
+
+## Top limit clamp moved into the bank
+
+XPclamp, the Schmitt's seventh device, drained up to four units of the top
+limit current into enb. The clamp is now XPlc in slato_bank, a 0.42/2 um
+pfet from ilimp with its gate on the ramp, its drain to vss through an en
+switch (XNlc) that cuts it in power-down, and slato_schmitt holds its six
+signal devices. A first version gated XPlc from fbh, so that the bank needed
+no ramp port, and failed the wake bench at tt: after the 10 ns re-enable
+clk_out ran 104.4 us against 99.0 us of clk, over the bench's 5% check. The
+ramp gate passes, and the supply span is 2.45% at tt on the extracted core
+(supply bench, commit 28677e1). At ss_1v6_0c the span is 5.72% (5.53% with
+the old clamp), over 5%; the row is held at tt, where the plan states it.
+
+## Dip reset drawn with a low-threshold pfet
+
+XMBP, the pfet of the supply-dip reset, was a pfet_01v8_lvt, outside the
+specification's devices, because a standard 1/1 um pfet carried only 2.5 nA
+at 0.8 V of drive at ss, 1.6 V, 0 C and missed the dip (1.57 ms). A
+standard 2/0.15 um pfet, whose short-channel threshold does the implant's
+job, carries about 1 uA there, and the dip recovers in 0.31 to 0.61 ms at
+the five brownout corners (brownout bench, extracted, commit 4a7b4e1).
+
+## Restart comparator removed
+
+The restart comparator (k2: a Wilson-current copy against a Q10 copy, 25
+devices) was added for the half-charged state after a dip, before the
+one-shot and the dip reset existed. With both in place the block recovers
+from every disturbance of the iref bench without it (within 0.5% of I_ref
+1 ms later, scratch block runs, schematic), and the wake bench's worst clk_out
+period after clk_ok fell from 4.5% to 3.5% at tt (extracted). It was removed,
+with 0.41 nA of block current and one shelf of the core.
+
+## Kick overshoot after the start (F8)
+
+The kick still brings the loop to 1.5 to 3.7 times its final current, and
+the loop's slow pole pair (149 us, damping 0.75, `doc/reference_sizing.md`,
+Settling) then relaxes for 300 to 500 us. In a 1 ms supply ramp at
+ff_2v0_70c the first clk_out period after clk_ok is 11% short, the ramp bench
+counts 1 to 8 runts at every corner, and a 10 us ramp gives periods up to 65%
+long after clk_ok (ramp bench, extracted). During a kick every loop branch
+but Q9 carries the kick's current, so no ratio of two loop currents can stop
+the kick at a set fraction of the final current, and the specification's
+devices offer no second current of known size. Fourteen changes to the kick
+and the damping were tried in block runs (a halved limiter, a kick ended on
+Q11's current, MCB from none to 20 x 20 um, a capacitor from b to a, a sink
+or corrector on b, g clamped by a switched Q9 copy, a pfet copy of MP1 into
+a); none met 5% after both the first enable and a 10 ns re-enable at two
+corners, and none was kept. The best, g clamped by a switched copy of Q9
+during the kick, gave 3.4% after the first enable but 21% after the re-enable
+at tt (block deck, schematic, deviation of iout from 300 us after each
+enable).
+
+## Supply ramps of 10 us and 10 ms
+
+In a 10 ms ramp clk_ok comes with VDD at 1.30 V, below the specification's
+range, where the periods run 14 to 16% short of the settled one, so the
+clock moves by 16% after clk_ok as VDD climbs. A 10 us ramp fails through
+the kick's overshoot (65%). The reference starts at both ends (`make ramps`;
+first run on scratch copies of the ramp bench, tt, extracted, commit
+ff3ebd9).
+
+## Clock after clk_ok was not measured
+
+No figure showed what the timer gets after clk_ok (F8). The wake and ramp
+figures now include after_ok_pct against the settled period, and the wake
+bench's last enable runs 20 periods after clk_ok so that its record ends on a
+settled clock. The wake figure's own check, which compared every clk_out
+period with the median of clk after clk_ok, failed any record whose clock
+strayed by 5% and so gave no figure at all; it now compares each clk_out
+period with the clk period it starts in (generated cases
+`wake_after_ok_short_period`, `wake_after_ok_creeping`).
+
+## Clock stopped high kept clk_ok high
+
+With clk_raw stopped high after clk_ok, en low waited for a falling edge and
+left clk_ok high over a dead clock (F2). clk_ok is now the count's flag masked
+by en, so it falls at once on en low at either clock level; the gate still
+closes on the next falling edge, so the last pulse stays whole. An en glitch
+in a high phase now drops clk_ok for the glitch's width and leaves clk_out
+alone (qual bench, `stopped_high` and `glitch_in_high_phase`).
+
+## Model's settle runs took a 40 ns step
+
+The model bench took 564 s at tt, 259 s of it in the two settle runs of the
+jitter estimate: their `tran` saved only the last 2 us and gave no largest
+step, so ngspice stepped at 40 ns for 1.5 ms. With a 1 us largest step they
+take 8 to 10 s, and every printed figure is unchanged (model bench, tt and
+ss_1v6_0c, commits cfdb57a and 3a055d2).
