@@ -1,0 +1,141 @@
+# Notes on the reference's supply step response
+
+When both supplies step by 0.4 V in 10 us while the macro runs, the clock
+period must stay within 5% of the settled period at the new supply. Before
+the change below the reference's output current jumped by about 15% at the
+step and took about 400 us to come back, which moved the period by the same
+amount. These notes record how the path was found and what the change gave.
+
+## Block step deck
+
+The scratch deck `build/scratch/irefstep.sp` holds slato_iref alone with the
+iref bench's load (a 6/6 um pfet diode on vdd behind a 0 V source in series
+with iout), Gear integration and the same time step as the iref bench. The
+supply (block and enable buffer) is 1.6 V from the start, steps to 2.0 V in
+10 us at 1.5 ms and back at 3.0 ms, and the enable rises at 10 us. It prints
+I_ref at the end of each plateau and the largest deviation from that settled
+value from 100 us after each step's end to the end of the plateau
+(dev_up, dev_dn), and the largest deviation from the step on (pk_up, pk_dn).
+Every variant is a scratch copy of `analog/slato_iref.sp`, run through
+`signoff sim` of a scratch configuration, schematic.
+
+At tt the deck shows what the macro showed. b rises by 12 mV after the step
+up, a by 5 mV and g by 3 mV, k stays under 1 mV, bd under 0.3 mV, and ko and
+bh follow the supply. So neither the kick, the one-shot nor the dip reset
+conducts during the step. The DC supply sensitivity is small (I_ref
+4.999 nA at 1.6 V and 4.960 nA at 2.0 V), so the excursion is a transient
+disturbance of the loop and not a change of its operating point.
+
+## Paths
+
+Each candidate was cut in a scratch copy by driving the gates on one node
+from an ideal copy of that node (a voltage-controlled source), so the device
+keeps its DC function but its capacitance no longer loads the node, or by
+moving drains onto a constant 1.8 V source.
+
+| Variant | dev_up (%) | dev_dn (%) |
+|---|---|---|
+| As drawn (commit 7af85fd) | 14.24 | 13.19 |
+| MSUT's gate on a copy of b | 8.62 | 8.19 |
+| Q11O's gates on a copy of b | 14.95 | 13.95 |
+| MSUT's gate on a copy of b, Q9C's gate too | 8.61 | 8.18 |
+| MSUT's gate on a copy of b, MP2's gates on a copy of p | 8.62 | 8.31 |
+| MSUT's gate on a copy of b, Q11 drains on 1.8 V | 6.78 | 6.51 |
+| As the last, and MSUT's source and well on a copy of p | 0.81 | 0.79 |
+
+MSUT is the main path. Its two 0.5/20 um units had 20 um² of gate between b
+and their n-well, which is tied to p. Because p sits a pfet V_SG under vdd, it
+follows every supply step, and the gate-to-well capacitance (about 0.18 pF
+against 3.5 pF on b) puts about 0.4 V times 0.18 pF onto b. The same
+capacitance seen from p also has to be charged through MP1, whose extra
+current MP2 copies into b. Together the two effects account for about 13 of
+the 14%. The Q11 strings, whose drains sit on vdd, are the second path
+(about 2%). Their drain voltage moves I_ref by about -5% per volt, and the
+rest of the block moves it by about +3% per volt (mostly MP2's V_SD), so the
+two nearly cancel at DC but not in the transient. Q9C, MP2's gate overlap and
+Q11O's drains are not significant.
+
+## MSUT made small
+
+MSUT's gate area can shrink only as far as its leakage allows. Running at
+2.0 V, p sits about 0.2 V above b, and MSUT's current flows from p, so
+MP1 carries it and MP2 copies it into b. Block deck, schematic:
+
+| MSUT | Corner | I_ref 1.6 V (nA) | I_ref 2.0 V (nA) | dev_up (%) | dev_dn (%) |
+|---|---|---|---|---|---|
+| 2 x 0.5/20 um, well on p (as drawn) | tt | 4.999 | 4.960 | 14.24 | 13.19 |
+| | ss_1v6_0c | 4.548 | 4.524 | 21.34 | 18.63 |
+| | ff_2v0_70c | 5.380 | 5.338 | 10.26 | 9.76 |
+| 0.5/4 um, well on p | tt | 4.999 | 4.960 | 3.74 | 3.67 |
+| 0.42/1 um, well on p | tt | 4.999 | 4.960 | 2.84 | 2.79 |
+| | ss_1v6_0c | 4.548 | 4.524 | 3.16 | 3.11 |
+| | ff_2v0_70c | 5.380 | 5.645 | 0.85 | 0.98 |
+| 0.42/1 um, well on vdd | tt | 4.994 | 4.954 | 2.65 | 2.61 |
+| | ff_2v0_70c | 5.375 | 5.330 | 2.48 | 2.32 |
+| 0.42/4 um, well on p (chosen) | tt | 4.999 | 4.960 | 3.55 | 3.49 |
+| | ss_1v6_0c | 4.548 | 4.524 | 4.28 | 4.18 |
+| | ff_2v0_70c | 5.380 | 5.364 | 2.74 | 2.60 |
+
+The 0.42/1 um device with its well on p leaks enough at ff, 2.0 V, 70 C to
+raise I_ref by 5.7%. With its well on vdd the body effect stops that leak,
+but the start-up changed (scratch copy of the iref bench, tt, schematic):
+the overshoot rose from 181% to 317% and the pull on b took 427 us instead
+of 231 us to come back within 10%. The 0.42/4 um device with its well on p
+raises I_ref at ff, 2.0 V, 70 C by 0.5% and leaves the start-up close to the
+drawn one:
+
+| MSUT (iref bench copy, tt) | t_start (us) | Overshoot (%) | t_pull (us) | t_dip (us) | t_re10n (us) | t_re1u (us) |
+|---|---|---|---|---|---|---|
+| 2 x 0.5/20 um, well on p | 269 | 181 | 231 | 191 | 354 | 159 |
+| 0.42/1 um, well on p | 265 | 162 | 221 | 181 | 404 | 399 |
+| 0.42/1 um, well on vdd | 221 | 317 | 427 | 177 | 411 | 420 |
+| 0.42/4 um, well on p | 263 | 167 | 221 | 179 | 405 | 396 |
+
+t_re1u (the last time outside 10% after a 1 us disable) moves from 159 to
+396 us because the undershoot after the restart's overshoot now dips to
+4.36 nA against a 4.48 nA bound, where it dipped to 4.50 nA before. The
+block current and I_ref at the operating point are unchanged. The chosen
+device is XMSUT_1 in commit 1600baf, and the placement plan's startup_t row
+still names it.
+
+## Q11 cascode (not carried through)
+
+A cascode nfet from vdd to a common drain node of the eight Q11 strings, its
+gate on b, holds their drain voltage. With the chosen MSUT (block deck,
+schematic):
+
+| Cascode | Q9 units | Corner | I_ref 1.6 V (nA) | I_ref 2.0 V (nA) | dev_up (%) | dev_dn (%) |
+|---|---|---|---|---|---|---|
+| 0.5/4 um (with the 0.42/1 um MSUT) | 36 | tt | 15.03 | 14.46 | | |
+| 5/0.5 um (with the 0.42/1 um MSUT) | 36 | tt | 5.488 | 5.531 | 1.48 | 1.47 |
+| 10/0.5 um | 36 | tt | 5.378 | 5.429 | 2.14 | 2.12 |
+| 10/0.5 um | 36 | ff_2v0_70c | 5.799 | 5.874 | 1.39 | 1.27 |
+| 10/0.5 um | 39 | tt | 6.039 | 6.094 | 2.05 | 2.04 |
+| 10/0.5 um | 34 | tt | 4.924 | 4.973 | 2.19 | 2.16 |
+
+The cascode's gate can sit no higher than b, so the Q11 strings keep only
+about 0.1 V of V_DS (0.526 V against a at 0.433 V with the 5/0.5 um
+cascode), which puts them at the edge of saturation and raises I_ref by 8 to
+10%. The 0.5/4 um cascode left them in the linear region and tripled I_ref.
+Two fewer Q9 units bring I_ref back, but the step still leaves 2.2% at tt,
+and the change moves the balance of thresholds that sets I_ref over corner
+and temperature. The drift and osc rows were not run on it, so it was not
+carried through.
+
+## Macro step
+
+The step bench of the oscillator work (a copy in `build/scratch/step.sp`)
+steps vdd and the digital supply from 1.6 to 2.0 V in 10 us at 1.5 ms and
+back at 3.0 ms, with the macro enabled at 10 us. The scratch script
+`build/scratch/stepeval.py` finds the rising clk edges at half the supply and
+compares each period after the step with the median period of the last
+0.4 ms of its plateau.
+
+| Run | Corner | Worst after step up (%) | Worst after step down (%) |
+|---|---|---|---|
+| Schematic, 7af85fd | tt | -12.35 | +14.65 |
+| Schematic, 1600baf | tt | -3.46 | +3.70 |
+| Schematic, 1600baf | ss_1v6_0c | -4.71 | +4.82 |
+| Schematic, 1600baf | ff_2v0_70c | -2.67 | +2.65 |
+| Extracted, 1600baf | tt | -12.61 | +14.97 |
+| Extracted, 1600baf | ss_1v6_0c | -13.68 | +16.45 |
