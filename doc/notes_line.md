@@ -139,3 +139,56 @@ compares each period after the step with the median period of the last
 | Schematic, 1600baf | ff_2v0_70c | -2.67 | +2.65 |
 | Extracted, 1600baf | tt | -12.61 | +14.97 |
 | Extracted, 1600baf | ss_1v6_0c | -13.68 | +16.45 |
+| Extracted, 1600baf | ff_2v0_70c | -11.09 | +13.89 |
+
+The schematic meets the 5% row at the three corners, ss_1v6_0c only just.
+The extracted core does not. The extracted core before the change was not
+rerun here; the earlier figure for it was 26 to 37% at tt.
+
+A copy of the step bench that also records the reference's nodes
+(`build/scratch/stepx.sp`, extracted, tt, 1600baf) shows that the reference
+still moves on the extracted core. b rises from 0.9628 V to 0.9738 V after
+the step up (settled 0.9613 V) and falls to 0.9503 V after the step down
+(settled 0.9628 V), so by about 11 mV each way, against about 3 mV in the
+block deck on the schematic. The extracted netlist differs from the
+schematic only by its 1859 wire capacitors (device areas are the
+schematic's). Those on the reference's loop nodes that lead to nodes which
+follow the supply are small one by one:
+
+| Node | Wire capacitance to supply-following nodes | To vss and still nodes |
+|---|---|---|
+| b | vbp (iout) 10.9 fF, vdd 6.7 fF, p 6.2 fF | vss 269 fF, a 17.9 fF |
+| p | vdd 38.0 fF, ens 10.1 fF | vss 17.9 fF, k 5.8 fF, b 6.2 fF |
+| a | vbp 4.0 fF | vss 122 fF, o 28.8 fF |
+| g | vdd 4.5 fF | vss 117 fF, c9 30.7 fF |
+
+The charge they put on b directly (about 10 fC for 0.4 V) and through MP2's
+copy of p's charge to vss and to still nodes (about 14 fC) adds up to about
+a third of what the old MSUT coupled, which does not by itself account for
+11 mV. Which parasitic carries the rest was not found in the time
+available. The layout's routing is not part of this change.
+
+## Balancing capacitor (dropped)
+
+A charge that moves the loop the other way would cancel the coupling. In
+the block deck (tt, schematic, with the chosen MSUT), a 3/3 um pfet gate
+capacitor from vdd onto a raised dev_up from 3.55% to 4.91%, and the same
+onto g to 22.6%. Charge onto a, b or g moves the slow mode the same way, and
+no node of the block falls when the supply rises, so no capacitor can
+balance it.
+
+## Other rows after the change
+
+Runs of commit 1600baf:
+
+| Bench | Run | Corner | Figures | Limit |
+|---|---|---|---|---|
+| osc | extracted | tt | f_khz 10.03, power_nw 111.0 (nominal run; the 30 mismatch samples were stopped after three to free the simulator) | f_typ 8.5 to 11.5 kHz, power at most 250 nW |
+| pd | extracted | ff_2v0_70c | i_pd_na 1.73 | at most 20 nA |
+| brownout (crossings) | extracted | tt | dip_recover_ms 0.489, pull_recover_ms 0.722 | at most 1.2 ms |
+| iref | schematic | tt | as in the start-up table above | |
+| iref | schematic | ss_1v6_0c | i_ref 4.547 nA, t_start 309 us, overshoot 89%, t_pull 272 us, t_dip 419 us, t_re10n 497 us, t_re1u 492 us | |
+| iref | schematic | ff_2v0_70c | i_ref 5.338 nA, t_start 256 us, overshoot 256%, t_pull 207 us, t_dip 236 us, t_re10n 208 us, t_re1u 214 us | |
+
+At ss_1v6_0c the dip now takes 419 us to come back within 10%, where the
+Reference sizing page records 175 us for the drawn MSUT.
