@@ -162,11 +162,24 @@ follow the supply are small one by one:
 | a | vbp 4.0 fF | vss 122 fF, o 28.8 fF |
 | g | vdd 4.5 fF | vss 117 fF, c9 30.7 fF |
 
-The charge they put on b directly (about 10 fC for 0.4 V) and through MP2's
-copy of p's charge to vss and to still nodes (about 14 fC) adds up to about
-a third of what the old MSUT coupled, which does not by itself account for
-11 mV. Which parasitic carries the rest was not found in the time
-available. The layout's routing is not part of this change.
+These small capacitances are enough. The same capacitances added to the
+block deck as lumped capacitors (tt, schematic, 1600baf) give:
+
+| Added to the block | dev_up (%) | dev_dn (%) |
+|---|---|---|
+| Nothing | 3.55 | 3.49 |
+| 24 fF from b to vdd | 6.02 | 5.88 |
+| 24 fF from b to vdd, 36 fF from p to vss | 9.97 | 9.55 |
+| As the last, with MCB doubled (two 14/14 um units) | 7.85 | 7.48 |
+
+Every femtofarad from b to a node that follows the supply, and every
+femtofarad from p to a still node, whose charge MP1 supplies and MP2 copies
+into b, moves I_ref by about 0.1% for 100 us and more. Meeting 2% on the
+extracted core therefore needs the routing of b and p kept away from such
+nodes (to a few fF in all), or a loop that forgets a disturbance within a
+period. Neither is part of this change: the routing is the layout's, and a
+doubled MCB, which also raises the kick's overshoot (Reference sizing,
+Settling), takes off only about a fifth.
 
 ## Balancing capacitor (dropped)
 
@@ -183,6 +196,7 @@ Runs of commit 1600baf:
 
 | Bench | Run | Corner | Figures | Limit |
 |---|---|---|---|---|
+| brownout (crossings) | extracted | ss_1v6_0c | dip_recover_ms 0.609, pull_recover_ms 0.818 | at most 1.2 ms |
 | osc | extracted | tt | f_khz 10.03, power_nw 111.0 (nominal run; the 30 mismatch samples were stopped after three to free the simulator) | f_typ 8.5 to 11.5 kHz, power at most 250 nW |
 | pd | extracted | ff_2v0_70c | i_pd_na 1.73 | at most 20 nA |
 | brownout (crossings) | extracted | tt | dip_recover_ms 0.489, pull_recover_ms 0.722 | at most 1.2 ms |
