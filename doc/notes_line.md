@@ -196,13 +196,21 @@ Runs of commit 1600baf:
 
 | Bench | Run | Corner | Figures | Limit |
 |---|---|---|---|---|
-| brownout (crossings) | extracted | ss_1v6_0c | dip_recover_ms 0.609, pull_recover_ms 0.818 | at most 1.2 ms |
 | osc | extracted | tt | f_khz 10.03, power_nw 111.0 (nominal run; the 30 mismatch samples were stopped after three to free the simulator) | f_typ 8.5 to 11.5 kHz, power at most 250 nW |
 | pd | extracted | ff_2v0_70c | i_pd_na 1.73 | at most 20 nA |
 | brownout (crossings) | extracted | tt | dip_recover_ms 0.489, pull_recover_ms 0.722 | at most 1.2 ms |
+| brownout (crossings) | extracted | ss_1v6_0c | dip_recover_ms 0.609, pull_recover_ms 0.818 | at most 1.2 ms |
 | iref | schematic | tt | as in the start-up table above | |
 | iref | schematic | ss_1v6_0c | i_ref 4.547 nA, t_start 309 us, overshoot 89%, t_pull 272 us, t_dip 419 us, t_re10n 497 us, t_re1u 492 us | |
 | iref | schematic | ff_2v0_70c | i_ref 5.338 nA, t_start 256 us, overshoot 256%, t_pull 207 us, t_dip 236 us, t_re10n 208 us, t_re1u 214 us | |
 
-At ss_1v6_0c the dip now takes 419 us to come back within 10%, where the
-Reference sizing page records 175 us for the drawn MSUT.
+At ss_1v6_0c the dip now takes 419 us to come back within 10% in the iref
+bench, where the Reference sizing page records 175 us for the drawn MSUT,
+and the brownout bench's dip recovery at that corner is 0.609 ms, where the
+notes on the start-up record 0.343 ms. The brownout rows stay inside their
+limit.
+
+The Reference sizing page still says that MSUT lifts k with a few nA. With
+the 0.42/4 um device, whose aspect ratio is eight times the old one's, that
+current is larger by about that factor at the start; the page was not
+changed with this work.
