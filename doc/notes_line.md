@@ -210,7 +210,6 @@ and the brownout bench's dip recovery at that corner is 0.609 ms, where the
 notes on the start-up record 0.343 ms. The brownout rows stay inside their
 limit.
 
-The Reference sizing page still says that MSUT lifts k with a few nA. With
-the 0.42/4 um device, whose aspect ratio is eight times the old one's, that
-current is larger by about that factor at the start; the page was not
-changed with this work.
+The Reference sizing page still says that MSUT lifts k with a few nA. The
+0.42/4 um device has eight times the old one's aspect ratio, and its current
+at the start was not measured here. The page was not changed with this work.
