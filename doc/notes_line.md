@@ -119,8 +119,12 @@ cascode), which puts them at the edge of saturation and raises I_ref by 8 to
 10%. The 0.5/4 um cascode left them in the linear region and tripled I_ref.
 Two fewer Q9 units bring I_ref back, but the step still leaves 2.2% at tt,
 and the change moves the balance of thresholds that sets I_ref over corner
-and temperature. The drift and osc rows were not run on it, so it was not
-carried through.
+and temperature. In the macro step bench (schematic, tt, scratch copies of
+the analog netlists with the 10/0.5 um cascode and 34 Q9 units) the worst
+periods were -2.17% after the step up and +2.04% after the step down,
+against -3.46% and +3.70% without the cascode. The drift and osc rows, the
+other corners and the layout were not run on it, so it was not carried
+through.
 
 ## Macro step
 
@@ -200,9 +204,17 @@ Runs of commit 1600baf:
 | pd | extracted | ff_2v0_70c | i_pd_na 1.73 | at most 20 nA |
 | brownout (crossings) | extracted | tt | dip_recover_ms 0.489, pull_recover_ms 0.722 | at most 1.2 ms |
 | brownout (crossings) | extracted | ss_1v6_0c | dip_recover_ms 0.609, pull_recover_ms 0.818 | at most 1.2 ms |
+| wake | extracted | tt | wake_ms 0.719, early_edges 0, runts 0 | wake at most 1.2 ms, no early edge, no runt |
 | iref | schematic | tt | as in the start-up table above | |
 | iref | schematic | ss_1v6_0c | i_ref 4.547 nA, t_start 309 us, overshoot 89%, t_pull 272 us, t_dip 419 us, t_re10n 497 us, t_re1u 492 us | |
 | iref | schematic | ff_2v0_70c | i_ref 5.338 nA, t_start 256 us, overshoot 256%, t_pull 207 us, t_dip 236 us, t_re10n 208 us, t_re1u 214 us | |
+
+A scratch evaluation of that wake run's wake.dat (`build/scratch/wakeeval.py`
+and the periods printed from it) gives the clk_out periods after each of the
+four clk_ok rises against the settled 99.6 us. The first period after the
+second rise is 103.0 us (+3.4%), after the first 101.7 us (+2.1%), and the
+third and fourth stay within 0.5%. The notes on the start-up record 3.46% at
+tt for the same evaluation before this change.
 
 At ss_1v6_0c the dip now takes 419 us to come back within 10% in the iref
 bench, where the Reference sizing page records 175 us for the drawn MSUT,
