@@ -214,7 +214,7 @@ and the periods printed from it) gives the clk_out periods after each of the
 four clk_ok rises against the settled 99.6 us. The first period after the
 second rise is 103.0 us (+3.4%), after the first 101.7 us (+2.1%), and the
 third and fourth stay within 0.5%. The notes on the start-up record 3.46% at
-tt for the same evaluation before this change.
+tt before this change, from their own scratch evaluation.
 
 At ss_1v6_0c the dip now takes 419 us to come back within 10% in the iref
 bench, where the Reference sizing page records 175 us for the drawn MSUT,
