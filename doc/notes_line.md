@@ -20,7 +20,7 @@ Every variant is a scratch copy of `analog/slato_iref.sp`, run through
 `signoff sim` of a scratch configuration, schematic.
 
 At tt the deck shows what the macro showed. b rises by 12 mV after the step
-up, a by 5 mV and g by 3 mV, k stays under 1 mV, bd under 0.3 mV, and ko and
+up, a by 5 mV and g by 3 mV, k stays near 1 mV, bd under 0.3 mV, and ko and
 bh follow the supply. So neither the kick, the one-shot nor the dip reset
 conducts during the step. The DC supply sensitivity is small (I_ref
 4.999 nA at 1.6 V and 4.960 nA at 2.0 V), so the excursion is a transient
@@ -46,13 +46,13 @@ moving drains onto a constant 1.8 V source.
 MSUT is the main path. Its two 0.5/20 um units had 20 um² of gate between b
 and their n-well, which is tied to p. Because p sits a pfet V_SG under vdd, it
 follows every supply step, and the gate-to-well capacitance (about 0.18 pF
-against 3.5 pF on b) puts about 0.4 V times 0.18 pF onto b. The same
+from the oxide capacitance, against 3.5 pF on b) puts about 0.4 V times 0.18 pF onto b. The same
 capacitance seen from p also has to be charged through MP1, whose extra
-current MP2 copies into b. Together the two effects account for about 13 of
+current MP2 copies into b. Together the two effects account for about 11 of
 the 14%. The Q11 strings, whose drains sit on vdd, are the second path
 (about 2%). Their drain voltage moves I_ref by about -5% per volt, and the
-rest of the block moves it by about +3% per volt (mostly MP2's V_SD), so the
-two nearly cancel at DC but not in the transient. Q9C, MP2's gate overlap and
+rest of the block moves it by about +3% per volt (MP2's V_SD is the likely
+part, not separated here), so the two nearly cancel at DC but not in the transient. Q9C, MP2's gate overlap and
 Q11O's drains are not significant.
 
 ## MSUT made small
