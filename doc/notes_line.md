@@ -145,8 +145,8 @@ compares each period after the step with the median period of the last
 | Extracted, 1600baf | ss_1v6_0c | -13.68 | +16.45 |
 | Extracted, 1600baf | ff_2v0_70c | -11.09 | +13.89 |
 
-The schematic meets the 5% row at the three corners, ss_1v6_0c only just.
-The extracted core does not. The extracted core before the change was not
+On the schematic every period stays within 5% at the three corners,
+ss_1v6_0c only just. On the extracted core it does not. The extracted core before the change was not
 rerun here; the earlier figure for it was 26 to 37% at tt.
 
 A copy of the step bench that also records the reference's nodes
@@ -155,8 +155,8 @@ still moves on the extracted core. b rises from 0.9628 V to 0.9738 V after
 the step up (settled 0.9613 V) and falls to 0.9503 V after the step down
 (settled 0.9628 V), so by about 11 mV each way, against about 3 mV in the
 block deck on the schematic. The extracted netlist differs from the
-schematic only by its 1859 wire capacitors (device areas are the
-schematic's). Those on the reference's loop nodes that lead to nodes which
+schematic by its 1859 wire capacitors, and its device lines carry the
+schematic's sizes and junction areas (LVS matched uniquely). Those on the reference's loop nodes that lead to nodes which
 follow the supply are small one by one:
 
 | Node | Wire capacitance to supply-following nodes | To vss and still nodes |
