@@ -248,7 +248,8 @@ XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.
 * until the sensed Wilson current outweighs MSUP's share of the kick. A pull on
 * b lets MSUT fire again, and a supply dip is first emptied by the dip reset.
 * MSUT's gate area couples b to p, which follows vdd. Keep it small, because
-* 20 um2 moved I_ref by 14% for 400 us after a 0.4 V supply step. It is not
+* 20 um2 of it caused most of a 14% move of I_ref, lasting 400 us, after a
+* 0.4 V supply step. It is not
 * shorter either, because p - b reaches 0.2 V at 2.0 V and a 0.42/1 um MSUT
 * leaked enough there to raise I_ref by 6% at ff, 70 C.
 XMSUT_1 k b p p sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well on p lowers that threshold; small gate, see above
