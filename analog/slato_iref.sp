@@ -249,9 +249,9 @@ XMP2_2_2 mp2_2_1 p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=9 as=1.16 ad=1.16 ps=8.
 * b lets MSUT fire again, and a supply dip is first emptied by the dip reset.
 * MSUT's gate area couples b to p, which follows vdd. Keep it small, because
 * 20 um2 of it caused most of a 14% move of I_ref, lasting 400 us, after a
-* 0.4 V supply step. It is not
-* shorter either, because p - b reaches 0.2 V at 2.0 V and a 0.42/1 um MSUT
-* leaked enough there to raise I_ref by 6% at ff, 70 C.
+* 0.4 V supply step. It is not shorter either, because p - b reaches 0.2 V at
+* 2.0 V and a 0.42/1 um MSUT leaked enough there to raise I_ref by 6% at ff,
+* 70 C.
 XMSUT_1 k b p p sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ on while p - b exceeds a pfet threshold, so while the loop carries no current; own n-well on p lowers that threshold; small gate, see above
 XMSUB_1 k b kc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ opens the sense only with b up, because a keeps its charge after a disturbance
 XMSUC_1_1 kc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ five N units in parallel: 20 times the Wilson current; a fifth unit ends the kick a little earlier, which took the overshoot after a 10 ns re-enable back under the wake rows' 5% on the extracted core at tt
