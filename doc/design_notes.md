@@ -263,6 +263,26 @@ during the kick, gave 3.4% after the first enable but 21% after the re-enable
 at tt (block deck, schematic, deviation of iout from 300 us after each
 enable).
 
+## Supply step coupled into the reference through MSUT
+
+A 0.4 V supply step in 10 us moved the period by up to 14% on the schematic
+and 26 to 40% on the extracted core (step bench, tt, ss_1v6_0c,
+ff_2v0_70c). With the reference replaced by a constant sink the schematic
+gave 0.3%, so the bank follows the supply and the reference does not: its
+current rose 15% after the step up and fell 13% after the step down, and
+relaxed over 400 us. The gate of MSUT (two 0.5/20 um pfets) faced its n-well,
+which sits on p and follows the supply, and put the step onto b; MP1 also
+charged MSUT's gate, and MP2 copied that current into b. MSUT is now one
+0.42/4 um pfet, and the schematic stays within 3.7, 4.8 and 2.7% at tt,
+ss_1v6_0c and ff_2v0_70c (block step deck and step bench, schematic). The
+extracted core still moves by 11 to 16%: a few tens of fF of wiring from b
+to nodes that follow the supply and from p to still nodes do the same (24 fF
+and 36 fF added to the block deck raised 3.6% to 10%), and vbp lags through
+its wiring to vss. The routing of b, p and vbp comes with the redraw of the
+core. A 0.42/1 um MSUT raised I_ref by 5.7% through leakage at ff, 2.0 V,
+70 C; a cascode on the Q11 strings removed the second path (2%) but moved
+I_ref by 8% and was not carried through.
+
 ## Supply ramps of 10 us and 10 ms
 
 In a 10 ms ramp clk_ok comes with VDD at 1.30 V, below the specification's
@@ -291,6 +311,14 @@ by en, so it falls at once on en low at either clock level; the gate still
 closes on the next falling edge, so the last pulse stays whole. An en glitch
 in a high phase now drops clk_ok for the glitch's width and leaves clk_out
 alone (qual bench, `stopped_high` and `glitch_in_high_phase`).
+
+On transistors (scratch deck: the macro with the qualifier in d_cosim, b
+pulled to vss from inside a high phase at 1.16 ms for 300 us, en falling
+50 us later; tt, schematic) clk_ok fell with en at 1.210 ms, the macro stayed
+powered while clk stayed high, and clk fell at 1.222 ms as the bias decayed.
+The gate closed on that edge and osc_en fell, and clk_out's last pulse
+(71 us, against 41 us running) was whole. clk itself showed a 15 ns pulse as
+the macro powered down, after the gate had closed; clk_out stayed low.
 
 ## Model's settle runs took a 40 ns step
 
