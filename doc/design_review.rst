@@ -238,9 +238,13 @@ points) from the review of the drawn core.
      - A 0.4 V supply step in 10 us while running moved the period by up to
        22% on the schematic and 21 to 38% on the extracted core.
      - serious
-     - The cause was found in the reference, not the bank: the gate-to-well
-       capacitance of the start-up's sense MSUT, whose well sits on p, put
-       the step onto b. SEE-LINE
+     - Partly fixed. The cause was found in the reference, not the bank:
+       the gate-to-well capacitance of the start-up's sense MSUT, whose well
+       sits on p, put the step onto b. MSUT is now one 0.42/4 um pfet, and
+       the schematic stays within 2.7 to 4.8% at the three corners. On the
+       extracted core the wiring of b, p and the bank's vbp to nodes that
+       move the other way still gives 11 to 16%; their routing comes with
+       the redraw of the core (F12).
      - Bench ``step`` (row supply_step in ``signoff/crossings.toml`` at tt,
        ss_1v6_0c and ff_2v0_70c); status in the README and
        ``signoff/pending``.
