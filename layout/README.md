@@ -30,7 +30,7 @@ ring for pfets. A pfet block holds devices of one body net only, so the
 Schmitt's pfets, the rail follower XPfp and the reference's MSUT, whose wells
 sit on their sources, get wells of their own. Blocks are packed left to right
 into shelves 135 um wide, and every block hangs from the top of its shelf.
-The core is 135 um x 287.4 um.
+The core is 135 um x 276.3 um.
 
 | Shelf | Blocks |
 |---|---|
@@ -38,15 +38,14 @@ The core is 135 um x 287.4 um.
 | 2 to 4 | N-unit arrays (Q10, Q2, Q10O, MSUC) in five rows |
 | 5 | The bank's nfet units |
 | 6 | Q9 array, three rows |
-| 7 | Start-up limiter MSUL, the enable stretch's MINVN, the one-shot's limiters MSOL and MSOM and the restart inverter's MSUW, six rows |
+| 7 | Start-up limiter MSUL, the enable stretch's MINVN and the one-shot's limiter MSOL, five rows |
 | 8 | MP1 and MP2 array, the bank's pfet units |
 | 9 | Bank bias pfets, start-up pfets, arming latch |
-| 10 | The one-shot's pull-up string MSOP and its nfets (MSON, MSOA, MSOB, MSOD, MSOC) with MCS, MSUT in its own well, the restart's pfet mirrors |
-| 11 | The restart's sense strings (MSUR, MSUY) |
-| 12 | Top limit array (XPl, XPlb), Schmitt with its clamp XPclamp, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
-| 13 | Loop nfets, bottom limit array (XNl, XNlb) |
-| 14 | Start-up, restart and clamp nfets with the damping capacitors and the enable stretch's MCEN |
-| 15 | Bank nfet bias, the dip reset (MBH and MBP in a well on bh, MCBH, MBL, MBA, MBB, MBG) |
+| 10 | The one-shot's pull-up string MSOP and its nfets (MSON, MSOA, MSOD, MSOC), MSUT in its own well |
+| 11 | Top limit array (XPl, XPlb), the Schmitt with the bank's top clamp XPlc beside its top pfet, rail followers, loop inverter, switches, boost select; the MIM stands at the right-hand edge beside the loop's shelves |
+| 12 | Loop nfets, bottom limit array (XNl, XNlb) |
+| 13 | Start-up and clamp nfets with the damping capacitors and the enable stretch's MCEN, bank nfet bias |
+| 14 | The dip reset (MBH and MBP in a well on bh, MCBH, MBL, MBA, MBB, MBG), and the window diodes XPfd, XNft and XNfs in generic rows |
 
 The matched sets are common-centroid arrays. Their series strings are cut
 into segments, and segments are taken in pairs from each set in turn. Each
