@@ -336,7 +336,10 @@ b. Three devices decide whether k, MSUI's gate, is high:
 - MSUT, a pfet from p to k with its gate on b and its n-well on p, conducts
   while p − b exceeds a pfet threshold. That is the state with no loop
   current: MP1 carries nothing, so p sits near vdd, and b is low. Running,
-  p − b is near 0 V at tt, so MSUT is off.
+  p − b is near 0 V at tt, so MSUT is off. It is one 0.42/4 um device,
+  because the gate area of a larger one faces its well on p, which follows
+  the supply, and carried a supply step onto b (design notes, Supply step
+  coupled into the reference through MSUT).
 - MSUP, a copy of MP1 at 1/25, holds k high once the kick flows.
 - MSUC senses 20 times the Wilson current (five N units) at a and pulls k down when that
   outweighs MSUP's share of the kick. MSUB, in series with it and gated by b,
