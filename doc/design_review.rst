@@ -26,10 +26,11 @@ points) from the review of the drawn core.
      - The feedback drains go to vfbn and vfbp, made from vss-referred diodes
        in slato_bank. The pfet wells of the Schmitt are tied to their sources
        so that body effect does not bring VDD back in.
-     - ``make schmitt`` (quasi-static sweep at tt, trips read at osc): ΔV
-       is 0.431, 0.433 and 0.434 V at 1.6, 1.8 and 2.0 V with the follower
-       rails and the clamp, within the ±3% supply term (the first cut gave
-       0.396, 0.440 and 0.447 V); f_corners at every corner: met.
+     - ``make schmitt`` (quasi-static sweep at tt, trips read at osc,
+       schematic, single run with the clamp in the bank): V_H 0.795, 0.796
+       and 0.798 V and V_L 0.364 V at 1.6, 1.8 and 2.0 V, within the ±3%
+       supply term (the first cut gave a window of 0.396, 0.440 and
+       0.447 V); f_corners at every corner: met.
    * - R2
      - One threshold always survives in the reference's exponent; lined up
        with the MIM corner, ss_1v6_0c and ff_1v6_0c land at 5.6 and 17.9 kHz.
@@ -41,27 +42,29 @@ points) from the review of the drawn core.
        threshold). I_ref then follows Q3's specific current, 15 to 20% low
        at ss and high at ff, in the same direction as the MIM corner.
      - Bench ``iref`` at every corner (``signoff sim``); f_corners at every
-       corner: met, 8.24 kHz at ss_2v0_70c to 12.11 kHz at ff_2v0_70c
+       corner: met, 8.17 kHz at ss_2v0_70c to 12.01 kHz at ff_2v0_70c
        (extracted core; the first cut gave 6.78 and 15.78 kHz).
    * - R3
      - Disable cuts the last pulse when en resets the qualifier
        asynchronously.
      - serious
-     - en never resets the gate or clk_ok. The gate flop samples en on the
-       falling edge of clk_raw; asynchronous clears come only from rst_n or
-       osc_en low.
+     - en never resets the gate. The gate flop samples en on the falling
+       edge of clk_raw, so a disable in a high phase keeps the last pulse
+       whole; en only masks clk_ok (F2), and en low in a low phase closes the
+       gate at once, where no pulse can be cut.
      - Bench ``wake`` (runts 0 at every corner), with the disable triggered
-       inside a high phase of clk. The cocotb cases for en glitches are not
-       built yet.
+       inside a high phase of clk; bench ``qual`` (cocotb cases
+       ``disable_in_high_phase``, ``glitch_in_high_phase`` and
+       ``glitch_in_low_phase``).
    * - R4
      - Wake margin at the slowest frequency: wake reaches 1.21 to 1.25 ms at
        6 kHz with clk_ok on the falling edge.
      - serious
      - clk_ok rises on the rising edge that ends the fourth period and the
        gate opens on the next falling edge.
-     - Bench ``wake`` at every corner (row wake: met, at most 0.91 ms on
+     - Bench ``wake`` at every corner (row wake: met, at most 0.96 ms on
        the extracted core); bench ``ramp`` (row ramp_start: met, at most
-       1.34 ms).
+       1.33 ms).
    * - R5
      - Benches pass when nothing happens: a dead clk_out prints no runts and
        no early edges.
@@ -76,7 +79,7 @@ points) from the review of the drawn core.
      - serious
      - At least 31 um² per exponent device, 36 um² per bank pfet unit and
        1 um² per Schmitt device, as repeated unit instances.
-     - Row f_sigma (30 samples, extracted core): met, 0.476 kHz against
+     - Row f_sigma (30 samples, extracted core): met, 0.504 kHz against
        1 kHz (the first cut gave 0.956 kHz).
    * - R7
      - Slow edges into unstarved stages and the Schmitt's constant current
@@ -84,17 +87,18 @@ points) from the review of the drawn core.
      - serious for the stretch row
      - The loop inverter and the buffer's first two stages are starved from
        the bank.
-     - Rows power and power_stretch: met, 113.4 nW (extracted core, tt).
+     - Rows power and power_stretch: met, 111.5 nW (extracted core, tt).
    * - R8
      - A supply ramp with en high leaves the qualifier's flops random.
      - minor
      - rst_n input from the sleep domain's power-on reset.
-     - Bench ``ramp``; the qualifier's reset test is not built yet.
+     - Bench ``ramp``; the qualifier's reset test in bench ``qual`` (row
+       qual_reset: 0 unknown outputs).
    * - R9
      - The bench's kit cells leak into the power-down figure.
      - minor
      - Kit cells run from their own supply source in every bench.
-     - Bench ``pd`` (row i_pd: met, at most 1.51 nA on the extracted core,
+     - Bench ``pd`` (row i_pd: met, at most 1.74 nA on the extracted core,
        at ff_2v0_70c).
    * - R10
      - d_cosim was expected not to reset the qualifier at time zero.
@@ -155,17 +159,19 @@ points) from the review of the drawn core.
        Q11, Q9 with Q10), so the kit's width-scaled corner shift cancels;
        the window is a pfet V_SG less an nfet V_GS, which moves against the
        reference at the skewed corners.
-     - ``make crossings`` (osc at 24 crossings, extracted core): 7.96 to
-       12.83 kHz. Rows cross_f, cross_wake, cross_early_edges and cross_runts
-       at the worst crossings.
+     - ``make crossings`` (osc at 24 crossings, extracted core, an earlier
+       version with the clamp in the Schmitt): 7.96 to 12.83 kHz. Rows
+       cross_f (7.86 to 12.71 kHz), cross_wake, cross_early_edges and
+       cross_runts at the worst crossings: met.
    * - F5
      - f sigma was 0.956 kHz against 1.0 on the project's seeds; I_ref's own
        sigma of 8.8% gave 90% of the variance.
      - serious
      - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
        reference's sigma is now 4.1 to 5.1% in block runs.
-     - Row f_sigma (30 samples) and a second draw with ``--seed 1000``, on
-       the extracted core: 0.476 and 0.466 kHz, within the 0.7 kHz aim.
+     - Row f_sigma (30 samples, extracted core): 0.504 kHz, within the
+       0.7 kHz aim. The second draw with ``--seed 1000`` was not rerun on
+       this version (0.481 kHz on an earlier one).
    * - F6
      - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
        9.8 us pulse before the bias was valid, and a reset released there
@@ -215,7 +221,7 @@ points) from the review of the drawn core.
        osc_en falls, each held to the wake, early_edges and runts rows, and
        to clk_out periods within 5% of clk's after clk_ok.
      - Bench ``wake`` at the five locked corners and the two skewed
-       crossings (extracted core): met, at most 0.91 ms.
+       crossings (extracted core): met, at most 0.96 ms.
    * - F8
      - clk_ok came while the clock was still far off its settled period: in
        a 1 ms supply ramp at ff, 2.0 V, 70 C the period after clk_ok was 30%
@@ -224,8 +230,10 @@ points) from the review of the drawn core.
      - serious
      - Partly fixed. The restart comparator was removed, which brought every
        clk_out period after clk_ok in the wake bench within 3.5% of the
-       settled one (extracted core, single runs). The kick's overshoot is not
-       fixed: no ratio of two loop currents can stop it at a set fraction of
+       settled one at the five corners (extracted core, single runs, before
+       MSUT was made smaller for F9); in the sign-off run the wake bench gives
+       1.5 to 4.0%, but 7.4% at ff_2v0_70c, and the 1 ms ramp 6.3% there.
+       The kick's overshoot is not fixed: no ratio of two loop currents can stop it at a set fraction of
        the final current (``doc/reference_sizing.md``, Settling), and
        fourteen changes to the kick and the damping were tried
        (``doc/design_notes.md``, Kick overshoot after the start).
