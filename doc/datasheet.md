@@ -89,7 +89,24 @@ version of the core with the Schmitt clamp in the Schmitt) gave 7.96 to
 
 ## Start-up from other ramps
 
-PLACEHOLDER_RAMPS
+`make ramps` starts the macro from supply ramps of 10 us and 10 ms with the
+enable following VDD and the reset released at 1.2 V (ramp bench with
+`ramp_time` set, extracted core, commit 56a1620, one run per case). The
+reference starts in every case. The settle time runs from the ramp's start.
+
+| Ramp | Corner | Settled clock (ms) | Short pulses before clk_ok | Period after clk_ok, largest deviation (%) |
+|---|---|---|---|---|
+| 10 us | tt | 0.65 | 2 | 3.20 |
+| 10 us | ss 1.6 V 0 C | 0.41 | 0 | 0.40 |
+| 10 us | ff 2.0 V 70 C | 0.65 | 6 | 7.36 |
+| 10 ms | tt | 8.50 | 0 | 15.3 |
+| 10 ms | ss 1.6 V 0 C | 9.54 | 0 | 9.21 |
+| 10 ms | ff 2.0 V 70 C | 7.60 | 2 | 11.4 |
+
+In a 10 ms ramp clk_ok comes with VDD near 1.3 V, below the operating range,
+and the periods then move by 9 to 15% as VDD climbs. The 5% after clk_ok
+holds for a slow ramp only if the power-on reset is released inside the
+operating range.
 
 ## Frequency model
 

@@ -285,12 +285,13 @@ I_ref by 8% and was not carried through.
 
 ## Supply ramps of 10 us and 10 ms
 
-In a 10 ms ramp clk_ok comes with VDD at 1.30 V, below the specification's
+In a 10 ms ramp clk_ok comes with VDD near 1.3 V, below the specification's
 range, where the periods run 14 to 16% short of the settled one, so the
-clock moves by 16% after clk_ok as VDD climbs. A 10 us ramp fails through
-the kick's overshoot (65%). The reference starts at both ends (`make ramps`;
-first run on scratch copies of the ramp bench, tt, extracted, commit
-ff3ebd9).
+clock moves by 9 to 15% after clk_ok as VDD climbs. A 10 us ramp gave 65%
+through the kick's overshoot on an earlier version, and 0.4 to 7.4% with the
+smaller MSUT. The reference starts at both ends at tt, ss_1v6_0c and
+ff_2v0_70c (`make ramps`, extracted, commit 56a1620; figures in the
+datasheet).
 
 ## Clock after clk_ok was not measured
 
