@@ -91,7 +91,7 @@ version of the core with the Schmitt clamp in the Schmitt) gave 7.96 to
 
 `make ramps` starts the macro from supply ramps of 10 us and 10 ms with the
 enable following VDD and the reset released at 1.2 V (ramp bench with
-`ramp_time` set, extracted core, commit 56a1620, one run per case). The
+`ramp_time` set, extracted core, commit dad38b5, one run per case). The
 reference starts in every case. The settle time runs from the ramp's start.
 
 | Ramp | Corner | Settled clock (ms) | Short pulses before clk_ok | Period after clk_ok, largest deviation (%) |

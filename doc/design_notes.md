@@ -290,7 +290,7 @@ range, where the periods run 14 to 16% short of the settled one, so the
 clock moves by 9 to 15% after clk_ok as VDD climbs. A 10 us ramp gave 65%
 through the kick's overshoot on an earlier version, and 0.4 to 7.4% with the
 smaller MSUT. The reference starts at both ends at tt, ss_1v6_0c and
-ff_2v0_70c (`make ramps`, extracted, commit 56a1620; figures in the
+ff_2v0_70c (`make ramps`, extracted, commit dad38b5; figures in the
 datasheet).
 
 ## Clock after clk_ok was not measured
