@@ -115,11 +115,11 @@ Both commands make the Python environment under `build/venv` from
 `requirements.txt` (numpy, pytest and cocotb), build the qualifier and the wake bench's sequence for
 d_cosim with Icarus, and draw the core into `build/layout/` (`make layout`).
 `.ci/run` checks the tools and runs `make test`. On a clean clone of commit
-bcb623d on an otherwise idle 8-core machine the whole run took 44 minutes,
-over the 30 minutes that CI aims at: 13 minutes for `signoff/crossings.toml`,
-28 for `signoff/slato.toml` (22 for its rows, 6 for its three planted
-faults) and 2 for `signoff/slato_core.toml`. The longest single runs were the
-wake bench (10 to 13 minutes a corner, against its 75-minute limit), the
+dad38b5, with an empty HOME, the whole run took 42 minutes on 8 cores, over
+the 30 minutes that CI aims at: 14 minutes for `signoff/crossings.toml`,
+27 for `signoff/slato.toml` (22 for its rows, 5 for its three planted
+faults) and 2 for `signoff/slato_core.toml`. The longest single runs were
+the wake bench (10 to 13 minutes a corner, against its 75-minute limit), the
 drift bench (7 minutes) and the model bench (5 to 6 minutes a corner,
 against 45).
 
