@@ -119,8 +119,8 @@ dad38b5, with an empty HOME, the whole run took 42 minutes on 8 cores, over
 the 30 minutes that CI aims at: 14 minutes for `signoff/crossings.toml`,
 27 for `signoff/slato.toml` (22 for its rows, 5 for its three planted
 faults) and 2 for `signoff/slato_core.toml`. The longest single runs were
-the wake bench (10 to 13 minutes a corner, against its 75-minute limit), the
-drift bench (7 minutes) and the model bench (5 to 6 minutes a corner,
+the wake bench (9 to 14 minutes a corner, against its 75-minute limit), the
+drift bench (7 minutes) and the model bench (5 minutes a corner,
 against 45).
 
 | Configuration | Kind | What it holds |
