@@ -169,9 +169,9 @@ points) from the review of the drawn core.
      - serious
      - Q2 at 307 um², MP1 and MP2 at 144 um² each, Q10 and Q11 larger; the
        reference's sigma is now 4.1 to 5.1% in block runs.
-     - Row f_sigma (30 samples, extracted core): 0.504 kHz, within the
-       0.7 kHz aim. The second draw with ``--seed 1000`` was not rerun on
-       this version (0.481 kHz on an earlier one).
+     - Row f_sigma (30 samples, extracted core): 0.504 kHz, and 0.535 kHz on
+       a second draw with ``--seed 1000`` (single ``signoff sim`` run), both
+       within the 0.7 kHz aim.
    * - F6
      - In a 1 ms supply ramp with the enable following VDD, clk gave a 1.4 to
        9.8 us pulse before the bias was valid, and a reset released there

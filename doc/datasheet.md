@@ -52,7 +52,7 @@ commit dad38b5, extracted core, at the five corners of the specification
 | Parameter | Figure | Limit |
 |---|---|---|
 | Frequency drift, 0 to 70 C, tt, 1.8 V | 4.13% (9.64, 9.82, 9.94, 10.05 and 10.03 kHz at 0, 15, 27, 45 and 70 C) | at most 8% |
-| Frequency sigma, 30 mismatch samples, tt | 0.504 kHz (9.28 to 10.98 kHz) | at most 1 kHz |
+| Frequency sigma, 30 mismatch samples, tt | 0.504 kHz (9.28 to 10.98 kHz); 0.535 kHz on a second draw (`signoff sim ... osc --samples 30 --seed 1000`, commit 8d0f6b3) | at most 1 kHz |
 | Supply span, 1.6 to 2.0 V, tt | 2.54% | 5% (project) |
 | Period after a 0.4 V supply step in 10 us, largest deviation (tt, ss 1.6 V 0 C, ff 2.0 V 70 C) | 16.1, 17.8 and 17.1% | 5% (project) |
 | Brown-out, VDD at 0.4 V for 50 us, clock back and settled | 0.48 to 0.62 ms over five corners | 1.2 ms (project) |
