@@ -16,6 +16,14 @@ def clock(model, cycles):
         model.set("clk_raw", 0)
 
 
+def disabled_in_a_high_phase():
+    model = awake()
+    clock(model, 6)
+    model.set("clk_raw", 1)
+    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    return model
+
+
 def test_unknown_until_reset():
     model = Qualifier(en=0, clk_raw=1)
     assert model.outputs() == {"osc_en": None, "clk_out": None, "clk_ok": 0}
@@ -47,18 +55,12 @@ def test_gate_opens_on_the_falling_edge_after_clk_ok():
 
 
 def test_disable_in_a_high_phase_waits_for_the_falling_edge():
-    model = awake()
-    clock(model, 6)
-    model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    model = disabled_in_a_high_phase()
     assert model.set("clk_raw", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
 
 
 def test_glitch_in_a_high_phase_leaves_clk_out_alone():
-    model = awake()
-    clock(model, 6)
-    model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    model = disabled_in_a_high_phase()
     assert model.set("en", 1) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
     model.set("clk_raw", 0)
     assert model.set("clk_raw", 1) == {"osc_en": 1, "clk_out": 1, "clk_ok": 1}
@@ -73,18 +75,12 @@ def test_en_low_in_a_low_phase_powers_down_at_once():
 
 
 def test_clock_stopped_high_keeps_the_pulse_until_it_falls_or_reset():
-    model = awake()
-    clock(model, 6)
-    model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    model = disabled_in_a_high_phase()
     assert model.set("rst_n", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
 
 
 def test_clock_stopped_high_drops_clk_ok_and_recovers():
-    model = awake()
-    clock(model, 6)
-    model.set("clk_raw", 1)
-    assert model.set("en", 0) == {"osc_en": 1, "clk_out": 1, "clk_ok": 0}
+    model = disabled_in_a_high_phase()
 
     # The clock moves again, its falling edge powers down, and a new enable counts afresh
     assert model.set("clk_raw", 0) == {"osc_en": 0, "clk_out": 0, "clk_ok": 0}
