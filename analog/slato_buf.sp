@@ -22,5 +22,5 @@ XN3 third second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 
 
 * output driver for four hd inputs
 XP4 clk third vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 0.5 um long: at 0.15 um it leaked 31 nA at ff 2.0 V 70 C
-XN4 clk third vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ edges under 1.5 ns into four hd inputs, 0.5 um long for leakage
+XN4 clk third vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ 0.5 um long for leakage
 .ends slato_buf

@@ -4,7 +4,7 @@ SLATO is a 10 kHz always-on clock macro for the sleep domain of a SKY130
 microcontroller. It runs from one supply of 1.6 to 2.0 V between 0 and 70 C,
 draws under 250 nW while running and almost nothing when powered down, and
 wakes without a runt pulse: a small qualifier holds its output low after
-enable and asserts clk_ok after four clean periods. The frequency is set by a
+enable and asserts clk_ok after four whole periods. The frequency is set by a
 subthreshold, self-biased, zero-temperature-coefficient current reference (a
 self-biased Wilson mirror with an added diode-connected device) that charges
 and discharges a 1.40 pF MIM capacitor between the two thresholds of a

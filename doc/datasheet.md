@@ -30,6 +30,9 @@ cells and the qualifier on their schematic and RTL.
 | Load on the raw clock | | four sky130_fd_sc_hd inputs | |
 | Supply ramp at power-up, enable following VDD | 10 us | 10 ms | |
 
+clk's edges into four sky130_fd_sc_hd inputs are slower than the library's
+1.5 ns maximum transition.
+
 ## Characteristics
 
 From the whole sign-off (`make test` through `.ci/run`) on a clean clone of
@@ -49,6 +52,10 @@ commit dad38b5, extracted core, at the five corners of the specification
 | Period after clk_ok in that ramp, largest deviation (%) | 1.25 | 0.77 | 0.96 | 1.93 | 6.26 | 5 (project) |
 | Model against transistors (%) | 0.33 | 0.44 | 0.40 | 0.65 | 1.60 | at most 5 |
 
+At enable, as after a supply ramp, the periods that the qualifier counts are
+not yet settled. They run from 0.42 to 1.64 times the settled period while the
+reference recovers from its start-up kick (finding F8).
+
 | Parameter | Figure | Limit |
 |---|---|---|
 | Frequency drift, 0 to 70 C, tt, 1.8 V | 4.13% (9.64, 9.82, 9.94, 10.05 and 10.03 kHz at 0, 15, 27, 45 and 70 C) | at most 8% |
@@ -67,7 +74,10 @@ the short pulses in the ramp, are listed in `signoff/pending`.
 Note that a supply dip that does not trip the sleep domain's power-on reset
 restarts the reference with clk_ok high, so the periods of the restart reach
 clk_out. A dip of the supply below the operating range must therefore reset
-the qualifier through rst_n.
+the qualifier through rst_n. That reset does not make the restart clean. The
+qualifier counts the restart's short periods, and at ff, 2.0 V, 70 C a 50 us
+dip to 0.4 V with the reset released at 1.2 V still gave a short clk_out pulse
+after clk_ok.
 
 ## Crossings
 
